@@ -1,0 +1,48 @@
+# Ortiva build and checks
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := tia_pair bias threshold dac la_input la_stage out_buffer strongarm
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+STIMULI := build/stimuli/prbs_light.sp build/stimuli/prbs_low_light.sp
+PYTHON ?= python3
+CONFIG := signoff/ortiva.toml
+
+.PHONY: all build netlists stimuli prbs pytest signoff test clean
+
+all: prbs
+
+build: netlists stimuli build/rtl/cal_fsm.vvp
+
+-include mk/logic.mk
+
+# Netlist each leaf schematic as a subcircuit
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory' \
+		-n -s -q -x -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# Write the light waveforms of the PRBS benches
+stimuli: $(STIMULI)
+
+build/stimuli/%_light.sp: ortiva/schedule.py ortiva/prbs.py
+	@mkdir -p build/stimuli
+	$(PYTHON) -m ortiva.schedule $* $@
+
+# Run the PRBS bench at typical and print its figures
+prbs: build
+	signoff sim $(CONFIG) prbs --corner tt
+
+# Run the unit tests, then the whole sign-off
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

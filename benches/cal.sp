@@ -1,0 +1,89 @@
+* Ortiva offset trim search and residual at DC
+
+.include $ROOT/netlist/frontend.spice
+.include $ROOT/netlist/limiter.spice
+
+* Supply
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* Photodiode, dark during the search
+iphoto cathode vss 0
+cphoto cathode vss 2p
+rphoto cathode pd 100
+
+* Bias and threshold currents, 100 MOhm across each
+ibias_source vdd ibias_node 20u
+rbias_shunt vdd ibias_node 100meg
+vbias_sense ibias_node ibias 0
+ith_source vdd ith_node 7.9u
+rth_shunt vdd ith_node 100meg
+vth_sense ith_node ith 0
+
+* Logic levels that the calibration logic would drive
+vbusy busy 0 {vdd}
+vcode5 code5 0 {vdd}
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+
+* Receiver front end, limiter and comparator as its load
+xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd vss frontend
+xlimiter out ref_out limit_p limit_n data nbias vdd vss limiter
+xcomparator limit_p limit_n vdd busy decision vdd vss strongarm
+cdata data vss 50f
+cdecision decision vss 5f
+
+.control
+op
+let level = v(vdd)
+
+* Measure the untrimmed offset at code 32 with the threshold on
+alter vbusy dc = 0
+dc iphoto 0 16u 0.1u
+meas dc trip_untrimmed when v(limit_p)=v(limit_n) cross=1
+op
+let ith_current = i(vth_sense)
+let untrimmed_ua = (trip_untrimmed - ith_current) * 1e6
+print untrimmed_ua
+
+* Search the code from the MSB with the photodiode dark and the threshold away
+alter vbusy dc = level
+let code = 0
+let bit = 5
+while bit >= 0
+  let trial = code + 2^bit
+  alter vcode5 dc = level * (floor(trial/32) - 2*floor(trial/64))
+  alter vcode4 dc = level * (floor(trial/16) - 2*floor(trial/32))
+  alter vcode3 dc = level * (floor(trial/8) - 2*floor(trial/16))
+  alter vcode2 dc = level * (floor(trial/4) - 2*floor(trial/8))
+  alter vcode1 dc = level * (floor(trial/2) - 2*floor(trial/4))
+  alter vcode0 dc = level * (trial - 2*floor(trial/2))
+  op
+  if v(limit_p) > v(limit_n)
+    let code = trial
+  end
+  let bit = bit - 1
+end
+
+* Set the found code
+alter vcode5 dc = level * (floor(code/32) - 2*floor(code/64))
+alter vcode4 dc = level * (floor(code/16) - 2*floor(code/32))
+alter vcode3 dc = level * (floor(code/8) - 2*floor(code/16))
+alter vcode2 dc = level * (floor(code/4) - 2*floor(code/8))
+alter vcode1 dc = level * (floor(code/2) - 2*floor(code/4))
+alter vcode0 dc = level * (code - 2*floor(code/2))
+print code
+
+* Sweep the photocurrent through the threshold at the found code
+alter vbusy dc = 0
+dc iphoto 0 16u 0.1u
+meas dc trip_trimmed when v(limit_p)=v(limit_n) cross=1
+op
+let ith_current = i(vth_sense)
+let residual_ua = abs(trip_trimmed - ith_current) * 1e6
+print residual_ua
+.endc
+.end

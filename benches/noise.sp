@@ -1,0 +1,55 @@
+* Ortiva input-referred noise at the limiter output
+
+.include $ROOT/netlist/frontend.spice
+.include $ROOT/netlist/limiter.spice
+
+* Supply
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* Photodiode
+iphoto cathode vss dc 0 ac 1
+cphoto cathode vss 2p
+rphoto cathode pd 100
+
+* Bias and threshold currents, 100 MOhm across each
+ibias_source vdd ibias 20u
+rbias_shunt vdd ibias 100meg
+ith_source vdd ith 7.9u
+rth_shunt vdd ith 100meg
+
+* Threshold on, DAC at code 32
+vbusy busy 0 0
+vcode5 code5 0 {vdd}
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+
+* Receiver front end and limiter, comparator as its load
+xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd vss frontend
+xlimiter out ref_out limit_p limit_n data nbias vdd vss limiter
+xcomparator limit_p limit_n vdd busy decision vdd vss strongarm
+cdata data vss 50f
+cdecision decision vss 5f
+
+.control
+* Balance the limiter with the photocurrent
+dc iphoto 0 16u 0.1u
+meas dc balance when v(limit_p)=v(limit_n) cross=1
+alter iphoto dc = balance
+op
+let offset_mv = (v(limit_p) - v(limit_n)) * 1e3
+print offset_mv
+
+* Integrate the input-referred noise to 180 MHz
+noise v(limit_p, limit_n) iphoto dec 20 10k 180meg 1
+setplot noise2
+let irn_na = inoise_total * 1e9
+print irn_na
+
+* Keep every device's share for ortiva.noise_parts
+print all > noise_parts.txt
+.endc
+.end

@@ -1,0 +1,19 @@
+* Ortiva whole receiver, calibration and PRBS7 decode at 8 uA peak
+
+.param ith_current=4u
+.include $ROOT/benches/include/receiver_rig.sp
+
+* Light in watts and dark offset current, from ortiva/schedule.py
+.include $ROOT/build/stimuli/prbs_low_light.sp
+
+* Reset through 50 Ohm, released at 231 ns
+vreset reset_source 0 PWL(0 0 230n 0 231n {vdd})
+
+.control
+save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+tran 50p 2450n 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata prbs_tran.txt v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+.endc
+.end

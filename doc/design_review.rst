@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of the receiver was reviewed before any design work by reviewers who had no part in it and were given only the specification, the locked limits and the plan. They worked concrete cases through it by hand calculation with the SKY130 model files, without simulation, and reported only faults that they could show. A second reading of the plan and the specification, also without simulation, added the cases S1 and S2. The plan was fixed as the table says, and no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - With the main R_F and a quarter of g_m1 the replica's transimpedance is 0.93 of the main's, so the 7.9 uA threshold acts as about 7.3 uA. Together with the one-sided search residual of up to 1 LSB the trip point sits about 1.06 uA low at ss_hot before any mismatch.
+     - serious
+     - The replica's R_F is R_F + 3/g_m1. A half-LSB (0.25 uA) sink enters ref_in with the threshold, so the search residual is centred to +-0.25 uA.
+     - ``tia`` prints replica_zt_ratio at every corner. ``cal`` holds residual_ua over 8 seeds at the four corners.
+   * - R2
+     - A 1 MOhm shunt across the ith source moves the pin current by V_GS/1 MOhm (0.5 to 1.4 uA), so a perfect receiver fails the residual offset against the nominal 7.9 uA.
+     - serious
+     - ith and ibias come from sources with 100 MOhm across them. The residual is referred to the ith current measured through a 0 V source at the pin.
+     - ``cal`` and ``prbs_low``
+   * - R3
+     - The FSM's bit counter fixes the recalibration time whatever the comparator decides, so a reset row could never fail, and a recalibration with data running ends at a random code.
+     - serious
+     - The reset cases run inside ``prbs`` with the photodiode dark. recal_cycles is printed only when the new code equals the first within 1 LSB, a 32-bit segment after it decodes without error, and a calibration interrupted by reset completes.
+     - ``prbs`` (cal_reset at every corner)
+   * - R4
+     - Even with an ideal amplifier the first plan's loop gave 191 MHz at typical and 124 MHz at ss_hot with the 100 Ohm photodiode resistance, and an active inductor sized by the rule on the output node alone acts near 2.5 GHz.
+     - serious
+     - A0 is raised to 12 to 17 by running ML at 50 to 100 uA with a bleed source for the rest of M1's current. R_g (C_gs + C_x) is raised towards 1 ns so the inductive load acts in band. R_g's noise is counted.
+     - ``tia`` (bandwidth, peaking, droop_db) and ``stability`` at every corner
+   * - R5
+     - ML's body effect and M1's output conductance leave A0 at 5.4 to 6.1, and the transimpedance at ff_cold at 66.0 dBohm with no margin.
+     - serious
+     - ML sits in an isolated p-well over deep n-well with its body at its source, at low current. M1 runs at about 20 mS with R_F of about 3.2 kOhm.
+     - ``tia`` (transimpedance at ff_cold)
+   * - R6
+     - With a standard-threshold M1 and ML's body at vss, vb = V_GS1 + V_GS,L needs 1.86 V at ss_cold, above the supply, so ML starves.
+     - serious
+     - M1 and ML are nfet_01v8_lvt, ML's body is at ``out``. The stack needs about 1.5 V at ss_cold, and vb's PMOS source keeps at least 0.2 V.
+     - ``headroom`` at every corner
+   * - m1
+     - At ss_cold the pfet_01v8_lvt followers shift by 0.70 to 0.75 V, so at 0.8 V input their current sources keep only 0.16 to 0.21 V.
+     - minor
+     - The shift is 0.45 to 0.5 V at typical, and the follower sources take a low-overdrive gate voltage made inside la_input.
+     - ``headroom`` at every corner
+   * - m2
+     - Small followers make la_input's offset about 4 uA sigma, so the +-16 uA range covers only 3 sigma.
+     - minor
+     - Each follower has at least 40 um2 of gate. Their load on out and ref_out is counted in the TIA pole and the replica's phase margin.
+     - ``cal`` (untrimmed_ua over 8 seeds) and ``stability``
+   * - m3
+     - A model fitted to the same AC response that gives the bandwidth agrees by construction, so the model's row could not fail.
+     - minor
+     - The model is fitted per block (TIA open loop, each limiter stage) and its chain bandwidth is compared with the transistors'.
+     - ``model``, not built yet (listed in ``signoff/pending``)
+   * - m4
+     - The noise budget left out R_g and the undecoupled bias lines, and understated la_input.
+     - minor
+     - R_g and the bias lines are in the budget, and pbias and nbias are decoupled by MIM capacitors.
+     - ``noise`` at every corner
+   * - m5
+     - A transient calibration for every mismatch sample and a separate reset bench would take CI to about an hour on 8 cores.
+     - minor
+     - ``cal`` is a DC trim search in one ngspice run per sample, and the reset cases run inside ``prbs``.
+     - CPU time of each bench, in the README's results
+   * - S1
+     - ``prbs`` runs without mismatch, so its offset is near zero and the search is never tested. With the code bus reversed between FSM and DAC the trials reach the DAC as 1, 3, 7, 15, 31, 63, the DAC ends at 31, data still decodes and every row passes. Slow DAC settling hides the same way.
+     - serious
+     - ``prbs`` adds a dark offset current of 3.3 uA at the photodiode, stepped to -5.3 uA for the last calibration, and prints its cycle figures only when each final code cancels its offset within 1 uA.
+     - ``prbs`` (cal_cycles and cal_reset)
+   * - S2
+     - The noise was taken at out - ref_out, where la_input is only a load, so its noise was left out of the figure.
+     - serious
+     - ``noise`` takes its output at the limiter's differential output with the photocurrent set to balance the limiter, and refers it to the photocurrent.
+     - ``noise`` at every corner

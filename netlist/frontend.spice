@@ -1,0 +1,19 @@
+* Ortiva front end
+
+.subckt frontend in ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd vss
+
+* TIA and replica, feedback closed by net name
+xtia in ref_in out ref_out in ref_in vb pbias vdd vss tia_pair
+
+* Bias, threshold and offset DAC
+xbias ibias vb pbias nbias vdd vss bias
+xthreshold ith busy ref_in nbias vdd vss threshold
+xdac code5 code4 code3 code2 code1 code0 ref_in nbias pbias vdd vss dac
+
+* Estimated wire loads, to be removed once the blocks are drawn and extracted
+cwire_in in vss 20f
+cwire_ref_in ref_in vss 20f
+cwire_out out vss 10f
+cwire_ref_out ref_out vss 10f
+
+.ends frontend
