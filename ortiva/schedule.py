@@ -37,7 +37,7 @@ class Schedule:
 
 def schedule(name):
     """The segments, reset releases and dark offsets that the bench of this name applies."""
-    sequence = prbs7()
+    sequence = prbs7(127)
     if name == "prbs":
         return Schedule(
             segments=[Segment(1900e-9, sequence, 15.8e-6), Segment(4300e-9, sequence[:32], 15.8e-6)],
