@@ -36,24 +36,34 @@ xcomparator limit_p limit_n vdd busy decision vdd vss strongarm
 cdata data vss 50f
 cdecision decision vss 5f
 
+.csparam level={vdd}
+
 .control
-op
-let level = v(vdd)
+* Values that outlive an analysis are kept in the const plot: after each
+* analysis the deck notes its plot name and copies what it needs from it.
+setplot const
+let code = 0
+let bit = 5
 
 * Measure the untrimmed offset at code 32 with the threshold on
 alter vbusy dc = 0
 dc iphoto 0 16u 0.1u
 meas dc trip_untrimmed when v(limit_p)=v(limit_n) cross=1
+set last = $curplot
+setplot const
+let trip_untrimmed = {$last}.trip_untrimmed
 op
-let ith_current = i(vth_sense)
+let ith_now = i(vth_sense)
+set last = $curplot
+setplot const
+let ith_current = {$last}.ith_now
 let untrimmed_ua = (trip_untrimmed - ith_current) * 1e6
 print untrimmed_ua
 
 * Search the code from the MSB with the photodiode dark and the threshold away
 alter vbusy dc = level
-let code = 0
-let bit = 5
 while bit >= 0
+  setplot const
   let trial = code + 2^bit
   alter vcode5 dc = level * (floor(trial/32) - 2*floor(trial/64))
   alter vcode4 dc = level * (floor(trial/16) - 2*floor(trial/32))
@@ -62,13 +72,15 @@ while bit >= 0
   alter vcode1 dc = level * (floor(trial/2) - 2*floor(trial/4))
   alter vcode0 dc = level * (trial - 2*floor(trial/2))
   op
-  if v(limit_p) > v(limit_n)
-    let code = trial
-  end
+  let keep = v(limit_p) gt v(limit_n)
+  set last = $curplot
+  setplot const
+  let code = code + {$last}.keep * 2^bit
   let bit = bit - 1
 end
 
 * Set the found code
+setplot const
 alter vcode5 dc = level * (floor(code/32) - 2*floor(code/64))
 alter vcode4 dc = level * (floor(code/16) - 2*floor(code/32))
 alter vcode3 dc = level * (floor(code/8) - 2*floor(code/16))
@@ -78,11 +90,14 @@ alter vcode0 dc = level * (code - 2*floor(code/2))
 print code
 
 * Sweep the photocurrent through the threshold at the found code
+* (4 uA either side of the 7.9 uA threshold: a trim that leaves more finds no
+* crossing, and the run fails)
 alter vbusy dc = 0
-dc iphoto 0 16u 0.1u
+dc iphoto 3.9u 11.9u 0.1u
 meas dc trip_trimmed when v(limit_p)=v(limit_n) cross=1
-op
-let ith_current = i(vth_sense)
+set last = $curplot
+setplot const
+let trip_trimmed = {$last}.trip_trimmed
 let residual_ua = abs(trip_trimmed - ith_current) * 1e6
 print residual_ua
 .endc
