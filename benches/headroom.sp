@@ -1,12 +1,8 @@
 * Ortiva headroom: least margin above saturation at code 63 with the threshold on
-*
-* Operating point of the front end and the limiter, dark, with the DAC at
-* code 63 (its largest sink on ref_in) and busy low, so that the threshold
-* current and its half-LSB sink are on. Design review R6 and m1: the TIA
-* stack, vb's PMOS source and the la_input follower sources lose headroom
-* first at ss_cold. margin_mv is the least |V_DS| - |V_DSAT| over the
-* saturated devices; source_vsd_mv is the V_SD of vb's PMOS source, which
-* the plan holds at 0.2 V or more.
+
+* Worst case for the sinks on ref_in is code 63 with the threshold on (busy
+* low). margin_mv is the least |V_DS| - |V_DSAT| over the devices listed in
+* the control section.
 .include $ROOT/netlist/frontend.spice
 .include $ROOT/netlist/limiter.spice
 

@@ -1,21 +1,4 @@
-"""Figures of the whole-receiver PRBS benches, from their wrdata transient.
-
-The schedule of ortiva/schedule.py says what the bench applied: the dark
-offset currents, the PRBS segments and the reset releases. From the waves
-this prints, for the bench ``prbs``:
-
-    cal_cycles    clock cycles from the first release to done, printed only
-                  when the final code cancels the offset within 1 uA
-    errors, bits  bit errors of the first (127-bit) segment
-    recal_cycles  the longer of the two calibrations that complete after a
-                  reset (in operation, and in calibration), printed only when
-                  each code is right and the data after the first is decoded
-                  without error
-
-and for ``prbs_low`` the errors and bits of its one segment. A figure that
-can't be printed is left out with the reason on stderr, so that its row reads
-as not measured; a file that can't be read exits 1.
-"""
+"""Figures of the whole-receiver PRBS benches."""
 
 import argparse
 import os
@@ -26,8 +9,8 @@ from ortiva.cal import calibration_cycles
 from ortiva.schedule import BIT_PERIOD, schedule
 from ortiva.waves import WaveError, read_wrdata
 
-# DAC of the front end: the code cancels (code - 32) * LSB + LSB/2 of offset,
-# the half LSB coming from the threshold cell's half-LSB sink
+# Offset that a code cancels: (code - 32) LSB, plus the half-LSB sink of the
+# threshold cell
 LSB = 0.5e-6
 MID_CODE = 32
 RESIDUAL_LIMIT = 1e-6     # the specification's residual offset after calibration
@@ -79,18 +62,14 @@ class Run:
         return calibration_cycles(self.time, self.vectors["clk"], self.vectors["rst_n"],
                                   self.vectors["cal_done"], codes, self.threshold, release=release)
 
-    def release_time(self, release):
-        return self.plan.releases[release - 1]
+    def own_offset(self, release, figures):
+        """The receiver's own offset that a final code implies, A.
 
-    def check_code(self, release, figures):
-        """Raise WaveError unless the code cancels the offset in force within the limit."""
-        offset = self.plan.offset_at(self.release_time(release))
-        error = abs(offset - cancelled(figures["code"]))
-        if error > RESIDUAL_LIMIT:
-            raise WaveError(
-                f"release {release}: code {figures['code']} cancels {cancelled(figures['code']) * 1e6:.2f} uA "
-                f"against an offset of {offset * 1e6:.2f} uA ({error * 1e6:.2f} uA left)")
-        return error
+        The code cancels the dark offset in force plus the receiver's own
+        offset, so what it cancels beyond the dark offset is its reading of
+        the latter.
+        """
+        return cancelled(figures["code"]) - self.plan.offset_at(self.plan.releases[release - 1])
 
     def decode(self, index):
         segment = self.plan.segments[index]
@@ -98,8 +77,34 @@ class Run:
                             self.threshold)
 
 
-def report(name, path, threshold, out=sys.stdout, err=sys.stderr):
-    """Print the bench's figures; return 0, or 1 when the file can't be read."""
+def judge_codes(readings):
+    """Raise WaveError unless every calibration reads the same own offset within the limit.
+
+    ``readings`` maps a release to the own offset that its code implies. The
+    transient can't measure the receiver's own offset at a corner, but it is
+    the same in every calibration of one run, while the dark offset steps by
+    8.6 uA between them. A search that does not follow the offset (a reversed
+    code bus, a DAC that has not settled) reads different own offsets.
+    """
+    spread = max(readings.values()) - min(readings.values())
+    if spread > RESIDUAL_LIMIT:
+        listed = ", ".join(f"release {release}: {value * 1e6:.2f} uA" for release, value in readings.items())
+        raise WaveError(f"the codes imply own offsets {spread * 1e6:.2f} uA apart ({listed})")
+    return spread
+
+
+def report(name, path, threshold, out=None, err=None):
+    """Print the bench's figures; return 0, or 1 when the file can't be read.
+
+    cal_cycles and recal_cycles are printed only when the codes of the three
+    calibrations that finish imply the same own offset within 1 uA, the code
+    after the reset in operation is within 1 LSB of the first, the segment
+    after it decodes without error, and the calibration cut by a reset does
+    not finish. A figure left out gives its reason on stderr, so that its row
+    reads as not measured.
+    """
+    out = out or sys.stdout
+    err = err or sys.stderr
     try:
         run = Run(name, path, threshold)
     except WaveError as error:
@@ -123,39 +128,44 @@ def report(name, path, threshold, out=sys.stdout, err=sys.stderr):
     if name != "prbs":
         return 0
 
-    # First calibration
-    def first():
-        figures = run.calibration(1)
-        left = run.check_code(1, figures)
-        print(f"cal_code = {figures['code']}", file=out)
-        print(f"cal_left_ua = {left * 1e6:.3g}", file=out)
-        return figures
-    first_figures = attempt("cal_cycles", first)
-    if first_figures is not None:
-        print(f"cal_cycles = {first_figures['cycles']}", file=out)
+    # Read the calibrations that should finish
+    calibrations = {}
+    for release in (1, 2, 4):
+        figures = attempt(f"release {release}", lambda: run.calibration(release))
+        if figures is not None:
+            calibrations[release] = figures
+            print(f"code_{release} = {figures['code']}", file=out)
+
+    # Judge the codes against the dark offset steps
+    def codes_right():
+        if len(calibrations) < 3:
+            raise WaveError("a calibration that should finish did not, so the codes can't be judged")
+        readings = {release: run.own_offset(release, figures) for release, figures in calibrations.items()}
+        spread = judge_codes(readings)
+        print(f"own_offset_ua = {sum(readings.values()) / len(readings) * 1e6:.3g}", file=out)
+        print(f"own_offset_spread_ua = {spread * 1e6:.3g}", file=out)
+        return True
+    right = attempt("cal_cycles", codes_right)
+    if right:
+        print(f"cal_cycles = {calibrations[1]['cycles']}", file=out)
 
     # Reset in operation, then in calibration
     def again():
-        if first_figures is None:
-            raise WaveError("the first calibration is not right, so a repeat can't be judged")
-        after_data = run.calibration(2)
-        run.check_code(2, after_data)
-        if abs(after_data["code"] - first_figures["code"]) > 1:
-            raise WaveError(f"release 2 ends at code {after_data['code']}, "
-                            f"release 1 at {first_figures['code']}")
+        if not right:
+            raise WaveError("the codes are not right")
+        if abs(calibrations[2]["code"] - calibrations[1]["code"]) > 1:
+            raise WaveError(f"release 2 ends at code {calibrations[2]['code']}, "
+                            f"release 1 at {calibrations[1]['code']}")
         data = run.decode(1)
         if data["errors"]:
             raise WaveError(f"{data['errors']} errors in the {data['bits']} bits after release 2")
         try:
             run.calibration(3)
         except WaveError:
-            pass            # interrupted by the next reset, as planned
+            pass
         else:
             raise WaveError("the calibration after release 3 finished before the reset that should cut it")
-        after_cut = run.calibration(4)
-        run.check_code(4, after_cut)
-        print(f"recal_code = {after_cut['code']}", file=out)
-        return max(after_data["cycles"], after_cut["cycles"])
+        return max(calibrations[2]["cycles"], calibrations[4]["cycles"])
     cycles = attempt("recal_cycles", again)
     if cycles is not None:
         print(f"recal_cycles = {cycles}", file=out)

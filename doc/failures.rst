@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each failure met while building the first cut of the receiver, with its cause and its fix. Figures are from the schematic, in the bench named, at the corner named.
+
+TIA
+---
+
+ML skewed against its copy in ``bias``
+   Cause: at L = 0.15 um the drain-induced barrier lowering of ML differs from that of its copy in ``bias``, whose drain sits at another voltage, so vb set the wrong current in ML.
+   Fix: ML and its copy at L = 0.35 um.
+
+vb out of headroom
+   Cause: with ML at its first width, vb's PMOS source kept only 0.205 V at ss_cold, at the edge of the plan's 0.2 V.
+   Fix: ML's width doubled, which lowers its V_GS; the ``headroom`` bench now reads 264 mV on that source at ss_cold.
+
+Replica transimpedance off by 2.3 % at ss_cold
+   Cause: the replica's R_F of R_F + 3/g_m1 was worked from the typical g_m1; at ss_cold the ratio of the replica's transimpedance to the main's read 1.023.
+   Fix: the replica's R_F trimmed to L = 13.25 um, which keeps replica_zt_ratio within 0.1 % at typical and 1.2 % at ss_cold (figures taken by hand with a 40 fF stand-in load).
+
+``tia`` measures taken across plots
+   Cause: the replica run is a second AC analysis, and a measure of the first was read from the second's plot.
+   Fix: the main transimpedance is kept in a shell variable before the second analysis.
+
+Droop measured past the -3 dB point
+   Cause: the droop search ran to the end of the sweep and read the roll-off as droop.
+   Fix: ``ortiva.bandwidth`` looks for droop only below the -3 dB frequency.
+
+Limiter and comparator
+----------------------
+
+Model errors with folded nfets
+   Cause: ``sky130_fd_pr__nfet_01v8`` with W = 4 and nf = 2 stopped ngspice with the model's "Dsub negative" and "Pclm" errors in some corners.
+   Fix: the affected devices are drawn as single fingers or with fingers of at least the model's least width.
+
+Follower sources unmatched
+   Cause: the two la_input follower current sources had different finger counts from their diode, so their currents differed and added offset.
+   Fix: the same finger width in the diode and both sources.
+
+Follower threshold too high
+   Cause: the la_input followers at L = 2 um had a high threshold, and their sources had too little V_SD left at ss_cold.
+   Fix: the followers at L = 0.45 um, W = 120 um; the ``headroom`` bench holds their sources.
+
+Comparator decisions at random
+   Cause: at ngspice's default tolerances the StrongARM's regeneration from a balanced state went either way from step to step.
+   Fix: ``reltol=1e-4`` for every simulation, in the sign-off configuration.
+
+Comparator offset from its latch
+   Cause: the NAND latch loaded one side of the StrongARM more than the other.
+   Fix: both outputs buffered before the latch.
+
+la_input bandwidth short
+   Cause: the first la_input reached 736 MHz, short of its 800 MHz share of the limiter.
+   Fix: load resistors and pair resized; it now reaches 783 MHz, still under its 800 MHz share but with the limiter at 572 MHz at typical. The share is a budget of the plan, not a row of the specification.
+
+Benches
+-------
+
+``.noise`` at the operating point
+   Cause: the noise run's operating point stopped with "too many iterations" once the DC source was balanced.
+   Fix: ``itl1=500 itl2=200`` for every simulation, and the photodiode source given ``ac 1``.
+
+Differential measure syntax
+   Cause: ``meas`` with ``vm(out,ref_out)`` is not ngspice syntax.
+   Fix: the difference is formed with ``let`` first.
+
+Slow balance sweep
+   Cause: a 1601-point DC sweep to balance the limiter took two minutes.
+   Fix: 0.1 uA steps, with the crossing interpolated by ``meas``.
+
+Trim search lost its state
+   Cause: in the ``cal`` deck every ``op`` and ``dc`` opens a new plot, so the code, the bit counter and the supply level held in the first plot were no longer found; and ``>`` in a ``let`` line is output redirection, not a comparison, so the kept bit read as a voltage.
+   Fix: the search keeps its values in the const plot, copying from each analysis's plot by name, and compares with ``gt``. The ``cal`` run of 2026-12-22 at typical then found codes 29 to 36 over 8 seeds, with residual offsets of 0.01 to 0.37 uA.

@@ -1,0 +1,53 @@
+# PRBS figure tests
+
+import pytest
+
+from ortiva.prbs_figures import cancelled, judge_codes, report
+from ortiva.schedule import schedule
+from ortiva.waves import WaveError
+
+
+def own_offset(code, offset):
+    return cancelled(code) - offset
+
+
+def test_code_32_cancels_half_an_lsb():
+    assert cancelled(32) == pytest.approx(0.25e-6)
+    assert cancelled(38) == pytest.approx(3.25e-6)
+    assert cancelled(0) == pytest.approx(-15.75e-6)
+
+
+def test_codes_that_follow_the_offset_pass():
+    # Codes of the typical run against the bench's 3.3 and -5.3 uA
+    readings = {1: own_offset(38, 3.3e-6), 2: own_offset(38, 3.3e-6), 4: own_offset(21, -5.3e-6)}
+    assert judge_codes(readings) == pytest.approx(0.1e-6)
+
+
+def test_reversed_code_bus_fails():
+    # A reversed bus ends at code 31 whatever the offset
+    readings = {1: own_offset(31, 3.3e-6), 4: own_offset(31, -5.3e-6)}
+    with pytest.raises(WaveError, match="apart"):
+        judge_codes(readings)
+
+
+@pytest.mark.parametrize("first, last", [(38, 18), (35, 21)])
+def test_a_code_three_lsb_off_fails_in_either_order(first, last):
+    readings = {1: own_offset(first, 3.3e-6), 4: own_offset(last, -5.3e-6)}
+    with pytest.raises(WaveError):
+        judge_codes(readings)
+
+
+def test_the_dark_offset_steps_inside_the_last_reset():
+    plan = schedule("prbs")
+    assert plan.offset_at(plan.releases[0]) == pytest.approx(3.3e-6)
+    assert plan.offset_at(plan.releases[2]) == pytest.approx(3.3e-6)
+    assert plan.offset_at(plan.releases[3]) == pytest.approx(-5.3e-6)
+
+
+def test_truncated_run_fails(tmp_path, capsys):
+    # A run that stops early can't be judged
+    path = tmp_path / "prbs_tran.txt"
+    names = "time v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)"
+    path.write_text(names + "\n" + "\n".join(f"{t * 1e-9:e}" + " 0" * 10 for t in range(100)) + "\n")
+    assert report("prbs", path, 0.9) == 1
+    assert "before the schedule's end" in capsys.readouterr().err
