@@ -70,8 +70,8 @@ The plan of the receiver was reviewed before any design work by reviewers who ha
    * - S1
      - ``prbs`` runs without mismatch, so its offset is near zero and the search is never tested. With the code bus reversed between FSM and DAC the trials reach the DAC as 1, 3, 7, 15, 31, 63, the DAC ends at 31, data still decodes and every row passes. Slow DAC settling hides the same way.
      - serious
-     - ``prbs`` adds a dark offset current of 3.3 uA at the photodiode, stepped to -5.3 uA for the last calibration, and prints its cycle figures only when each final code cancels its offset within 1 uA.
-     - ``prbs`` (cal_cycles and cal_reset)
+     - ``prbs`` adds a dark offset current of 3.3 uA at the photodiode, stepped to -5.3 uA inside the last reset. The receiver's own offset adds to it (about -1 uA at the cold corners, read from the codes), and the transient can't measure it alone, so each code is judged by the own offset that it implies: the three calibrations that finish must read it within 1 uA of each other. A reversed bus reads 8.6 uA apart. The cycle figures are printed only when they agree.
+     - ``prbs`` (cal_cycles, cal_reset and the project's own row cal_tracking), and ``tests/test_prbs_figures.py`` with the reversed bus
    * - S2
      - The noise was taken at out - ref_out, where la_input is only a load, so its noise was left out of the figure.
      - serious
