@@ -1,10 +1,9 @@
 """Figures of the whole-receiver PRBS benches."""
 
 import argparse
-import os
 import sys
 
-from ortiva.bits import count_errors
+from ortiva.bits import count_errors, threshold_from
 from ortiva.cal import calibration_cycles
 from ortiva.schedule import BIT_PERIOD, schedule
 from ortiva.waves import WaveError, read_wrdata
@@ -29,16 +28,6 @@ def _column(waves, name):
         if candidate in waves:
             return waves[candidate]
     return waves[name]
-
-
-def supply_threshold():
-    supply = os.environ.get("SIGNOFF_VDD")
-    if supply is None:
-        raise WaveError("SIGNOFF_VDD is not set, so the logic threshold is unknown")
-    try:
-        return float(supply) / 2
-    except ValueError:
-        raise WaveError(f"SIGNOFF_VDD '{supply}' is not a number") from None
 
 
 class Run:
@@ -180,7 +169,7 @@ def main(argv=None):
     parser.add_argument("--threshold", type=float, help="logic threshold in V (default: SIGNOFF_VDD/2)")
     arguments = parser.parse_args(argv)
     try:
-        threshold = arguments.threshold if arguments.threshold is not None else supply_threshold()
+        threshold = threshold_from(arguments)
     except WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
