@@ -12,7 +12,7 @@ ML skewed against its copy in ``bias``
 
 vb out of headroom
    Cause: with ML at its first width, vb's PMOS source kept only 0.205 V at ss_cold, at the edge of the plan's 0.2 V.
-   Fix: ML's width doubled, which lowers its V_GS; the ``headroom`` bench now reads 264 mV on that source at ss_cold.
+   Fix: ML's width doubled, which lowers its V_GS; the ``headroom`` bench reads 264 mV on that source at ss_cold in the ``signoff run`` of 2026-12-22.
 
 Replica transimpedance off by 2.3 % at ss_cold
    Cause: the replica's R_F of R_F + 3/g_m1 was worked from the typical g_m1; at ss_cold the ratio of the replica's transimpedance to the main's read 1.023.
@@ -51,7 +51,7 @@ Comparator offset from its latch
 
 la_input bandwidth short
    Cause: the first la_input reached 736 MHz, short of its 800 MHz share of the limiter.
-   Fix: load resistors and pair resized; it now reaches 783 MHz, still under its 800 MHz share but with the limiter at 572 MHz at typical. The share is a budget of the plan, not a row of the specification.
+   Fix: load resistors and pair resized; in the limiter block benches run by hand at typical it reaches 783 MHz, still under its 800 MHz share while the whole limiter reaches 572 MHz. The share is a budget of the plan, not a row of the specification.
 
 Benches
 -------
