@@ -20,14 +20,21 @@ ith_source vdd ith_node 7.9u
 rth_shunt vdd ith_node 100meg
 vth_sense ith_node ith 0
 
-* Logic levels that the calibration logic would drive
-vbusy busy 0 {vdd}
-vcode5 code5 0 {vdd}
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+* Logic levels that the calibration logic would drive, through 100 Ohm
+vbusy busy_drive 0 {vdd}
+rbusy busy_drive busy 100
+vcode5 code5_drive 0 {vdd}
+rcode5 code5_drive code5 100
+vcode4 code4_drive 0 0
+rcode4 code4_drive code4 100
+vcode3 code3_drive 0 0
+rcode3 code3_drive code3 100
+vcode2 code2_drive 0 0
+rcode2 code2_drive code2 100
+vcode1 code1_drive 0 0
+rcode1 code1_drive code1 100
+vcode0 code0_drive 0 0
+rcode0 code0_drive code0 100
 
 * Receiver front end, limiter and comparator as its load
 xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd vss frontend

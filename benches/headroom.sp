@@ -18,14 +18,21 @@ rbias_shunt vdd ibias 100meg
 ith_source vdd ith 7.9u
 rth_shunt vdd ith 100meg
 
-* Code 63, busy low
-vcode5 code5 0 {vdd}
-vcode4 code4 0 {vdd}
-vcode3 code3 0 {vdd}
-vcode2 code2 0 {vdd}
-vcode1 code1 0 {vdd}
-vcode0 code0 0 {vdd}
-vbusy busy 0 0
+* Code 63, busy low, through 100 Ohm
+vcode5 code5_drive 0 {vdd}
+rcode5 code5_drive code5 100
+vcode4 code4_drive 0 {vdd}
+rcode4 code4_drive code4 100
+vcode3 code3_drive 0 {vdd}
+rcode3 code3_drive code3 100
+vcode2 code2_drive 0 {vdd}
+rcode2 code2_drive code2 100
+vcode1 code1_drive 0 {vdd}
+rcode1 code1_drive code1 100
+vcode0 code0_drive 0 {vdd}
+rcode0 code0_drive code0 100
+vbusy busy_drive 0 0
+rbusy busy_drive busy 100
 
 xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
 xlimiter out ref_out limit_p limit_n data nbias vdd 0 limiter

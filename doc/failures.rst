@@ -30,8 +30,8 @@ Limiter and comparator
 ----------------------
 
 Model errors with folded nfets
-   Cause: ``sky130_fd_pr__nfet_01v8`` with W = 4 and nf = 2 stopped ngspice with the model's "Dsub negative" and "Pclm" errors in some corners.
-   Fix: the affected devices are drawn as single fingers or with fingers of at least the model's least width.
+   Cause: in the limiter cells, ``sky130_fd_pr__nfet_01v8`` instances with W = 4 and nf = 2 stopped ngspice with the model's "Dsub negative" and "Pclm" errors.
+   Fix: those devices drawn as single fingers.
 
 Follower sources unmatched
    Cause: the two la_input follower current sources had different finger counts from their diode, so their currents differed and added offset.
@@ -71,3 +71,7 @@ Slow balance sweep
 Trim search lost its state
    Cause: in the ``cal`` deck every ``op`` and ``dc`` opens a new plot, so the code, the bit counter and the supply level held in the first plot were no longer found; and ``>`` in a ``let`` line is output redirection, not a comparison, so the kept bit read as a voltage.
    Fix: the search keeps its values in the const plot, copying from each analysis's plot by name, and compares with ``gt``. The ``cal`` run of 2026-12-22 at typical then found codes 29 to 36 over 8 seeds, with residual offsets of 0.01 to 0.37 uA.
+
+Interrupted calibration accepted on any error
+   Cause: the first ``prbs`` figures script counted the calibration cut by a reset as interrupted whenever the cycle count raised an error, so done left high through a reset would also have passed that case.
+   Fix: ``ortiva.prbs_figures`` now requires done to stay low from that release until rst_n falls again, with a pytest case for each outcome.

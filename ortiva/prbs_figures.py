@@ -3,6 +3,8 @@
 import argparse
 import sys
 
+import numpy as np
+
 from ortiva.bits import count_errors, threshold_from
 from ortiva.cal import calibration_cycles
 from ortiva.schedule import BIT_PERIOD, schedule
@@ -59,6 +61,21 @@ class Run:
         the latter.
         """
         return cancelled(figures["code"]) - self.plan.offset_at(self.plan.releases[release - 1])
+
+    def interrupted(self, release):
+        """Raise WaveError unless done stays low from a release until rst_n falls again."""
+        start = self.plan.releases[release - 1]
+        later = [time for time in self.plan.releases if time > start]
+        if not later:
+            raise WaveError(f"no reset follows release {release}")
+        rst_n = self.vectors["rst_n"]
+        low = self.time[(self.time > start + 10e-9) & (rst_n < self.threshold)]
+        low = low[low < later[0]]
+        if len(low) == 0:
+            raise WaveError(f"rst_n never falls between release {release} and the next")
+        window = (self.time >= start) & (self.time <= low[0])
+        if np.any(self.vectors["cal_done"][window] > self.threshold):
+            raise WaveError(f"done is high between release {release} and the reset that should cut it")
 
     def decode(self, index):
         segment = self.plan.segments[index]
@@ -148,12 +165,7 @@ def report(name, path, threshold, out=None, err=None):
         data = run.decode(1)
         if data["errors"]:
             raise WaveError(f"{data['errors']} errors in the {data['bits']} bits after release 2")
-        try:
-            run.calibration(3)
-        except WaveError:
-            pass
-        else:
-            raise WaveError("the calibration after release 3 finished before the reset that should cut it")
+        run.interrupted(3)
         return max(calibrations[2]["cycles"], calibrations[4]["cycles"])
     cycles = attempt("recal_cycles", again)
     if cycles is not None:

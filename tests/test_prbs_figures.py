@@ -51,3 +51,26 @@ def test_truncated_run_fails(tmp_path, capsys):
     path.write_text(names + "\n" + "\n".join(f"{t * 1e-9:e}" + " 0" * 10 for t in range(100)) + "\n")
     assert report("prbs", path, 0.9) == 1
     assert "before the schedule's end" in capsys.readouterr().err
+
+
+def interruption_run(done_rises_at):
+    # A run whose rst_n falls at 5080 ns after the release at 4631 ns
+    from ortiva.prbs_figures import Run
+    import numpy as np
+    run = Run.__new__(Run)
+    run.plan = schedule("prbs")
+    run.threshold = 0.9
+    run.time = np.arange(4500e-9, 5300e-9, 1e-9)
+    rst_n = np.where((run.time > 4631e-9) & (run.time < 5080e-9), 1.8, 0.0)
+    done = np.where(run.time > done_rises_at, 1.8, 0.0)
+    run.vectors = {"rst_n": rst_n, "cal_done": done}
+    return run
+
+
+def test_calibration_cut_by_reset_passes():
+    interruption_run(done_rises_at=1.0).interrupted(3)
+
+
+def test_calibration_that_finishes_before_the_reset_fails():
+    with pytest.raises(WaveError, match="done is high"):
+        interruption_run(done_rises_at=5000e-9).interrupted(3)
