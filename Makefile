@@ -14,6 +14,7 @@ all: prbs
 build: netlists stimuli build/rtl/cal_fsm.vvp
 
 include mk/logic.mk
+include mk/layout.mk
 
 # Netlist each leaf schematic as a subcircuit
 netlists: $(NETLISTS)

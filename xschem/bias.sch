@@ -31,12 +31,12 @@ C {devices/lab_pin.sym} 1360 0 0 0 {name=l11 lab=nbias}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 1400 0 0 0 {name=l13 lab=vss}
 T {MNP: 20 uA into the pbias diode} 1420 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 0 0 0 {name=MPD W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 0 0 0 {name=MPD W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 30 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l15 lab=pbias}
 C {devices/lab_pin.sym} 1760 -30 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 1760 0 0 0 {name=l17 lab=vdd}
-T {MPD: one pbias unit} 1780 40 0 0 0.2 0.2 {}
+T {MPD: one 2 um pbias unit at 20 uA; half the density of 1 um lowers VSG so that MNP keeps 100 mV above saturation at ss_cold} 1780 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CP W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l18 lab=pbias}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l19 lab=vdd}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1720 300 0 0 {name=l37 lab=copy}
 C {devices/lab_pin.sym} 1760 330 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1760 300 0 0 {name=l39 lab=vss}
 T {M1C: 1/16 of M1} 1780 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=MBC W=4 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=MBC W=8 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 330 0 0 {name=l40 lab=copy}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l41 lab=pbias}
 C {devices/lab_pin.sym} 2120 270 0 0 {name=l42 lab=vdd}

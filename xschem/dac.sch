@@ -16,7 +16,7 @@ C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=nbias}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=pbias}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} 0 400 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MS W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MS W=1.68 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l1 lab=ref_in}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l3 lab=vdd}

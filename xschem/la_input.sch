@@ -61,12 +61,12 @@ C {devices/lab_pin.sym} 840 290 0 0 {name=l33 lab=outp}
 C {devices/lab_pin.sym} 800 320 0 0 {name=l34 lab=shiftn}
 C {devices/lab_pin.sym} 840 350 0 0 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 840 320 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 320 0 0 {name=MT W=60 L=1 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 320 0 0 {name=MT W=120 L=0.5 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 290 0 0 {name=l37 lab=tail}
-C {devices/lab_pin.sym} 1060 320 0 0 {name=l38 lab=nbias}
+C {devices/lab_pin.sym} 1060 320 0 0 {name=l38 lab=tail_gate}
 C {devices/lab_pin.sym} 1100 350 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1100 320 0 0 {name=l40 lab=vss}
-T {MT: 30 nbias units, 0.3 mA} 1120 360 0 0 0.2 0.2 {}
+T {MT: 30 x MTD at 0.3 mA; a quarter of the nbias overdrive keeps 100 mV above saturation at ff, 85 C, 1.71 V} 1120 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1340 320 0 0 {name=RP W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 290 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1340 350 0 0 {name=l42 lab=outp}
@@ -76,3 +76,15 @@ C {sky130_fd_pr/res_high_po.sym} 1600 320 0 0 {name=RN W=1.41 L=8 model=res_high
 C {devices/lab_pin.sym} 1600 290 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1600 350 0 0 {name=l45 lab=outn}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l46 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 100 0 0 {name=MPT W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 130 0 0 {name=l47 lab=tail_gate}
+C {devices/lab_pin.sym} 1840 100 0 0 {name=l48 lab=pgate}
+C {devices/lab_pin.sym} 1880 70 0 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l50 lab=vdd}
+T {MPT: half of MD, 10 uA into MTD} 1900 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 320 0 0 {name=MTD W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 290 0 0 {name=l51 lab=tail_gate}
+C {devices/lab_pin.sym} 1840 320 0 0 {name=l52 lab=tail_gate}
+C {devices/lab_pin.sym} 1880 350 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 1880 320 0 0 {name=l54 lab=vss}
+T {MTD: tail diode, one 4 um finger of MT at 10 uA} 1900 360 0 0 0.2 0.2 {}

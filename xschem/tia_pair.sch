@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
 T {M1: 20 mS at 1.3 mA, L=0.2 for output resistance} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=MB W=64 L=0.5 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=MB W=128 L=0.5 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l8 lab=vdd}
-T {MB: 64 pbias units carry most of the M1 current} 700 40 0 0 0.2 0.2 {}
+T {MB: 64 pbias units of 2 um carry most of the M1 current} 700 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 0 {name=ML W=16 L=0.35 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l10 lab=inductor_gate}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l22 lab=ref_in}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l24 lab=vss}
 T {M1R: quarter of M1} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 300 0 0 {name=MBR W=16 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 300 0 0 {name=MBR W=32 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 330 0 0 {name=l25 lab=ref_out}
 C {devices/lab_pin.sym} 640 300 0 0 {name=l26 lab=pbias}
 C {devices/lab_pin.sym} 680 270 0 0 {name=l27 lab=vdd}
@@ -91,7 +91,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 600 0 0 {name=CXR W=3 L=3 MF=1 model=cap_
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l48 lab=replica_gate}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l49 lab=ref_out}
 T {CXR: quarter of CX} 1060 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 600 0 0 {name=CD W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 600 0 0 {name=CD1 W=15.75 L=15.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l50 lab=ref_in}
 C {devices/lab_pin.sym} 1380 630 0 0 {name=l51 lab=vss}
-T {CD: 2 pF photodiode dummy} 1420 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 600 0 0 {name=CD2 W=15.75 L=15.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 570 0 0 {name=l52 lab=ref_in}
+C {devices/lab_pin.sym} 1580 630 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 600 0 0 {name=CD3 W=15.75 L=15.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 570 0 0 {name=l54 lab=ref_in}
+C {devices/lab_pin.sym} 1780 630 0 0 {name=l55 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 600 0 0 {name=CD4 W=15.75 L=15.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 570 0 0 {name=l56 lab=ref_in}
+C {devices/lab_pin.sym} 1980 630 0 0 {name=l57 lab=vss}
+T {CD1 to CD4: 2 pF photodiode dummy as four equal MIM units, since the kit draws none over 30 um a side} 1420 660 0 0 0.2 0.2 {}
