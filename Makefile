@@ -1,13 +1,13 @@
 # Ortiva build and checks
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := tia_pair bias threshold dac la_input la_stage out_buffer strongarm
+CELLS := tia_pair bias threshold dac la_input la_stage out_buffer strongarm done_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := build/stimuli/prbs_light.sp build/stimuli/prbs_low_light.sp
+STIMULI := build/stimuli/prbs_light.sp build/stimuli/prbs_low_light.sp build/stimuli/powerup_light.sp
 PYTHON ?= python3
 CONFIG := signoff/ortiva.toml
 
-.PHONY: all build netlists stimuli prbs pytest signoff test clean
+.PHONY: all build netlists stimuli prbs pytest signoff test clean crossings
 
 all: prbs
 
@@ -47,3 +47,7 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# Run the short benches at the crossings, outside CI (recorded in doc/crossings.rst)
+crossings: build
+	signoff run crossings/ortiva_crossings.toml

@@ -52,9 +52,16 @@ setplot const
 let code = 0
 let bit = 5
 
-* Measure the untrimmed offset at code 32 with the threshold on
+* Measure the untrimmed offset at code 32 with the threshold on: a 1 uA
+* bracket, then 0.05 uA steps across it
 alter vbusy dc = 0
-dc iphoto 0 16u 0.1u
+dc iphoto 0 16u 1u
+meas dc trip_coarse when v(limit_p)=v(limit_n) cross=1
+set last = $curplot
+setplot const
+let low = floor({$last}.trip_coarse / 1u) * 1u
+let high = low + 1u
+dc iphoto $&low $&high 0.05u
 meas dc trip_untrimmed when v(limit_p)=v(limit_n) cross=1
 set last = $curplot
 setplot const
@@ -96,11 +103,17 @@ alter vcode1 dc = level * (floor(code/2) - 2*floor(code/4))
 alter vcode0 dc = level * (code - 2*floor(code/2))
 print code
 
-* Sweep the photocurrent through the threshold at the found code
-* (4 uA either side of the 7.9 uA threshold: a trim that leaves more finds no
-* crossing, and the run fails)
+* Sweep the photocurrent through the threshold at the found code, a 1 uA
+* bracket within 4 uA of the 7.9 uA threshold, then 0.05 uA steps across it
+* (a trim that leaves more finds no crossing, and the run fails)
 alter vbusy dc = 0
-dc iphoto 3.9u 11.9u 0.1u
+dc iphoto 3.9u 11.9u 1u
+meas dc trip_coarse when v(limit_p)=v(limit_n) cross=1
+set last = $curplot
+setplot const
+let low = 3.9u + floor(({$last}.trip_coarse - 3.9u) / 1u) * 1u
+let high = low + 1u
+dc iphoto $&low $&high 0.05u
 meas dc trip_trimmed when v(limit_p)=v(limit_n) cross=1
 set last = $curplot
 setplot const

@@ -2,6 +2,7 @@
 
 .param ith_current=7.9u
 .include $ROOT/benches/include/receiver_rig.sp
+vsupply vdd 0 {vdd}
 
 * Light in watts and dark offset current, from ortiva/schedule.py
 .include $ROOT/build/stimuli/prbs_light.sp

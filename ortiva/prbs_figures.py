@@ -131,6 +131,11 @@ def report(name, path, threshold, out=None, err=None):
         print(f"bits = {decoded['bits']}", file=out)
         print(f"latency_ns = {decoded['latency_ns']:.4g}", file=out)
         print(f"eye_width_ns = {decoded['eye_width_ns']:.4g}", file=out)
+    if name == "powerup":
+        figures = attempt("cal_cycles", lambda: run.calibration(1))
+        if figures is not None:
+            print(f"cal_cycles = {figures['cycles']}", file=out)
+            print(f"code = {figures['code']}", file=out)
     if name != "prbs":
         return 0
 
@@ -176,7 +181,7 @@ def report(name, path, threshold, out=None, err=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ortiva.prbs_figures",
                                      description="Figures of a whole-receiver PRBS run.")
-    parser.add_argument("name", choices=["prbs", "prbs_low"], help="bench and schedule")
+    parser.add_argument("name", choices=["prbs", "prbs_low", "powerup"], help="bench and schedule")
     parser.add_argument("file", help="wrdata file (looked up in $SIGNOFF_DIR if not found here)")
     parser.add_argument("--threshold", type=float, help="logic threshold in V (default: SIGNOFF_VDD/2)")
     arguments = parser.parse_args(argv)

@@ -4,11 +4,9 @@ import argparse
 import sys
 from dataclasses import dataclass, field
 
-from ortiva.prbs import prbs7
+from ortiva.prbs import BIT_PERIOD, EDGE_TIME, edge_corners, prbs7
 
 RESPONSIVITY = 0.8        # A/W
-EDGE = 200e-12            # light edges
-BIT_PERIOD = 4e-9         # 250 Mb/s
 CLOCK_PERIOD = 100e-9
 
 
@@ -44,13 +42,15 @@ def schedule(name):
             releases=[231e-9, 2631e-9, 4631e-9, 5231e-9],
             offsets=[(0.0, 3.3e-6), (5100e-9, -5.3e-6)],
             end=6900e-9)
+    if name == "powerup":
+        return Schedule(segments=[Segment(3900e-9, sequence[:32], 15.8e-6)], releases=[2000e-9], offsets=[(0.0, 3.3e-6)], end=4100e-9)
     if name == "prbs_low":
         return Schedule(segments=[Segment(1900e-9, sequence, 8e-6)], releases=[231e-9], offsets=[(0.0, 3.3e-6)], end=2450e-9)
     raise ValueError(f"no schedule named {name!r}")
 
 
 def light_points(plan):
-    """PWL corners of the optical power in watts: dark between segments, 200 ps edges."""
+    """PWL corners of the optical power in watts: dark between segments, each edge centred on its bit boundary."""
     points = [(0.0, 0.0)]
     for segment in plan.segments:
         power = segment.peak / RESPONSIVITY
@@ -58,8 +58,7 @@ def light_points(plan):
         for index, bit in enumerate(list(segment.bits) + [0]):
             target = power if bit else 0.0
             if target != level:
-                edge = segment.start + index * BIT_PERIOD
-                points += [(edge, level), (edge + EDGE, target)]
+                points += edge_corners(segment.start + index * BIT_PERIOD, level, target, EDGE_TIME)
                 level = target
     return points
 

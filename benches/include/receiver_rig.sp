@@ -5,8 +5,7 @@
 .include $ROOT/netlist/cal_fsm_cosim.spice
 .include $ROOT/netlist/ortiva.spice
 
-* Supply
-vsupply vdd 0 {vdd}
+* Ground; each deck brings its own supply
 vground vss 0 0
 
 * Photodiode: 0.8 A/W across 2 pF, 100 Ohm in series

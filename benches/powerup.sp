@@ -1,0 +1,23 @@
+* Ortiva power-up: supply ramp from zero, reset release, calibration and a 32-bit segment
+
+.param ith_current=7.9u
+.include $ROOT/benches/include/receiver_rig.sp
+
+* Supply ramps from 0 in 1 us
+vsupply vdd 0 PWL(0 0 1u {vdd})
+
+* Light in watts and dark offset current, from ortiva/schedule.py
+.include $ROOT/build/stimuli/powerup_light.sp
+
+* Reset held low through 50 Ohm until 2 us
+vreset reset_source 0 PWL(0 0 2000n 0 2001n {vdd})
+
+.control
+* Start every node at 0 V: uic skips the operating point
+save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+tran 50p 4100n 0 0.5n uic
+set wr_singlescale
+set wr_vecnames
+wrdata prbs_tran.txt v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+.endc
+.end
