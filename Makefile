@@ -7,7 +7,7 @@ STIMULI := build/stimuli/prbs_light.sp build/stimuli/prbs_low_light.sp build/sti
 PYTHON ?= python3
 CONFIG := signoff/ortiva.toml
 
-.PHONY: all build netlists stimuli prbs pytest signoff test clean crossings
+.PHONY: all build netlists stimuli prbs pytest signoff test clean crossings inductor-sweep
 
 all: prbs
 
@@ -51,3 +51,7 @@ clean:
 # Run the short benches at the crossings, outside CI (recorded in doc/crossings.rst)
 crossings: build
 	signoff run crossings/ortiva_crossings.toml
+
+# Sweep the active inductor's R_g and C_x with the tia bench (design time)
+inductor-sweep: netlists
+	bash benches/blocks/inductor_sweep.sh

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut of the receiver, with its cause and its fix. Figures are from the schematic, in the bench named, at the corner named.
+Each failure met while building the receiver, with its cause and its fix. Figures are from the schematic, in the bench named, at the corner named, unless a layout is named.
 
 TIA
 ---
@@ -26,8 +26,16 @@ Droop measured past the -3 dB point
    Cause: the droop search ran to the end of the sweep and read the roll-off as droop.
    Fix: ``ortiva.bandwidth`` looks for droop only below the -3 dB frequency.
 
+pbias sink 26.8 mV above saturation at ss_cold
+   Cause: the pbias diode MPD was one 1 um unit at 20 uA, so its V_SG reached 1.54 V at ss_cold and left the NMOS that feeds it (MNP) 174 mV of V_DS.
+   Fix: MPD is one 2 um unit at the same current, and MB, MBR, MBC and the DAC's source MS are doubled in width to keep their currents. ``headroom`` on the schematic, ``signoff sim`` of 2026-12-22, reads 143.9 mV on MNP at ss_cold and 293.7 mV at typical.
+
 Limiter and comparator
 ----------------------
+
+la_input tail 50.7 mV above saturation at ff, 85 C, 1.71 V
+   Cause: the tail MT took its gate from nbias, whose overdrive grows with temperature (V_DSAT about 206 mV at that crossing), while the follower and pair V_GS fall at the fast hot corner and pull the tail node down to 257 mV.
+   Fix: MT takes its gate from a local diode MTD at a quarter of nbias's current density, fed 10 uA from the follower mirror by MPT, and MT is 30 fingers of MTD at L = 0.5 um. ``headroom`` on the schematic at that crossing, ``signoff sim`` of 2026-12-22, reads 143.0 mV.
 
 Model errors with folded nfets
    Cause: in the limiter cells, ``sky130_fd_pr__nfet_01v8`` instances with W = 4 and nf = 2 stopped ngspice with the model's "Dsub negative" and "Pclm" errors.
