@@ -17,9 +17,17 @@ GROUPS = {
         "mb": r"mb_u\d+",
         "mbr": r"mbr_u\d+",
     },
+    "dac": {
+        "core": r"sink\d_c[1-8]_r[1-8]|dummy_c[1-8]_r[1-8]",
+        **{f"bit{bit}": rf"sink{bit}_c\d+_r\d+" for bit in range(1, 6)},
+        # A single unit can't sit on the centre of an even array: bit 0 is
+        # judged with the core dummy placed opposite it
+        "bit0": r"sink0_c\d+_r\d+|dummy_c[1-8]_r[1-8]",
+    },
 }
 MATCHED = {
     "tia_pair": [("m1", "m1r"), ("mb", "mbr")],
+    "dac": [("core", f"bit{bit}") for bit in range(6)],
 }
 
 # One Magic unit at magscale 1 2 is 5 nm; centroids must agree within 10 nm
