@@ -52,29 +52,55 @@ setplot const
 let code = 0
 let bit = 5
 
-* Measure the untrimmed offset at code 32 with the threshold on: a 1 uA
-* bracket, then 0.05 uA steps across it
+* Find the untrimmed trip point at code 32 with the threshold on, by
+* bisection: every DC point here costs a gmin-stepped solve of about a
+* second, and halving 16 uA down to 0.02 uA takes ten of them
 alter vbusy dc = 0
-dc iphoto 0 16u 1u
-meas dc trip_coarse when v(limit_p)=v(limit_n) cross=1
+setplot const
+let low = 0
+let high = 16u
+alter iphoto dc = low
+op
+let side = v(limit_p) gt v(limit_n)
 set last = $curplot
 setplot const
-let low = floor({$last}.trip_coarse / 1u) * 1u
-let high = low + 1u
-dc iphoto $&low $&high 0.05u
-meas dc trip_untrimmed when v(limit_p)=v(limit_n) cross=1
+let low_side = {$last}.side
+alter iphoto dc = high
+op
+let side = v(limit_p) gt v(limit_n)
 set last = $curplot
 setplot const
-let trip_untrimmed = {$last}.trip_untrimmed
+let crossed = {$last}.side ne low_side
+while high - low gt 0.02u
+  setplot const
+  let middle = (low + high) / 2
+  alter iphoto dc = middle
+  op
+  let side = v(limit_p) gt v(limit_n)
+  set last = $curplot
+  setplot const
+  let this_side = {$last}.side
+  if this_side eq low_side
+    let low = middle
+  else
+    let high = middle
+  end
+end
+setplot const
+let trip_untrimmed = (low + high) / 2
 op
 let ith_now = i(vth_sense)
 set last = $curplot
 setplot const
 let ith_current = {$last}.ith_now
+let untrimmed_crossed = crossed
 let untrimmed_ua = (trip_untrimmed - ith_current) * 1e6
-print untrimmed_ua
+if untrimmed_crossed
+  print untrimmed_ua
+end
 
 * Search the code from the MSB with the photodiode dark and the threshold away
+alter iphoto dc = 0
 alter vbusy dc = level
 while bit >= 0
   setplot const
@@ -103,22 +129,44 @@ alter vcode1 dc = level * (floor(code/2) - 2*floor(code/4))
 alter vcode0 dc = level * (code - 2*floor(code/2))
 print code
 
-* Sweep the photocurrent through the threshold at the found code, a 1 uA
-* bracket within 4 uA of the 7.9 uA threshold, then 0.05 uA steps across it
-* (a trim that leaves more finds no crossing, and the run fails)
+* Find the trip point at the found code within 4 uA of the 7.9 uA threshold
+* (a trim that leaves more finds no crossing, and residual_ua is not printed)
 alter vbusy dc = 0
-dc iphoto 3.9u 11.9u 1u
-meas dc trip_coarse when v(limit_p)=v(limit_n) cross=1
+setplot const
+let low = 3.9u
+let high = 11.9u
+alter iphoto dc = low
+op
+let side = v(limit_p) gt v(limit_n)
 set last = $curplot
 setplot const
-let low = 3.9u + floor(({$last}.trip_coarse - 3.9u) / 1u) * 1u
-let high = low + 1u
-dc iphoto $&low $&high 0.05u
-meas dc trip_trimmed when v(limit_p)=v(limit_n) cross=1
+let low_side = {$last}.side
+alter iphoto dc = high
+op
+let side = v(limit_p) gt v(limit_n)
 set last = $curplot
 setplot const
-let trip_trimmed = {$last}.trip_trimmed
+let crossed = {$last}.side ne low_side
+while high - low gt 0.02u
+  setplot const
+  let middle = (low + high) / 2
+  alter iphoto dc = middle
+  op
+  let side = v(limit_p) gt v(limit_n)
+  set last = $curplot
+  setplot const
+  let this_side = {$last}.side
+  if this_side eq low_side
+    let low = middle
+  else
+    let high = middle
+  end
+end
+setplot const
+let trip_trimmed = (low + high) / 2
 let residual_ua = abs(trip_trimmed - ith_current) * 1e6
-print residual_ua
+if crossed
+  print residual_ua
+end
 .endc
 .end
