@@ -7,11 +7,11 @@ STIMULI := build/stimuli/prbs_light.sp build/stimuli/prbs_low_light.sp build/sti
 PYTHON ?= python3
 CONFIG := signoff/ortiva.toml
 
-.PHONY: all build netlists stimuli prbs pytest signoff test clean crossings inductor-sweep
+.PHONY: all build netlists stimuli prbs pytest signoff test clean crossings inductor-sweep layout-png
 
 all: prbs
 
-build: netlists stimuli build/rtl/cal_fsm.vvp
+build: netlists stimuli build/rtl/cal_fsm.vvp layout
 
 include mk/logic.mk
 include mk/layout.mk
@@ -37,10 +37,11 @@ prbs: build
 	signoff sim $(CONFIG) prbs --corner tt
 
 # Run the unit tests, then the whole sign-off
-pytest:
+pytest: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	for cell in $(LAYOUTS); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 
 test: pytest signoff
@@ -55,3 +56,7 @@ crossings: build
 # Sweep the active inductor's R_g and C_x with the tia bench (design time)
 inductor-sweep: netlists
 	bash benches/blocks/inductor_sweep.sh
+
+# Draw the PNG views of the drawn cells in doc/
+layout-png: layout
+	$(PYTHON) layout/plot_layouts.py

@@ -77,3 +77,63 @@ The plan of the receiver was reviewed before any design work by reviewers who ha
      - serious
      - ``noise`` takes its output at the limiter's differential output with the photocurrent set to balance the limiter, and refers it to the photocurrent.
      - ``noise`` at every corner
+
+Review of the drawn core
+------------------------
+
+The plan's sections on corners, the drawn core, and the model and logic were reviewed once more before any layout, by one reviewer who had only the specification, the plan, the first review, the tool notes and the receiver as built on the schematic. The reviewer worked by reading and hand calculation with the kit's Magic generators and the sign-off tool's help, without simulation. The plan carries each fix, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - ``headroom`` read its margins from device names inside the cells. Extraction renumbers devices and splits them per finger, so the names vanish and the met headroom rows lose their figures at the first layout.
+     - serious
+     - ``headroom`` is a command bench (``ortiva.headroom``) that finds each device in ``$SIGNOFF_NETLIST`` by its gate and channel nets, takes a device's worst finger, and skips devices whose terminals share one net.
+     - ``headroom`` at every corner on the extracted core, and ``tests/test_headroom.py`` on the small netlist ``tests/cases/headroom_cells.spice``
+   * - L2
+     - With the drawn cells extracted a ``cal`` sample would take about three minutes of CPU against a one-minute budget.
+     - serious
+     - ``cal`` takes fewer DC points, with a budget of 2 minutes a sample on the extracted core. In this project the trip points are found by bisection of single operating points to 0.02 uA (ten points across 16 uA), because each DC point costs a gmin-stepped solve of about a second whether swept or not.
+     - The CPU table in the README, and CI's wall time
+   * - L3
+     - The ``model`` bench refits every block from the same netlists, so a circuit slip moves the model and the transistors together and the second circuit fault fails no row.
+     - serious
+     - The model prints its own chain bandwidth under an own row of at least 180 MHz, and the second circuit fault aims at it.
+     - Not built yet: the model, its bench and the second circuit fault stand in ``signoff/pending``
+   * - L4
+     - C_D was one 31.5 um MIM square, which the kit's generator clamps to 30 um with only a message, and LVS compares w and l within 1 %.
+     - serious
+     - C_D is four 15.75 um units in the schematic and the layout.
+     - LVS of tia_pair in ``signoff run signoff/tia_pair.toml``, and replica_zt_ratio in ``tia``
+   * - l1
+     - The kit's mismatch model has no position, so no offset row can show a common-centroid placement.
+     - minor
+     - An own test reads the built layouts and checks that the gate centroids coincide: the main and replica units of the M1 and MB rows, and each DAC bit against the array's centre. The la_input pair's own rows are its gain and bandwidth.
+     - ``tests/test_centroids.py``, with the planted misplacement ``tests/faults/tia_pair_replica_slot.patch``, which it must catch
+   * - l2
+     - Dropping every wire estimate of a drawn cell would also drop the estimates of the wires between cells.
+     - minor
+     - Only estimates of wiring inside a drawn cell leave. The netlist levels held none, so every estimate in ``netlist/frontend.spice`` and ``netlist/limiter.spice`` stands for a wire between cells and stays.
+     - A reading of ``netlist/*.spice`` for this change
+   * - l3
+     - The own ``headroom`` row was held at 0 mV, so 26.8 mV at ss_cold passed.
+     - minor
+     - The own row holds 100 mV. The pbias diode runs at half its former density and la_input's tail has its own low-overdrive diode.
+     - ``headroom`` at every corner, and at the crossings (``make crossings``, recorded in ``doc/crossings.rst``)
+   * - l4
+     - LVS drops a dummy only when its terminals share one net, so a dummy with its gate on a bias line shows as an extra device.
+     - minor
+     - Every dummy of the three drawn cells has its terminals on one net.
+     - LVS of each drawn cell
+   * - l5
+     - With the threshold on and no light the limiter is saturated, so a chain bandwidth taken there means nothing.
+     - minor
+     - The model bench takes the chain bandwidth with the limiter balanced at its trip point.
+     - Not built yet: the ``model`` bench stands in ``signoff/pending``

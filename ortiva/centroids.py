@@ -17,6 +17,12 @@ GROUPS = {
         "mb": r"mb_u\d+",
         "mbr": r"mbr_u\d+",
     },
+    "la_input": {
+        "mp1": r"mp1_\d+",
+        "mp2": r"mp2_\d+",
+        "mcp": r"mcp_\d+",
+        "mcn": r"mcn_\d+",
+    },
     "dac": {
         "core": r"sink\d_c[1-8]_r[1-8]|dummy_c[1-8]_r[1-8]",
         **{f"bit{bit}": rf"sink{bit}_c\d+_r\d+" for bit in range(1, 6)},
@@ -27,6 +33,7 @@ GROUPS = {
 }
 MATCHED = {
     "tia_pair": [("m1", "m1r"), ("mb", "mbr")],
+    "la_input": [("mp1", "mp2"), ("mcp", "mcn")],
     "dac": [("core", f"bit{bit}") for bit in range(6)],
 }
 

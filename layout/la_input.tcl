@@ -1,0 +1,377 @@
+# la_input layout
+
+# Paint helpers, all coordinates in um
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Place a via of the smallest size, with metal pads for the two-sided enclosures
+proc via {layer x y {direction v}} {
+    if {$layer eq "via1"} {
+        if {$direction eq "v"} {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.215}] [expr {$x + 0.13}] [expr {$y + 0.215}]
+        } else {
+            rect metal1 [expr {$x - 0.215}] [expr {$y - 0.13}] [expr {$x + 0.215}] [expr {$y + 0.13}]
+        }
+        rect metal2 [expr {$x - 0.215}] [expr {$y - 0.13}] [expr {$x + 0.215}] [expr {$y + 0.13}]
+        set half 0.13
+    } else {
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+        rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+        set half 0.14
+    }
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Generate a kit device once per parameter set, then place it by its origin
+set generated [dict create]
+proc device {name generator x y orientation args} {
+    global generated
+    set key [list $generator {*}$args]
+    if {![dict exists $generated $key]} {
+        box 0 0 0 0
+        magic::gencell sky130::$generator pattern_$name {*}$args
+        dict set generated $key [instance list celldef pattern_$name]
+        select cell pattern_$name
+        delete
+    }
+    box position [um $x] [um $y]
+    set instance [getcell [dict get $generated $key] $orientation child 0 0]
+    select cell $instance
+    identify $name
+    select clear
+}
+
+proc label_port {name layer x y index} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $index
+}
+
+if {[catch {
+    load la_input
+    select top cell
+
+    # Rows
+    set pair_y 7.0
+    set pmos_y 28.0
+    set follower_x 10.5
+    set follower_y 17.0
+    set load_y 17.0
+    set bias_x 27.5
+    set bias_y 20.5
+    set sink_x 34.0
+
+    # Pair units, ABBA ABBA with a dummy at each end
+    set pair_order {dummy a b b a a b b a dummy}
+    set counts {a 0 b 0}
+    set pair_units {}
+    for {set i 0} {$i < 10} {incr i} {
+        set kind [lindex $pair_order $i]
+        set x [expr {($i - 4.5) * 2.0}]
+        if {$kind eq "dummy"} {
+            set name [expr {$i == 0 ? "pair_dummy_left" : "pair_dummy_right"}]
+        } else {
+            dict incr counts $kind
+            set name [expr {$kind eq "a" ? "mp1" : "mp2"}]_[dict get $counts $kind]
+        }
+        device $name sky130_fd_pr__nfet_01v8_lvt $x $pair_y 0 w 2 l 0.25 nf 2 guard 0
+        lappend pair_units [list $kind $x]
+    }
+
+    # Tail with its diode as the last finger
+    device mt_mtd sky130_fd_pr__nfet_01v8 0.395 0 0 w 4 l 0.5 nf 31 guard 0
+
+    # Followers, mirrored about the axis
+    device mfp sky130_fd_pr__pfet_01v8_lvt [expr {-$follower_x}] $follower_y 0 w 10 l 0.45 nf 12 guard 0 viasrc +30 viadrn -30
+    device mfn sky130_fd_pr__pfet_01v8_lvt $follower_x $follower_y h w 10 l 0.45 nf 12 guard 0 viasrc +30 viadrn -30
+
+    # Load resistors between two dummy strips
+    device loads sky130_fd_pr__res_high_po_1p41 0 $load_y 0 l 8 nx 4 guard 0
+
+    # Current sources interdigitated about the diode
+    set pmos_order {a b b a d a b b a}
+    set counts {a 0 b 0}
+    for {set j 0} {$j < 9} {incr j} {
+        set kind [lindex $pmos_order $j]
+        set x [expr {($j - 4) * 11.0}]
+        if {$kind eq "d"} {
+            device md sky130_fd_pr__pfet_01v8 $x $pmos_y 0 w 4 l 1 nf 8 guard 0 topc 0
+        } else {
+            dict incr counts $kind
+            set name [expr {$kind eq "a" ? "mcp" : "mcn"}]_[dict get $counts $kind]
+            device $name sky130_fd_pr__pfet_01v8 $x $pmos_y 0 w 5 l 1 nf 8 guard 0 topc 0 viasrc +60 viadrn -30
+        }
+    }
+
+    # Tail mirror source and the pgate sinks
+    device mpt sky130_fd_pr__pfet_01v8 $bias_x $bias_y 0 w 4 l 1 nf 4 guard 1
+    device ms1_ms2 sky130_fd_pr__nfet_01v8 $sink_x $bias_y 0 w 2 l 1 nf 2 guard 1
+
+    # Pair drains, sources and gates
+    set outp_y [expr {$pair_y + 0.7}]
+    set outn_y [expr {$pair_y - 0.7}]
+    rect metal2 -7.3 [expr {$outp_y - 0.15}] 7.3 [expr {$outp_y + 0.15}]
+    rect metal2 -7.8 [expr {$pair_y - 0.15}] 7.8 [expr {$pair_y + 0.15}]
+    rect metal2 -7.3 [expr {$outn_y - 0.15}] 7.3 [expr {$outn_y + 0.15}]
+    set top_near [expr {$pair_y + 1.75}]
+    set top_far [expr {$pair_y + 2.95}]
+    set bottom_near [expr {$pair_y - 1.75}]
+    set bottom_far [expr {$pair_y - 2.95}]
+    foreach track [list $top_near $bottom_far] {
+        rect metal2 [expr {-$follower_x - 0.4}] [expr {$track - 0.2}] 7.5 [expr {$track + 0.2}]
+    }
+    foreach track [list $top_far $bottom_near] {
+        rect metal2 -7.5 [expr {$track - 0.2}] [expr {$follower_x + 0.4}] [expr {$track + 0.2}]
+    }
+    foreach unit $pair_units {
+        lassign $unit kind x
+        if {$kind eq "dummy"} {
+            continue
+        }
+        # MP1 (a) takes shiftp near the top, MP2 (b) takes shiftn near the bottom
+        if {$kind eq "a"} {
+            set drain_y $outn_y
+            set top_track $top_near
+            set bottom_track $bottom_far
+        } else {
+            set drain_y $outp_y
+            set top_track $top_far
+            set bottom_track $bottom_near
+        }
+        via via1 $x $drain_y
+        via via1 [expr {$x - 0.54}] $pair_y
+        via via1 [expr {$x + 0.54}] $pair_y
+        rect metal1 [expr {$x + 0.125}] [expr {$pair_y + 1.16}] [expr {$x + 0.415}] $top_track
+        via via1 [expr {$x + 0.27}] $top_track
+        rect metal1 [expr {$x - 0.415}] $bottom_track [expr {$x - 0.125}] [expr {$pair_y - 1.16}]
+        via via1 [expr {$x - 0.27}] $bottom_track
+    }
+
+    # Short the dummies and tie them to the vss frame
+    foreach side {-1 1} {
+        set x [expr {$side * 9.0}]
+        rect metal1 [expr {$x - 0.655}] [expr {$pair_y - 1.39}] [expr {$x + 0.655}] [expr {$pair_y + 1.39}]
+        rect metal1 [expr {min($x, $side * 14.0)}] [expr {$pair_y - 0.3}] [expr {max($x, $side * 14.0)}] [expr {$pair_y + 0.3}]
+    }
+
+    # Join each gate's top and bottom tracks and carry it to its follower and current sources
+    foreach {side top bottom pmos_bus} [list -1 $top_near $bottom_far 0.45 1 $top_far $bottom_near -1.85] {
+        set x [expr {$side * $follower_x}]
+        rect metal3 [expr {$x - 0.3}] [expr {$bottom - 0.3}] [expr {$x + 0.3}] [expr {$pmos_y + $pmos_bus + 0.3}]
+        via via2 $x $top
+        via via2 $x $bottom
+        via via2 $x [expr {$follower_y + 3.35}]
+        via via2 $x [expr {$pmos_y + $pmos_bus}]
+    }
+
+    # Tail from the pair down to MT
+    foreach x {-3.0 3.0} {
+        rect metal3 [expr {$x - 0.3}] 0.9 [expr {$x + 0.3}] [expr {$pair_y + 0.3}]
+        via via2 $x $pair_y
+        via via2 $x 1.2
+    }
+
+    # MT drains to tail, sources to vss, the last strip is MTD's drain
+    rect metal2 -11.95 0.3 11.95 1.5
+    rect metal2 -14.4 -1.5 14.4 -0.3
+    for {set strip 0} {$strip <= 30} {incr strip} {
+        set x [expr {($strip - 15) * 0.79}]
+        if {$strip % 2} {
+            via via1 $x 0.75
+        } else {
+            via via1 $x -0.9
+        }
+    }
+    rect metal1 -11.655 2.16 12.755 2.6
+    rect metal1 12.525 1.9 12.755 2.6
+    via via1 12.4 2.42
+    via via1 -14.0 -0.9
+    via via1 14.0 -0.9
+
+    # tail_gate to MPT
+    rect metal2 12.2 2.2 23.8 2.65
+    via via2 23.5 2.42
+    rect metal3 23.2 2.12 23.8 19.85
+    via via2 23.5 [expr {$bias_y - 0.95}]
+
+    # Substrate ties: bottom rail and two frame columns
+    rect psd -18.4 -4.0 18.4 -3.4
+    rect psc -18.2 -3.785 18.2 -3.615
+    rect locali -18.3 -3.87 18.3 -3.53
+    rect mcon -18.1 -3.785 18.1 -3.615
+    rect metal1 -18.4 -4.3 18.4 -3.1
+    foreach x {-14.0 14.0} {
+        rect psd [expr {$x - 0.25}] -4.0 [expr {$x + 0.25}] 9.5
+        rect psc [expr {$x - 0.085}] -3.8 [expr {$x + 0.085}] 9.3
+        rect locali [expr {$x - 0.17}] -3.87 [expr {$x + 0.17}] 9.38
+        rect mcon [expr {$x - 0.085}] -3.8 [expr {$x + 0.085}] 9.3
+        rect metal1 [expr {$x - 0.4}] -4.3 [expr {$x + 0.4}] 9.5
+    }
+
+    # Followers: sources and n-well to shift, drains to vss, gates to the input
+    foreach {side port index} {-1 inp 1 1 inn 2} {
+        set xf [expr {$side * $follower_x}]
+        for {set strip 0} {$strip <= 12} {incr strip} {
+            set x [expr {$xf + ($strip - 6) * 0.74}]
+            if {$strip % 2} {
+                via via1 $x [expr {$follower_y - 4.2}]
+                via via1 $x [expr {$follower_y - 2.5}]
+            } else {
+                via via1 $x [expr {$follower_y + 2.5}]
+                via via1 $x [expr {$follower_y + 4.2}]
+            }
+        }
+        rect metal2 [expr {$xf - 4.6}] [expr {$follower_y + 2.15}] [expr {$xf + 4.6}] [expr {$follower_y + 4.55}]
+        set rail_x [expr {$side * 18.3}]
+        rect metal2 [expr {min($xf - 4.6 * $side, $rail_x)}] [expr {$follower_y - 4.55}] \
+            [expr {max($xf - 4.6 * $side, $rail_x)}] [expr {$follower_y - 2.15}]
+
+        # Tie the n-well to the outer source strip through a short tap
+        set y $follower_y
+        set tap_inner [expr {$xf + $side * 4.855}]
+        set tap_outer [expr {$xf + $side * 5.255}]
+        set tap [expr {$xf + $side * 5.055}]
+        rect nwell [expr {min($xf + $side * 4.6, $xf + $side * 5.435)}] [expr {$y - 1.18}] \
+            [expr {max($xf + $side * 4.6, $xf + $side * 5.435)}] [expr {$y + 1.18}]
+        rect nsd [expr {min($tap_inner, $tap_outer)}] [expr {$y - 1.0}] [expr {max($tap_inner, $tap_outer)}] [expr {$y + 1.0}]
+        rect nsc [expr {$tap - 0.085}] [expr {$y - 0.8}] [expr {$tap + 0.085}] [expr {$y + 0.8}]
+        rect locali [expr {$tap - 0.115}] [expr {$y - 0.88}] [expr {$tap + 0.115}] [expr {$y + 0.88}]
+        rect locali [expr {min($tap, $xf + $side * 4.4)}] [expr {$y - 0.3}] [expr {max($tap, $xf + $side * 4.4)}] [expr {$y + 0.3}]
+        rect metal1 [expr {$xf - 4.275}] [expr {$follower_y + 5.205}] [expr {$xf + 4.275}] [expr {$follower_y + 5.435}]
+        rect metal1 [expr {$xf - 4.275}] [expr {$follower_y - 5.435}] [expr {$xf + 4.275}] [expr {$follower_y - 5.205}]
+        set gate_x [expr {$xf + $side * 4.0}]
+        set port_x [expr {$side * 21.0}]
+        foreach y [list [expr {$follower_y + 5.32}] [expr {$follower_y - 5.32}]] {
+            via via1 $gate_x $y h
+            rect metal2 [expr {min($gate_x, $port_x)}] [expr {$y - 0.175}] [expr {max($gate_x, $port_x)}] [expr {$y + 0.175}]
+        }
+        rect metal2 [expr {$port_x - 0.4}] [expr {$follower_y - 5.5}] [expr {$port_x + 0.4}] [expr {$follower_y + 5.5}]
+        label_port $port metal2 $port_x $follower_y $index
+    }
+
+    # Follower drains down to the vss rail
+    foreach x {-18.0 18.0} {
+        rect metal3 [expr {$x - 0.3}] -4.3 [expr {$x + 0.3}] [expr {$follower_y - 3.0}]
+        via via2 $x [expr {$follower_y - 3.35}]
+        rect metal2 [expr {$x - 0.4}] -4.3 [expr {$x + 0.4}] -3.1
+        via via2 $x -3.4
+        via via1 $x -4.0
+    }
+
+    # Resistor ends: dummies shorted to vdd, loads to the pair drains
+    set bottom_head [expr {$load_y - 6.05}]
+    set top_head [expr {$load_y + 6.05}]
+    rect metal1 -3.49 [expr {$top_head - 1.25}] 3.49 $top_head
+    foreach x {-2.835 2.835} {
+        rect metal1 [expr {$x - 0.655}] $bottom_head [expr {$x + 0.655}] $top_head
+    }
+    foreach {x drain_y port index} [list -0.945 $outn_y outn 4 0.945 $outp_y outp 3] {
+        via via1 $x [expr {$bottom_head + 0.35}]
+        rect metal2 [expr {$x - 0.35}] [expr {$bottom_head + 0.05}] [expr {$x + 0.35}] [expr {$bottom_head + 1.25}]
+        via via2 $x [expr {$bottom_head + 0.95}]
+        rect metal3 [expr {$x - 0.3}] [expr {$drain_y - 0.3}] [expr {$x + 0.3}] [expr {$bottom_head + 1.25}]
+        rect metal3 [expr {min($x, 0.0) - 0.3}] [expr {$drain_y - 0.3}] [expr {max($x, 0.0) + 0.3}] [expr {$drain_y + 0.3}]
+        via via2 0.0 $drain_y
+        label_port $port metal3 $x [expr {$pair_y + 3.5}] $index
+    }
+
+    # Current source rows: drains to shift buses, sources up to vdd, gates on pgate
+    set shiftp_bus [expr {$pmos_y + 0.45}]
+    set shiftn_bus [expr {$pmos_y - 1.85}]
+    rect metal2 -48.1 [expr {$shiftp_bus - 0.2}] 48.1 [expr {$shiftp_bus + 0.2}]
+    rect metal2 -48.1 [expr {$shiftn_bus - 0.2}] 48.1 [expr {$shiftn_bus + 0.2}]
+    set rail_low [expr {$pmos_y + 3.3}]
+    for {set j 0} {$j < 9} {incr j} {
+        set kind [lindex $pmos_order $j]
+        set xu [expr {($j - 4) * 11.0}]
+        set top [expr {$kind eq "d" ? $pmos_y + 2.18 : $pmos_y + 2.68}]
+        for {set strip 0} {$strip <= 8} {incr strip} {
+            set x [expr {$xu + ($strip - 4) * 1.29}]
+            if {$strip % 2 == 0} {
+                rect metal1 [expr {$x - 0.115}] [expr {$top - 0.5}] [expr {$x + 0.115}] $rail_low
+            } elseif {$kind eq "a"} {
+                via via1 $x $shiftp_bus
+            } elseif {$kind eq "b"} {
+                via via1 $x $shiftn_bus
+            } else {
+                rect metal1 [expr {$x - 0.115}] [expr {$pmos_y - 2.025}] [expr {$x + 0.115}] [expr {$pmos_y - 1.72}]
+            }
+        }
+    }
+    rect metal1 -49.3 [expr {$pmos_y - 3.1}] 49.3 [expr {$pmos_y - 2.525}]
+    rect metal1 -5.3 [expr {$pmos_y - 3.1}] 5.3 [expr {$pmos_y - 2.025}]
+
+    # N-well and its tap under the vdd rail
+    rect nwell -50.0 [expr {$pmos_y - 3.1}] 50.0 [expr {$pmos_y + 4.75}]
+    rect nsd -49.5 [expr {$pmos_y + 3.55}] 49.5 [expr {$pmos_y + 4.25}]
+    rect nsc -49.3 [expr {$pmos_y + 3.815}] 49.3 [expr {$pmos_y + 3.985}]
+    rect locali -49.4 [expr {$pmos_y + 3.73}] 49.4 [expr {$pmos_y + 4.07}]
+    rect mcon -49.2 [expr {$pmos_y + 3.815}] 49.2 [expr {$pmos_y + 3.985}]
+    rect metal1 -49.5 $rail_low 49.5 [expr {$pmos_y + 4.5}]
+
+    # vdd columns from the loads and from MPT up to the rail
+    via via1 0.0 [expr {$top_head - 0.95}]
+    rect metal2 -0.4 [expr {$top_head - 1.25}] 0.4 $top_head
+    via via2 0.0 [expr {$top_head - 0.3}]
+    foreach {x bottom} [list 0.0 [expr {$top_head - 0.6}] 28.3 [expr {$bias_y + 1.1}]] {
+        rect metal3 [expr {$x - 0.4}] $bottom [expr {$x + 0.4}] [expr {$pmos_y + 4.5}]
+        rect metal2 [expr {$x - 0.4}] $rail_low [expr {$x + 0.4}] [expr {$pmos_y + 4.5}]
+        via via1 $x [expr {$rail_low + 0.3}]
+        via via2 $x [expr {$pmos_y + 4.2}]
+    }
+
+    # MPT: sources and n-well ring to vdd, drains to tail_gate, gate to pgate
+    rect nwell [expr {$bias_x - 3.415}] [expr {$bias_y + 2.5}] [expr {$bias_x + 3.415}] [expr {$pmos_y - 2.9}]
+    rect metal2 [expr {$bias_x - 2.9}] [expr {$bias_y + 0.2}] [expr {$bias_x + 2.9}] [expr {$bias_y + 1.7}]
+    rect metal2 23.2 [expr {$bias_y - 1.7}] [expr {$bias_x + 1.7}] [expr {$bias_y - 0.2}]
+    foreach strip {0 1 2 3 4} {
+        set x [expr {$bias_x + ($strip - 2) * 1.29}]
+        if {$strip % 2} {
+            via via1 $x [expr {$bias_y - 0.95}]
+        } else {
+            via via1 $x [expr {$bias_y + 0.95}]
+        }
+    }
+    via via2 28.3 [expr {$bias_y + 1.4}]
+    rect locali [expr {$bias_x - 3.2}] [expr {$bias_y - 0.2}] [expr {$bias_x - 2.5}] [expr {$bias_y + 0.2}]
+    rect locali [expr {$bias_x + 2.5}] [expr {$bias_y - 0.2}] [expr {$bias_x + 3.2}] [expr {$bias_y + 0.2}]
+    rect metal1 [expr {$bias_x - 2.415}] [expr {$bias_y + 2.205}] [expr {$bias_x + 2.415}] [expr {$bias_y + 2.435}]
+    rect metal1 [expr {$bias_x - 0.3}] [expr {$bias_y + 2.205}] [expr {$bias_x + 0.3}] [expr {$pmos_y - 2.8}]
+
+    # MS1 and MS2: drains to pgate, gates to nbias, sources and ring to vss
+    via via1 $sink_x $bias_y
+    rect metal2 [expr {$sink_x - 0.2}] [expr {$bias_y - 0.13}] [expr {$sink_x + 0.2}] [expr {$pmos_y - 2.6}]
+    via via1 $sink_x [expr {$pmos_y - 2.85}]
+    rect locali [expr {$sink_x - 1.9}] [expr {$bias_y - 0.2}] [expr {$sink_x - 1.25}] [expr {$bias_y + 0.2}]
+    rect locali [expr {$sink_x + 1.25}] [expr {$bias_y - 0.2}] [expr {$sink_x + 1.9}] [expr {$bias_y + 0.2}]
+    rect metal1 [expr {$sink_x - 1.125}] [expr {$bias_y + 1.16}] [expr {$sink_x + 1.125}] [expr {$bias_y + 1.5}]
+    via via1 [expr {$sink_x + 0.8}] [expr {$bias_y + 1.3}] h
+    rect metal2 [expr {$sink_x + 0.6}] [expr {$bias_y + 1.1}] [expr {$sink_x + 6.0}] [expr {$bias_y + 1.5}]
+    label_port nbias metal2 [expr {$sink_x + 5.5}] [expr {$bias_y + 1.3}] 5
+    rect mcon [expr {$sink_x - 1.0}] [expr {$bias_y - 1.87}] [expr {$sink_x + 1.0}] [expr {$bias_y - 1.7}]
+    rect metal1 [expr {$sink_x - 1.1}] [expr {$bias_y - 1.95}] [expr {$sink_x + 1.1}] [expr {$bias_y - 1.6}]
+    rect metal1 [expr {$sink_x - 0.3}] [expr {$follower_y - 2.85}] [expr {$sink_x + 0.3}] [expr {$bias_y - 1.6}]
+    rect metal1 17.7 [expr {$follower_y - 2.85}] [expr {$sink_x + 0.3}] [expr {$follower_y - 2.35}]
+    via via1 18.0 [expr {$follower_y - 2.6}]
+
+    # Supply ports
+    label_port vdd metal1 -40.0 [expr {$pmos_y + 3.9}] 6
+    label_port vss metal1 0.0 -3.7 7
+
+    select top cell
+    save la_input
+    foreach cell [dict values $generated] {
+        writeall force $cell
+    }
+} message]} {
+    puts stderr "la_input layout failed: $message"
+    exit 1
+}
+
+quit -noprompt
