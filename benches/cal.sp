@@ -46,6 +46,10 @@ cdecision decision vss 5f
 .csparam level={vdd}
 
 .control
+* Newton from the last solution never converges in this deck, and every
+* point falls back to gmin stepping: go there at once
+option noopiter
+
 * Values that outlive an analysis are kept in the const plot: after each
 * analysis the deck notes its plot name and copies what it needs from it.
 setplot const

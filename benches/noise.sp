@@ -35,9 +35,39 @@ cdata data vss 50f
 cdecision decision vss 5f
 
 .control
-* Balance the limiter with the photocurrent
-dc iphoto 0 16u 0.1u
-meas dc balance when v(limit_p)=v(limit_n) cross=1
+* Newton from the last solution never converges in this deck, and every
+* point falls back to gmin stepping: go there at once
+option noopiter
+
+* Balance the limiter with the photocurrent, by bisection to 5 nA; values
+* that outlive an analysis are kept in the const plot
+setplot const
+let low = 0
+let high = 16u
+alter iphoto dc = low
+op
+let side = v(limit_p) gt v(limit_n)
+set last = $curplot
+setplot const
+let low_side = {$last}.side
+while high - low gt 5n
+  setplot const
+  let middle = (low + high) / 2
+  alter iphoto dc = middle
+  op
+  let side = v(limit_p) gt v(limit_n)
+  set last = $curplot
+  setplot const
+  let this_side = {$last}.side
+  if this_side eq low_side
+    let low = middle
+  else
+    let high = middle
+  end
+end
+setplot const
+let balance = (low + high) / 2
+print balance
 alter iphoto dc = balance
 op
 let offset_mv = (v(limit_p) - v(limit_n)) * 1e3
@@ -45,7 +75,7 @@ print offset_mv
 
 * Integrate the input-referred noise to 180 MHz
 noise v(limit_p, limit_n) iphoto dec 20 10k 180meg 1
-setplot noise2
+* The integrated plot is the current one after the analysis
 let irn_na = inoise_total * 1e9
 print irn_na
 

@@ -83,3 +83,45 @@ Trim search lost its state
 Interrupted calibration accepted on any error
    Cause: the first ``prbs`` figures script counted the calibration cut by a reset as interrupted whenever the cycle count raised an error, so done left high through a reset would also have passed that case.
    Fix: ``ortiva.prbs_figures`` now requires done to stay low from that release until rst_n falls again, with a pytest case for each outcome.
+
+Drawn core
+----------
+
+Each failure below was met while drawing a cell in its Magic Tcl script and running ``signoff run signoff/NAME.toml`` on it.
+
+R_F and R_FR 1.3 % long in LVS (tia_pair)
+   Cause: the strips were given l = 12.86 and 13.41 um on the belief that Magic reports the drawn body, 0.16 um shorter than l. Magic reports the generator's l.
+   Fix: each strip takes the schematic's length as its l.
+
+MIM pad too close to a bottom plate (tia_pair, KLayout capm.2b_a)
+   Cause: the metal3 pad of the ref_in via stack of C_D sat 0.4 um from a bottom plate, where 1.2 um is needed.
+   Fix: the via stack moved down onto the ref_in bus.
+
+Isolated gate-contact pads under minimum metal1 area (tia_pair, m1.6)
+   Cause: the kit's generator leaves small gate-contact pads at the bottom of the 0.2 and 0.35 um devices.
+   Fix: a metal1 bar across each unit's bottom pads, which lie on the gate net.
+
+C_X via pads inside the capacitor's spacing (tia_pair, Magic capm.11)
+   Cause: the via pads of the C_X and C_XR top plates sat within 1.34 um of the capacitor.
+   Fix: the pads moved further out.
+
+Via1 and via2 without metal enclosure (dac and la_input, via.5a and via2.4a)
+   Cause: a 0.26 um via1 on the generator's 0.23 um contact strips and gate stubs, and a 0.28 um via2 on 0.26 um metal2 stubs, left edges bare (over 1,200 hits each in Magic).
+   Fix: every via gets its own metal1 and metal2 landing pads, and the stubs are 0.28 um wide.
+
+Via spacing on the dac's ground and n-tap lines (KLayout via.5a, via2.5)
+   Cause: a via1 sat too close to the end of the n-tap's metal1 line, and a via1 from the ground line overlapped the via2 of the lowest switch row.
+   Fix: the metal1 line runs past the via, and the switch rows moved up 1 um.
+
+MS1 and MS2 sources reached vss only through the substrate (la_input, LVS)
+   Cause: after the follower drain bus moved, the vss strap of MS1 and MS2 landed where the bus no longer was.
+   Fix: the strap and its via moved onto the bus.
+
+Current-source drains off their buses (la_input, LVS)
+   Cause: with source and drain metal kept to opposite ends of each strip, the generator's drain setting lands on the even strips, which the script wires as sources.
+   Fix: the two settings swapped.
+
+la_input bandwidth lost to the shift nodes
+   Cause: the first drawn la_input reached 469 MHz at ss_hot in ``la_input_ac`` against 695 MHz on the schematic. Removing all extracted capacitance gives back 698 MHz, and removing only that of shiftp and shiftn gives 657 MHz. Each shift node carries about 24 fF to vss (12 fF of it the follower's own n-well), 13 fF to pgate from the current-source drains, 9 fF to vdd, 7 fF to the other shift node and 6 fF to its input.
+   Fix, in part: the followers lost their guard rings for a side tap, source and drain metal went to opposite ends of each strip, and the buses were thinned and spaced. That reached 529 MHz at ss_hot. Raising the follower current by scaling the current-source fingers of the extracted netlist by 1.5 and 2 (a trial outside the design, run by hand with ngspice at ss_hot) gave 578 and 617 MHz, still short of the own row's 625 MHz and at 100 to 200 uA more. The row stays unmet in ``signoff/pending`` with 529 MHz.
+

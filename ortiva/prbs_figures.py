@@ -19,9 +19,28 @@ RESIDUAL_LIMIT = 1e-6     # the specification's residual offset after calibratio
 NAMES = ("clk", "rst_n", "data", "cal_done", "code5", "code4", "code3", "code2", "code1", "code0")
 
 
-def cancelled(code):
-    """Offset current that a final code cancels, A."""
-    return (code - MID_CODE) * LSB + LSB / 2
+def cancelled(code, lsb=LSB):
+    """Offset current that a final code cancels, A, at a DAC step of ``lsb``."""
+    return (code - MID_CODE) * lsb + lsb / 2
+
+
+def read_lsb(path):
+    """The DAC step in A from the deck's 'dac_lsb_ua = value' line.
+
+    The step follows nbias over the corners by about 10 %, so the codes are
+    read at the step measured in the same run. A step outside 0.25 to 1 uA
+    means the probe is broken, and is an error."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise WaveError(f"no DAC step: {error}") from None
+    fields = text.replace("=", " ").split()
+    if len(fields) != 2 or fields[0] != "dac_lsb_ua":
+        raise WaveError(f"{path}: expected one line 'dac_lsb_ua = value'")
+    lsb = float(fields[1]) * 1e-6
+    if not 0.25e-6 <= lsb <= 1e-6:
+        raise WaveError(f"{path}: a DAC step of {lsb * 1e6:.3g} uA is outside 0.25 to 1 uA")
+    return lsb
 
 
 def _column(waves, name):
@@ -35,8 +54,9 @@ def _column(waves, name):
 class Run:
     """The waves of one PRBS run, with its schedule."""
 
-    def __init__(self, name, path, threshold):
+    def __init__(self, name, path, threshold, lsb=LSB):
         self.plan = schedule(name)
+        self.lsb = lsb
         waves = read_wrdata(path)
         if waves.scale_name != "time":
             raise WaveError(f"{waves.path}: the scale is '{waves.scale_name}', not time")
@@ -60,7 +80,7 @@ class Run:
         offset, so what it cancels beyond the dark offset is its reading of
         the latter.
         """
-        return cancelled(figures["code"]) - self.plan.offset_at(self.plan.releases[release - 1])
+        return cancelled(figures["code"], self.lsb) - self.plan.offset_at(self.plan.releases[release - 1])
 
     def interrupted(self, release):
         """Raise WaveError unless done stays low from a release until rst_n falls again."""
@@ -99,7 +119,7 @@ def judge_codes(readings):
     return spread
 
 
-def report(name, path, threshold, out=None, err=None):
+def report(name, path, threshold, out=None, err=None, lsb_path=None):
     """Print the bench's figures; return 0, or 1 when the file can't be read.
 
     cal_cycles and recal_cycles are printed only when the codes of the three
@@ -112,7 +132,13 @@ def report(name, path, threshold, out=None, err=None):
     out = out or sys.stdout
     err = err or sys.stderr
     try:
-        run = Run(name, path, threshold)
+        lsb = LSB
+        if name == "prbs":
+            if lsb_path is None:
+                raise WaveError("the prbs codes need the DAC step (--dac-lsb)")
+            lsb = read_lsb(lsb_path)
+            print(f"reading codes at a DAC step of {lsb * 1e6:.4g} uA", file=err)
+        run = Run(name, path, threshold, lsb)
     except WaveError as error:
         print(f"error: {error}", file=err)
         return 1
@@ -184,13 +210,14 @@ def main(argv=None):
     parser.add_argument("name", choices=["prbs", "prbs_low", "powerup"], help="bench and schedule")
     parser.add_argument("file", help="wrdata file (looked up in $SIGNOFF_DIR if not found here)")
     parser.add_argument("--threshold", type=float, help="logic threshold in V (default: SIGNOFF_VDD/2)")
+    parser.add_argument("--dac-lsb", help="file with the deck's dac_lsb_ua line (prbs only)")
     arguments = parser.parse_args(argv)
     try:
         threshold = threshold_from(arguments)
     except WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    return report(arguments.name, arguments.file, threshold)
+    return report(arguments.name, arguments.file, threshold, lsb_path=arguments.dac_lsb)
 
 
 if __name__ == "__main__":

@@ -2,13 +2,13 @@
 
 import pytest
 
-from ortiva.prbs_figures import cancelled, judge_codes, report
+from ortiva.prbs_figures import cancelled, judge_codes, read_lsb, report
 from ortiva.schedule import schedule
 from ortiva.waves import WaveError
 
 
-def own_offset(code, offset):
-    return cancelled(code) - offset
+def own_offset(code, offset, lsb=0.5e-6):
+    return cancelled(code, lsb) - offset
 
 
 def test_code_32_cancels_half_an_lsb():
@@ -30,6 +30,34 @@ def test_reversed_code_bus_fails():
         judge_codes(readings)
 
 
+def test_codes_read_at_the_measured_step():
+    # Codes of the drawn receiver at ff_cold, whose DAC step is 0.573 uA: read
+    # at the nominal 0.5 uA they seem 1.1 uA apart
+    codes = {1: (35, 3.3e-6), 2: (35, 3.3e-6), 4: (20, -5.3e-6)}
+    assert judge_codes({key: own_offset(code, offset, 0.573e-6) for key, (code, offset) in codes.items()}) < 0.1e-6
+    with pytest.raises(WaveError, match="apart"):
+        judge_codes({key: own_offset(code, offset) for key, (code, offset) in codes.items()})
+
+
+def test_reversed_code_bus_fails_at_any_step():
+    for lsb in (0.45e-6, 0.5e-6, 0.6e-6):
+        with pytest.raises(WaveError, match="apart"):
+            judge_codes({1: own_offset(31, 3.3e-6, lsb), 4: own_offset(31, -5.3e-6, lsb)})
+
+
+@pytest.mark.parametrize("text, fails", [("dac_lsb_ua = 5.73e-01\n", None), ("dac_lsb_ua = 0.0\n", "outside"),
+                                         ("lsb 0.5\n", "expected"), (None, "no DAC step")])
+def test_dac_step_file(tmp_path, text, fails):
+    path = tmp_path / "dac_lsb.txt"
+    if text is not None:
+        path.write_text(text)
+    if fails:
+        with pytest.raises(WaveError, match=fails):
+            read_lsb(path)
+    else:
+        assert read_lsb(path) == pytest.approx(0.573e-6)
+
+
 @pytest.mark.parametrize("first, last", [(38, 18), (35, 21)])
 def test_a_code_three_lsb_off_fails_in_either_order(first, last):
     readings = {1: own_offset(first, 3.3e-6), 4: own_offset(last, -5.3e-6)}
@@ -49,7 +77,9 @@ def test_truncated_run_fails(tmp_path, capsys):
     path = tmp_path / "prbs_tran.txt"
     names = "time v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)"
     path.write_text(names + "\n" + "\n".join(f"{t * 1e-9:e}" + " 0" * 10 for t in range(100)) + "\n")
-    assert report("prbs", path, 0.9) == 1
+    lsb = tmp_path / "dac_lsb.txt"
+    lsb.write_text("dac_lsb_ua = 0.5\n")
+    assert report("prbs", path, 0.9, lsb_path=lsb) == 1
     assert "before the schedule's end" in capsys.readouterr().err
 
 
