@@ -16,54 +16,91 @@ Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ dat
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet), in the `signoff run signoff/ortiva.toml` of 2026-12-22 at the four locked corners (tt; ss at 1.71 V, -40 and 85 C; ff at 1.89 V, -40 C). The worst corner is named. No figure is from an extracted layout or from the model, neither of which exists yet.
+The figures below come from `make test` of 2026-12-22 on commit 6a8399d, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives). tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, threshold, the two la_stage cells, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every row "met on the schematic" because some cells are still schematics. No figure comes from the model, which is not built yet.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| Transimpedance | at least 66 dBohm | 67.62 dBohm | ff_cold | `tia` |
-| Bandwidth (2 pF photodiode) | at least 180 MHz | 292.7 MHz | ss_hot | `tia` |
-| Peaking | at most 1.5 dB | 0.16 dB | ss_cold | `tia` |
-| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 109.5 nA rms | ss_hot | `noise` |
-| Phase margin, main TIA | at least 45 deg | 93.9 deg | ss_hot | `stability` |
-| Phase margin, replica | at least 45 deg | 86.3 deg | ff_cold | `stability` |
-| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.41 uA | ff_cold, seed 3 | `cal` |
-| Offset before trim, 8 seeds a corner | reported | -1.97 to 2.48 uA | | `cal` |
+| Transimpedance | at least 66 dBohm | 67.59 dBohm | ff_cold | `tia` |
+| Bandwidth (2 pF photodiode) | at least 180 MHz | 303.4 MHz | ss_hot | `tia` |
+| Peaking | at most 1.5 dB | 0.20 dB | ss_cold | `tia` |
+| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 111.7 nA rms | ss_hot | `noise` |
+| Phase margin, main TIA | at least 45 deg | 86.0 deg | ss_hot | `stability` |
+| Phase margin, replica | at least 45 deg | 81.8 deg | ss_cold | `stability` |
+| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.38 uA | ff_cold, seed 5 | `cal` |
+| Offset before trim, 8 seeds a corner | reported | -5.00 to 5.02 uA | | `cal` |
 | Calibration cycles after reset release | at most 16 | 9 | every corner | `prbs` |
 | Calibration after a reset in operation and in calibration | at most 16 | 9 | every corner | `prbs` |
 | Bit errors, 127-bit PRBS7 at 15.8 uA | 0 | 0 of 127 | every corner | `prbs` |
-| Supply current while decoding | at most 10 mA | 3.01 mA | tt | `prbs` |
+| Supply current while decoding | at most 10 mA | 3.09 mA | tt | `prbs` |
 | Bit errors at 8 uA peak, 4 uA threshold (stretch) | 0 | 0 of 127 | tt | `prbs_low` |
-| Least saturation margin, code 63, threshold on (own row) | at least 0 mV | 26.8 mV | ss_cold | `headroom` |
-| V_SD of vb's PMOS source (own row) | at least 200 mV | 264 mV | ss_cold | `headroom` |
-| Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.6 uA | ff_cold | `prbs` |
+| Least saturation margin, code 63, threshold on (own row) | at least 100 mV | 143.9 mV | ss_cold | `headroom` |
+| V_SD of vb's PMOS source (own row) | at least 200 mV | 261 mV | ss_cold | `headroom` |
+| Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.18 uA | tt | `prbs` |
+| Power-up: calibration cycles after the release (own row) | at most 16 | 9 | every corner | `powerup` |
+| Power-up: bit errors of the 32-bit segment (own row) | 0 | 0 of 32 | every corner | `powerup` |
 
-The tightest device in `headroom` is the NMOS that pulls the pbias diode in `bias`. The model bandwidth, the logic's bench and the FSM's flow rows are not built yet, and stand in `signoff/pending` with every other open part.
+The offset before trim spreads wider than on the schematic (-1.97 to 2.48 uA). The extracted cells carry every finger as a device of its own with its own mismatch draw, which is the likely cause; it was not examined further, and the calibration still leaves at most 0.38 uA. The tightest device in `headroom` is the NMOS that feeds the pbias diode in `bias`. The model bandwidth, the logic's bench and the FSM's flow rows are not built yet, and stand in `signoff/pending` with every other open part.
+
+The same short benches also ran once at the crossings of process, supply, temperature and passives (`make crossings`), where every row is met. The table is in `doc/crossings.rst`.
+
+### Drawn cells
+
+Each drawn cell is a short Magic Tcl script in `layout/` that places the kit's device generators and wires them with explicit paint. Its own configuration, `signoff/NAME.toml`, runs DRC (KLayout and Magic), LVS and extraction, and holds one own row on the cell alone. The figures are from the same `make test`, on the extracted netlists at the four corners.
+
+| Cell | Size | Devices extracted | Wiring | Own row | Worst figure | Verdict |
+|---|---|---|---|---|---|---|
+| tia_pair | 109.0 x 55.1 um | 228 | 392 fF | transimpedance with the photodiode and bias cell, at least 66 dBohm | 67.60 dBohm, ff_cold | SIGNOFF PASS, with the planted deep n-well fault caught by LVS |
+| la_input | 100.0 x 37.1 um | 157 | 344 fF | gain into la_stage, at least 3.2 | 3.64, ff_cold | SIGNOFF OPEN |
+| | | | | bandwidth into la_stage, at least 625 MHz | 529 MHz, ss_hot (unmet) | |
+| dac | 96.1 x 49.9 um | 127 | 489 fF | least step over the 64 codes, at least 0.25 uA | 0.435 uA, ss_hot | SIGNOFF PASS |
+| | | | | worst differential nonlinearity, at most 0.5 LSB | 0.031 LSB, ss_hot | |
+
+la_input's bandwidth row was set at 90 % of the schematic's worst corner before the layout. The drawn cell loses bandwidth to the capacitance of its follower wells and current-source drains on the shift nodes, and after three recorded attempts it stays unmet in `signoff/pending` with its best figure. The whole receiver still meets every row with the drawn la_input.
+
+The matching follows the plan. In tia_pair the 4 replica units of M1 and MB sit symmetrically among the 16 main units of each row, ML and MLR sit in isolated p-wells over deep n-well, R_F and R_FR lie side by side between dummy strips, and the R_g strings are equal 25 um segments. The la_input pair is ABBA ABBA with dummies at both ends. The DAC's 63 units and one dummy form an 8 x 8 array inside a ring of dummies, with each bit spread about the array's centre. `tests/test_centroids.py` reads the built layouts and checks that the gate centroids of main and replica, of the pair's halves, and of every DAC bit coincide (bit 0, a single unit, with the core dummy opposite it).
+
+![tia_pair](doc/layout_tia_pair.png)
+
+![la_input](doc/layout_la_input.png)
+
+![dac](doc/layout_dac.png)
+
+The views are drawn from the built layouts by `make layout-png` (`layout/plot_layouts.py`).
 
 ### Run time
 
-CPU time of each bench at typical with one ngspice thread, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22. The plan's budgets are 15 minutes for `prbs` at a corner and 1 minute for a `cal` sample.
+CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 with the three cells extracted. The plan's budgets are 15 minutes for `prbs` at a corner and 2 minutes for a `cal` sample on the extracted core.
 
 | Bench | CPU time at tt |
 |---|---|
-| `tia` | 1.5 s |
-| `stability` | 1.7 s |
-| `headroom` | 1.7 s |
-| `noise` | 34 s |
-| `cal` | 50 s a sample, 8 samples |
-| `prbs` | 25 s |
-| `prbs_low` | 12 s |
+| `tia` | 22 s |
+| `stability` | 28 s |
+| `headroom` | 20 s |
+| `noise` | 45 s |
+| `cal` | 68 s a sample, 8 samples a corner |
+| `prbs` | 7.7 min |
+| `prbs_low` | 3.0 min |
+| `powerup` | 3.2 min |
+| `tia_pair_zt` (signoff/tia_pair.toml) | 4.7 s |
+| `la_input_ac` (signoff/la_input.toml) | 6.0 s |
+| `dac_codes` (signoff/dac.toml) | 6.2 s |
 
-A whole `signoff run` takes about 5 minutes on 8 cores.
+The eight receiver benches ran side by side on the 8 cores, so each figure includes some slowing from the others.
+
+`make test` took 17 minutes on 8 cores, of which the receiver's `signoff run` took 16 minutes for its benches.
 
 ## Using it
 
-You need ngspice, xschem, Icarus Verilog, Python 3 with numpy and pytest, the SKY130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. Until the layout, the model and the flow are built, a whole run ends `SIGNOFF OPEN`, with the open items in `signoff/pending`.
+You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and pytest, the SKY130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. Until the model and the flow are built, the receiver's run ends `SIGNOFF OPEN`, with the open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists, the light stimuli and the FSM image, then runs the PRBS bench at typical and prints its figures |
-| `make test` | Runs the unit tests, then `signoff run signoff/ortiva.toml` whole |
+| `make` | Builds the netlists, the layouts, the light stimuli and the FSM image, then runs the PRBS bench at typical and prints its figures |
+| `make test` | Runs the unit tests, then `signoff run` on tia_pair, la_input, dac and the whole receiver |
 | `make netlists` | Netlists the xschem leaf cells into `build/xschem/` |
+| `make layout` | Draws the three cells into `build/layout/` with Magic in batch |
+| `make crossings` | Runs the short benches at the crossings (outside CI) |
+| `make inductor-sweep` | Sweeps the active inductor's R_g and C_x with the `tia` bench |
 | `signoff sim signoff/ortiva.toml BENCH --corner tt` | Runs one bench at one corner while designing |
 
 `.ci/run` installs what CI needs, runs `make test` and prints `signoff/pending`.
@@ -72,13 +109,16 @@ You need ngspice, xschem, Icarus Verilog, Python 3 with numpy and pytest, the SK
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf cells: `tia_pair`, `bias`, `threshold`, `dac`, `la_input`, `la_stage`, `out_buffer`, `strongarm` |
+| `xschem/` | Leaf cells: `tia_pair`, `bias`, `threshold`, `dac`, `la_input`, `la_stage`, `out_buffer`, `strongarm`, `done_buffer` |
 | `netlist/` | Hand-written levels above the leaves: `frontend`, `limiter`, `ortiva`, and the d_cosim wrapper of the FSM |
+| `layout/` | Magic Tcl scripts of tia_pair, la_input and dac, and the script of the layout views |
 | `rtl/` | `cal_fsm.sv` and its co-simulation wrapper |
-| `benches/` | One ngspice deck a bench; `blocks/` holds block benches used while designing |
-| `ortiva/` | Measurements run as post scripts: bandwidth, bit errors, calibration cycles, noise contributors, PRBS stimuli |
+| `benches/` | One ngspice deck a bench; `blocks/` holds block benches and the inductor sweep used while designing |
+| `ortiva/` | Measurements run as post scripts or command benches: bandwidth, bit errors, calibration cycles, headroom, noise contributors, stimuli, layout centroids |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `crossings/` | The crossings' configuration, kept out of CI |
 | `tests/` | pytest cases and Icarus testbenches; `cases/` holds inputs written for them, `faults/` the planted faults |
-| `doc/` | The design review table and the design failures |
+| `doc/` | The design review, the design failures, the crossings and the layout views |
 
 ## Ports of the top cell
 
@@ -95,11 +135,40 @@ You need ngspice, xschem, Icarus Verilog, Python 3 with numpy and pytest, the SK
 
 The FSM's own ports (decision, code[5:0], busy, done, cal_range) are brought out on the analog part, `ortiva_analog`.
 
+## Design notes
+
+### Active inductor
+
+ML's load impedance rises from 1/g_mL towards R_g above 1/(2 pi R_g (C_gs + C_x)), so it acts as an inductance of R_g (C_gs + C_x)/g_mL in series with 1/g_mL. The specification's starting rule for flat shunt peaking, R_g C_gs/g_m = 0.4 C_tot/g_m^2, takes g_m as g_mL and C_tot as the capacitance of `out`. At typical the operating point gives g_mL = 1.24 mS at 88 uA and C_gs = 21.9 fF, and `out` carries about 75 fF (the drains of M1 and MB, la_input's input and the 10 fF wire estimate). The rule then asks for R_g of about 1.1 kOhm, an inductance of 20 nH whose zero lies near 6.6 GHz, far above the band. It is written for a stage whose own output node sets the bandwidth, and in this TIA the 2 pF photodiode at the input does. What the inductor must do here is hold the loop gain up through the band, so the TIA uses R_g = 93 kOhm (0.35 um res_high_po, 100 um long) with C_x = 72 fF (a 6 um MIM square). That is R_g (C_gs + C_x) = 8.7 ns and 7.1 uH, with the load rising from 18 MHz.
+
+The values were chosen with the `tia` bench swept over R_g's length and C_x's side (`make inductor-sweep`, which runs `benches/blocks/inductor_sweep.sh`; the replica's R_g and C_x follow in step). The run of 2026-12-22 on the schematic gave, in part:
+
+| R_g length | C_x side | Bandwidth tt | Bandwidth ss_hot | Bandwidth ff_cold | Peaking ff_cold |
+|---|---|---|---|---|---|
+| 50 um | none | 221.7 MHz | 208.8 MHz | 241.9 MHz | 0.03 dB |
+| 100 um | none | 258.4 MHz | 244.5 MHz | 278.6 MHz | 0.02 dB |
+| 100 um | 4 um | 292.1 MHz | 284.4 MHz | 306.8 MHz | 0.04 dB |
+| 100 um | 6 um | 305.5 MHz | 298.7 MHz | 319.4 MHz | 0.14 dB |
+| 100 um | 8 um | 313.3 MHz | 306.5 MHz | 326.9 MHz | 0.25 dB |
+| 150 um | 8 um | 313.9 MHz | 306.4 MHz | 328.3 MHz | 0.34 dB |
+
+Past 100 um and 6 um the bandwidth gains little while the peaking grows, and the longer strip adds R_g's noise, so the TIA stops there. The transimpedance does not move across the sweep (69.17 dBohm at typical).
+
+### Bias
+
+The pbias diode is one 2 um unit at 20 uA, half the density of the 1 um unit first drawn, so that the NMOS feeding it keeps 100 mV above saturation at ss_cold. MB, MBR, the bias copy and the DAC's source are doubled in width to keep their currents. la_input's tail takes its gate from a local diode at a quarter of nbias's current density, fed from the follower mirror, so that it keeps 100 mV at ff, 85 C and 1.71 V, where nbias's overdrive is largest and the shift level lowest.
+
+### Power-up
+
+The `powerup` bench ramps vdd from 0 to its corner value in 1 us from a transient whose every node starts at 0 V (`uic`, with no operating point), holds rst_n low through 50 Ohm until 2 us, and then reads the calibration and a 32-bit segment at 15.8 uA.
+
 ## Departures from the plan
 
 - `tia_pair` has two more ports, fb and ref_fb, the ends of R_F and of the replica's R_F. The front end ties them to in and ref_in.
-- `la_input` has no pbias port. Its follower sources take a low-overdrive gate voltage made inside the cell from nbias, as the design review's case m1 asks.
-- `la_input` reaches 783 MHz and a gain of 3.6 at typical, under the plan's 800 MHz and 4. The three-stage limiter still reaches 572 MHz at typical, and the case is listed in `signoff/pending`.
+- `la_input` has no pbias port. Its follower sources take a low-overdrive gate voltage made inside the cell from nbias, as the design review's case m1 asks. Its tail has its own diode, as the bias notes say.
+- `la_input` reaches 802 MHz and a gain of 3.66 at typical on the schematic and 601 MHz drawn, under the plan's 800 MHz and 4. The case is listed in `signoff/pending`.
+- `cal` finds its trip points by bisection of single operating points to 0.02 uA rather than by a coarse sweep and 0.05 uA steps. Every DC point of the receiver costs a gmin-stepped solve whether swept or not, so a dozen points reach a finer figure than the 38 of the sweeps.
+- The `prbs` bench reads the calibration codes at the DAC step measured in the same run, by a second DAC with its own bias cell and supply stepped from code 0 to 63 before the first reset release. The step moves by about 12 % over the corners, and at the nominal 0.5 uA the drawn receiver's three codes at ff_cold read 1.1 uA apart although its search followed the offset.
 
 ## Calibration bench in `prbs`
 
