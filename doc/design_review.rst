@@ -115,7 +115,7 @@ The plan's sections on corners, the drawn core, and the model and logic were rev
    * - l1
      - The kit's mismatch model has no position, so no offset row can show a common-centroid placement.
      - minor
-     - An own test reads the built layouts and checks that the gate centroids coincide: the main and replica units of the M1 and MB rows, and each DAC bit against the array's centre. The la_input pair's own rows are its gain and bandwidth.
+     - An own test reads the built layouts and checks that the gate centroids coincide: the main and replica units of the M1 and MB rows, the two halves of the la_input pair and of its follower sources, and each DAC bit against the array's centre (bit 0, a single unit, with the core dummy opposite it). la_input's own rows are its gain and bandwidth.
      - ``tests/test_centroids.py``, with the planted misplacement ``tests/faults/tia_pair_replica_slot.patch``, which it must catch
    * - l2
      - Dropping every wire estimate of a drawn cell would also drop the estimates of the wires between cells.

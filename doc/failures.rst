@@ -125,3 +125,15 @@ la_input bandwidth lost to the shift nodes
    Cause: the first drawn la_input reached 469 MHz at ss_hot in ``la_input_ac`` against 695 MHz on the schematic. Removing all extracted capacitance gives back 698 MHz, and removing only that of shiftp and shiftn gives 657 MHz. Each shift node carries about 24 fF to vss (12 fF of it the follower's own n-well), 13 fF to pgate from the current-source drains, 9 fF to vdd, 7 fF to the other shift node and 6 fF to its input.
    Fix, in part: the followers lost their guard rings for a side tap, source and drain metal went to opposite ends of each strip, and the buses were thinned and spaced. That reached 529 MHz at ss_hot. Raising the follower current by scaling the current-source fingers of the extracted netlist by 1.5 and 2 (a trial outside the design, run by hand with ngspice at ss_hot) gave 578 and 617 MHz, still short of the own row's 625 MHz and at 100 to 200 uA more. The row stays unmet in ``signoff/pending`` with 529 MHz.
 
+Calibration codes read 1.10 uA apart at ff_cold (extracted core)
+   Cause: the first ``signoff run`` with the three cells extracted ended the three calibrations of ``prbs`` at ff_cold on codes 35, 35 and 20. Read at the nominal 0.5 uA step these imply own offsets 1.10 uA apart, over the own row cal_tracking, but the drawn DAC's step at ff_cold is about 0.56 uA, and at that step the codes agree.
+   Fix: ``prbs`` measures the DAC step in the same run with a second DAC and bias cell on their own supply, and ``ortiva.prbs_figures`` reads the codes at that step. The rerun at ff_cold reads 0.18 uA apart, and a reversed bus still fails at any step in pytest.
+
+``cal`` and ``noise`` slow on the extracted core
+   Cause: with the drawn cells extracted, a ``cal`` sample took 113 to 144 s against the 2-minute budget and ``noise`` took 593 s at typical. Every DC point of the receiver failed Newton's iterations (up to itl1 = 500 of them) and fell back to gmin stepping, so each point cost 1 to 4 s, and the decks used about 75 and 160 points.
+   Fix: both decks set ``option noopiter`` to go to gmin stepping at once, and find their trip points by bisection of single operating points (to 0.02 uA in ``cal``, to 5 nA in ``noise``). A ``cal`` sample then took 47 s at ff_cold and ``noise`` 24 s at typical, run alone, with the same codes and residual offsets as before.
+
+R_F width slip no longer caught
+   Cause: the planted fault changed R_F only in the schematic, and once tia_pair was drawn every bench simulated its layout, so the bandwidth row did not move.
+   Fix: the patch makes the same slip in the layout script, and ``make netlists layout`` rebuilds both. ``tia`` then reads 77.6 MHz at ss_hot.
+

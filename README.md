@@ -16,7 +16,7 @@ Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ dat
 
 ## Results
 
-The figures below come from `make test` of 2026-12-22 on commit 6a8399d, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives). tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, threshold, the two la_stage cells, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every row "met on the schematic" because some cells are still schematics. No figure comes from the model, which is not built yet.
+The figures below come from `make test` of 2026-12-22 on commit 6a8399d, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives). tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, threshold, the two la_stage cells, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. In the run's netlists the three drawn cells hold 228, 157 and 127 extracted devices. No figure comes from the model, which is not built yet.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
