@@ -131,7 +131,7 @@ Calibration codes read 1.10 uA apart at ff_cold (extracted core)
 
 ``cal`` and ``noise`` slow on the extracted core
    Cause: with the drawn cells extracted, a ``cal`` sample took 113 to 144 s against the 2-minute budget and ``noise`` took 593 s at typical. Every DC point of the receiver failed Newton's iterations (up to itl1 = 500 of them) and fell back to gmin stepping, so each point cost 1 to 4 s, and the decks used about 75 and 160 points.
-   Fix: both decks set ``option noopiter`` to go to gmin stepping at once, and find their trip points by bisection of single operating points (to 0.02 uA in ``cal``, to 5 nA in ``noise``). A ``cal`` sample then took 47 s at ff_cold and ``noise`` 24 s at typical, run alone, with the same codes and residual offsets as before.
+   Fix: both decks set ``option noopiter`` to go to gmin stepping at once, and find their trip points by bisection of single operating points (to 0.02 uA in ``cal``, to 5 nA in ``noise``). A ``cal`` sample then took 47 s at ff_cold and ``noise`` 24 s at typical, run alone. Going to gmin stepping at once left the code and residual offset of a sample unchanged.
 
 R_F width slip no longer caught
    Cause: the planted fault changed R_F only in the schematic, and once tia_pair was drawn every bench simulated its layout, so the bandwidth row did not move.
