@@ -1,5 +1,6 @@
 * Drawn tia_pair transimpedance with the photodiode and the bias cell
 .include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/la_input.spice
 
 Vdd vdd 0 {vdd}
 
@@ -15,6 +16,11 @@ Rpd pd in 100
 
 * Loops closed here as at the level above; ref_in rests on its own feedback
 xdut in ref_in out ref_out in ref_in vb pbias vdd 0 tia_pair
+
+* la_input as the load, with the wire estimates of the level above
+xload out ref_out load_p load_n nbias vdd 0 la_input
+cwire_out out 0 10f
+cwire_ref_out ref_out 0 10f
 
 .control
 set num_threads=1

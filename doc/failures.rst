@@ -80,6 +80,22 @@ Trim search lost its state
    Cause: in the ``cal`` deck every ``op`` and ``dc`` opens a new plot, so the code, the bit counter and the supply level held in the first plot were no longer found; and ``>`` in a ``let`` line is output redirection, not a comparison, so the kept bit read as a voltage.
    Fix: the search keeps its values in the const plot, copying from each analysis's plot by name, and compares with ``gt``. The ``cal`` run of 2026-12-22 at typical then found codes 29 to 36 over 8 seeds, with residual offsets of 0.01 to 0.37 uA.
 
+Trim search ran with the photodiode lit
+   Cause: the first bisection in ``cal`` left the photodiode source at its last trial current, where a sweep restores it, so the search that followed found code 48 where the sweep had found 33 at typical.
+   Fix: the photodiode source is set back to zero before the search.
+
+Plot names unexpanded in a condition
+   Cause: in an ngspice ``if`` the form ``{$last}.side`` is not expanded and reads as a vector named with braces, so every bisection step warned and the figures were lost.
+   Fix: each step copies the vector into the const plot with ``let`` first, and the condition reads the copy.
+
+``noise`` read the wrong plot
+   Cause: once the balance took many operating points, the integrated noise plot was no longer named noise2, and ``setplot noise2`` failed.
+   Fix: the deck reads the integrated plot, which is the current one after the analysis.
+
+done buffer PMOS drawn with drain and source swapped
+   Cause: the first ``done_buffer`` schematic placed the drain label of each PMOS at its source pin, which the netlist showed as drain at vdd.
+   Fix: the labels moved to the right pins before any bench ran.
+
 Interrupted calibration accepted on any error
    Cause: the first ``prbs`` figures script counted the calibration cut by a reset as interrupted whenever the cycle count raised an error, so done left high through a reset would also have passed that case.
    Fix: ``ortiva.prbs_figures`` now requires done to stay low from that release until rst_n falls again, with a pytest case for each outcome.

@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 1040 -30 0 0 {name=l9 lab=cal_done}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l10 lab=done_b}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l12 lab=vss}
-T {MN2, MP2: four times the first, edges under 1 ns into the 50 fF pin load} 1060 40 0 0 0.2 0.2 {}
+T {MN2, MP2: four times the first, to drive the 50 fF pin load} 1060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 0 0 0 {name=MP2 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l13 lab=cal_done}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l14 lab=done_b}

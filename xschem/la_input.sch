@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 1100 290 0 0 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 1060 320 0 0 {name=l38 lab=tail_gate}
 C {devices/lab_pin.sym} 1100 350 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1100 320 0 0 {name=l40 lab=vss}
-T {MT: 30 x MTD at 0.3 mA; a quarter of the nbias overdrive keeps 100 mV above saturation at ff, 85 C, 1.71 V} 1120 360 0 0 0.2 0.2 {}
+T {MT: 30 x MTD at 0.3 mA; a quarter of the nbias current density keeps 100 mV above saturation at ff, 85 C, 1.71 V} 1120 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1340 320 0 0 {name=RP W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 290 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1340 350 0 0 {name=l42 lab=outp}

@@ -47,12 +47,12 @@ The same short benches also ran once at the crossings of process, supply, temper
 
 Each drawn cell is a short Magic Tcl script in `layout/` that places the kit's device generators and wires them with explicit paint. Its own configuration, `signoff/NAME.toml`, runs DRC (KLayout and Magic), LVS and extraction, and holds one own row on the cell alone. The figures are from the same `make test`, on the extracted netlists at the four corners.
 
-| Cell | Size | Devices extracted | Wiring | Own row | Worst figure | Verdict |
+| Cell | Area | Devices extracted | Wiring | Own row | Worst figure | Verdict |
 |---|---|---|---|---|---|---|
-| tia_pair | 109.0 x 55.1 um | 228 | 392 fF | transimpedance with the photodiode and bias cell, at least 66 dBohm | 67.60 dBohm, ff_cold | SIGNOFF PASS, with the planted deep n-well fault caught by LVS |
-| la_input | 100.0 x 37.1 um | 157 | 344 fF | gain into la_stage, at least 3.2 | 3.64, ff_cold | SIGNOFF OPEN |
+| tia_pair | 6023 um2 | 228 | 392 fF | transimpedance with the photodiode and bias cell, at least 66 dBohm | 67.60 dBohm, ff_cold | SIGNOFF PASS, with the planted deep n-well fault caught by LVS |
+| la_input | 3705 um2 | 157 | 344 fF | gain into la_stage, at least 3.2 | 3.64, ff_cold | SIGNOFF OPEN |
 | | | | | bandwidth into la_stage, at least 625 MHz | 529 MHz, ss_hot (unmet) | |
-| dac | 96.1 x 49.9 um | 127 | 489 fF | least step over the 64 codes, at least 0.25 uA | 0.435 uA, ss_hot | SIGNOFF PASS |
+| dac | 4807 um2 | 127 | 489 fF | least step over the 64 codes, at least 0.25 uA | 0.435 uA, ss_hot | SIGNOFF PASS |
 | | | | | worst differential nonlinearity, at most 0.5 LSB | 0.031 LSB, ss_hot | |
 
 la_input's bandwidth row was set at 90 % of the schematic's worst corner before the layout. The drawn cell loses bandwidth to the capacitance of its follower wells and current-source drains on the shift nodes, and after three recorded attempts it stays unmet in `signoff/pending` with its best figure. The whole receiver still meets every row with the drawn la_input.
@@ -139,7 +139,7 @@ The FSM's own ports (decision, code[5:0], busy, done, cal_range) are brought out
 
 ### Active inductor
 
-ML's load impedance rises from 1/g_mL towards R_g above 1/(2 pi R_g (C_gs + C_x)), so it acts as an inductance of R_g (C_gs + C_x)/g_mL in series with 1/g_mL. The specification's starting rule for flat shunt peaking, R_g C_gs/g_m = 0.4 C_tot/g_m^2, takes g_m as g_mL and C_tot as the capacitance of `out`. At typical the operating point gives g_mL = 1.24 mS at 88 uA and C_gs = 21.9 fF, and `out` carries about 75 fF (the drains of M1 and MB, la_input's input and the 10 fF wire estimate). The rule then asks for R_g of about 1.1 kOhm, an inductance of 20 nH whose zero lies near 6.6 GHz, far above the band. It is written for a stage whose own output node sets the bandwidth, and in this TIA the 2 pF photodiode at the input does. What the inductor must do here is hold the loop gain up through the band, so the TIA uses R_g = 93 kOhm (0.35 um res_high_po, 100 um long) with C_x = 72 fF (a 6 um MIM square). That is R_g (C_gs + C_x) = 8.7 ns and 7.1 uH, with the load rising from 18 MHz.
+ML's load impedance rises from 1/g_mL towards R_g above 1/(2 pi R_g (C_gs + C_x)), so it acts as an inductance of R_g (C_gs + C_x)/g_mL in series with 1/g_mL. The specification's starting rule for flat shunt peaking, R_g C_gs/g_m = 0.4 C_tot/g_m^2, takes g_m as g_mL and C_tot as the capacitance of `out`. The operating point at typical on the schematic (`signoff sim benches/blocks/inductor_rule.toml inductor_rule --corner tt`, 2026-12-22) gives g_mL = 1.24 mS and C_gs = 21.9 fF. The drain junctions of M1 and MB (39.3 and 29.1 fF) and the 10 fF wire estimate put at least 78 fF on `out`, before la_input's gate and the overlaps. The rule then asks for R_g of at least 1.16 kOhm, an inductance of some 20 nH whose zero lies in the gigahertz range, far above the band. It is written for a stage whose own output node sets the bandwidth, and in this TIA the 2 pF photodiode at the input does. What the inductor must do here is hold the loop gain up through the band, so the TIA uses R_g of 100 um of 0.35 um res_high_po (93 kOhm at the kit's nominal 325 Ohm a square) with C_x a 6 um MIM square (about 72 fF at 2 fF/um2). By hand from those nominal values, R_g (C_gs + C_x) is 8.7 ns and the inductance 7.1 uH, with the load rising from about 18 MHz.
 
 The values were chosen with the `tia` bench swept over R_g's length and C_x's side (`make inductor-sweep`, which runs `benches/blocks/inductor_sweep.sh`; the replica's R_g and C_x follow in step). The run of 2026-12-22 on the schematic gave, in part:
 
@@ -166,7 +166,7 @@ The `powerup` bench ramps vdd from 0 to its corner value in 1 us from a transien
 
 - `tia_pair` has two more ports, fb and ref_fb, the ends of R_F and of the replica's R_F. The front end ties them to in and ref_in.
 - `la_input` has no pbias port. Its follower sources take a low-overdrive gate voltage made inside the cell from nbias, as the design review's case m1 asks. Its tail has its own diode, as the bias notes say.
-- `la_input` reaches 802 MHz and a gain of 3.66 at typical on the schematic and 601 MHz drawn, under the plan's 800 MHz and 4. The case is listed in `signoff/pending`.
+- `la_input` reaches 802 MHz and a gain of 3.66 at typical on the schematic (`la_input_ac`, `signoff sim --schematic` of 2026-12-22) and 601 MHz and 3.70 drawn (`la_input_ac` in the same `make test`), under the plan's 800 MHz and 4. The case is listed in `signoff/pending`.
 - `cal` finds its trip points by bisection of single operating points to 0.02 uA rather than by a coarse sweep and 0.05 uA steps. Every DC point of the receiver costs a gmin-stepped solve whether swept or not, so a dozen points reach a finer figure than the 38 of the sweeps.
 - The `prbs` bench reads the calibration codes at the DAC step measured in the same run, by a second DAC with its own bias cell and supply stepped from code 0 to 63 before the first reset release. The step moves by about 12 % over the corners, and at the nominal 0.5 uA the drawn receiver's three codes at ff_cold read 1.1 uA apart although its search followed the offset.
 
