@@ -1,0 +1,230 @@
+// Ortiva receiver model
+
+`timescale 1ns / 1fs
+
+// Analog part of the receiver, stepped at a fixed time step. Voltages are
+// deviations from the operating point, currents are drawn from the inputs.
+module ortiva_analog_model (
+    input  logic       clk,
+    input  logic       busy,
+    input  logic [5:0] code,
+    input  real        photo_current,
+    input  real        threshold_current,
+    input  real        offset_current,
+    output logic       decision,
+    output logic       data,
+    output real        tia_volts,
+    output real        limiter_volts
+);
+
+    // Photodiode of the bench
+    real pd_capacitance, pd_resistance;
+
+    // TIA open loop and feedback
+    real tia_a0, tia_zero_hz, tia_natural_hz, tia_q;
+    real tia_c_gs, tia_c_gd, tia_r_f;
+
+    // Replica, DAC and threshold, and the replica's pick-up of the main output
+    real replica_zt, replica_pole_hz;
+    real coupling_b0, coupling_b1, coupling_b2, coupling_a1, coupling_a2;
+    real dac_lsb, dac_mid, threshold_ratio, threshold_fixed;
+
+    // Limiter, buffer and comparator
+    real stage_gain[3], stage_pole_hz[3], stage_clip[3];
+    real buffer_delay, step;
+
+    // Per-step decay of each one-pole section, and the step in ns
+    real replica_decay, stage_decay[3], step_ns;
+    logic limiter_sign = 1'b0;
+
+    real pi = 3.14159265358979;
+
+    // Read one parameter from the command line
+    function automatic real parameter_value(input string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value))
+            $fatal(1, "model parameter +%s= is missing", name);
+        return value;
+    endfunction
+
+    initial begin
+        pd_capacitance  = parameter_value("pd_capacitance");
+        pd_resistance   = parameter_value("pd_resistance");
+        tia_a0          = parameter_value("tia_a0");
+        tia_zero_hz     = parameter_value("tia_zero_hz");
+        tia_natural_hz  = parameter_value("tia_natural_hz");
+        tia_q           = parameter_value("tia_q");
+        tia_c_gs        = parameter_value("tia_c_gs");
+        tia_c_gd        = parameter_value("tia_c_gd");
+        tia_r_f         = parameter_value("tia_r_f");
+        replica_zt      = parameter_value("replica_zt");
+        replica_pole_hz = parameter_value("replica_pole_hz");
+        coupling_b0     = parameter_value("coupling_b0");
+        coupling_b1     = parameter_value("coupling_b1");
+        coupling_b2     = parameter_value("coupling_b2");
+        coupling_a1     = parameter_value("coupling_a1");
+        coupling_a2     = parameter_value("coupling_a2");
+        dac_lsb         = parameter_value("dac_lsb");
+        dac_mid         = parameter_value("dac_mid");
+        threshold_ratio = parameter_value("threshold_ratio");
+        threshold_fixed = parameter_value("threshold_fixed");
+        for (int stage = 0; stage < 3; stage++) begin
+            stage_gain[stage]    = parameter_value($sformatf("stage%0d_gain", stage + 1));
+            stage_pole_hz[stage] = parameter_value($sformatf("stage%0d_pole_hz", stage + 1));
+            stage_clip[stage]    = parameter_value($sformatf("stage%0d_clip", stage + 1));
+        end
+        buffer_delay = parameter_value("buffer_delay");
+        step         = parameter_value("step");
+
+        // Hold each pole's decay over one step
+        step_ns = step * 1e9;
+        replica_decay = $exp(-2.0 * pi * replica_pole_hz * step);
+        for (int stage = 0; stage < 3; stage++)
+            stage_decay[stage] = $exp(-2.0 * pi * stage_pole_hz[stage] * step);
+    end
+
+    // State: photodiode, TIA input, amplifier pole pair, replica, stages
+    real pd_volts = 0.0, in_volts = 0.0, pole_state = 0.0, pole_slope = 0.0;
+    real out_volts = 0.0, replica_volts = 0.0, pickup_state = 0.0, pickup_slope = 0.0;
+    real stage_volts[3] = '{0.0, 0.0, 0.0};
+
+    // Current drawn from the replica's input
+    function automatic real replica_current(input logic [5:0] trim, input logic calibrating,
+                                            input real threshold);
+        real current;
+        current = dac_mid + (real'(trim) - 32.0) * dac_lsb;
+        if (!calibrating)
+            current += threshold_ratio * threshold + threshold_fixed;
+        return current;
+    endfunction
+
+    // DC transimpedance of the main TIA
+    function automatic real tia_zt();
+        return tia_a0 * tia_r_f / (1.0 + tia_a0);
+    endfunction
+
+    // Photocurrent that balances the limiter at DC
+    function automatic real trip_current(input logic [5:0] trim, input logic calibrating,
+                                         input real threshold, input real offset);
+        return replica_zt * replica_current(trim, calibrating, threshold)
+               / (tia_zt() * (1.0 - coupling_b0)) - offset;
+    endfunction
+
+    // Code at which calibration would balance the limiter exactly, as a real
+    function automatic real balance_code(input real offset);
+        return 32.0 + (tia_zt() * (1.0 - coupling_b0) * offset / replica_zt - dac_mid) / dac_lsb;
+    endfunction
+
+    // One time step
+    task automatic advance();
+        real dt;
+        real wz, w0, series_current, slope_rate, out_rate, in_rate, target, pickup_rate, pickup;
+
+        dt = step;
+        wz = 2.0 * pi * tia_zero_hz;
+        w0 = 2.0 * pi * tia_natural_hz;
+
+        // Photodiode and its series resistance
+        series_current = (pd_volts - in_volts) / pd_resistance;
+
+        // Open-loop amplifier -A0 (1 + s/wz) / (1 + s/(w0 Q) + s^2/w0^2)
+        slope_rate = w0 * w0 * (in_volts - pole_state) - (w0 / tia_q) * pole_slope;
+        out_volts  = -tia_a0 * (pole_state + pole_slope / wz);
+        out_rate   = -tia_a0 * (pole_slope + slope_rate / wz);
+
+        // Input node: gate and Miller capacitance, R_F to the output
+        in_rate = (series_current + (out_volts - in_volts) / tia_r_f + tia_c_gd * out_rate)
+                  / (tia_c_gs + tia_c_gd);
+
+        pd_volts   += dt * (-(photo_current + offset_current) - series_current) / pd_capacitance;
+        in_volts   += dt * in_rate;
+        pole_state += dt * pole_slope;
+        pole_slope += dt * slope_rate;
+
+        // Replica: one pole to its transimpedance times the current drawn
+        target = replica_zt * replica_current(code, busy, threshold_current);
+        replica_volts += (target - replica_volts) * (1.0 - replica_decay);
+
+        // Pick-up (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2) of the main output
+        pickup_rate = (out_volts - pickup_state - coupling_a1 * pickup_slope) / coupling_a2;
+        pickup = coupling_b0 * pickup_state + coupling_b1 * pickup_slope + coupling_b2 * pickup_rate;
+        pickup_state += dt * pickup_slope;
+        pickup_slope += dt * pickup_rate;
+
+        // Limiter stages: clipped gain into one pole each
+        tia_volts = out_volts - replica_volts - pickup;
+        target = tia_volts;
+        for (int stage = 0; stage < 3; stage++) begin
+            target = stage_clip[stage] * $tanh(stage_gain[stage] * target / stage_clip[stage]);
+            stage_volts[stage] += (target - stage_volts[stage]) * (1.0 - stage_decay[stage]);
+            target = stage_volts[stage];
+        end
+        limiter_volts = stage_volts[2];
+        limiter_sign = limiter_volts > 0.0;
+    endtask
+
+    initial begin
+        decision = 1'b0;
+        data = 1'b0;
+        tia_volts = 0.0;
+        limiter_volts = 0.0;
+        #0;
+        forever begin
+            #(step_ns);
+            advance();
+        end
+    end
+
+    // Output buffer: a slicer with its delay
+    always @(limiter_sign)
+        data <= #(buffer_delay * 1e9) limiter_sign;
+
+    // Comparator: evaluates in the low phase while calibrating, holds otherwise
+    always @(negedge clk)
+        if (busy)
+            decision <= limiter_volts > 0.0;
+
+endmodule
+
+// Whole receiver: the analog model with the calibration FSM in the loop
+module ortiva_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  real        photo_current,
+    input  real        threshold_current,
+    input  real        offset_current,
+    output logic       data,
+    output logic       cal_done,
+    output logic [5:0] code,
+    output logic       busy,
+    output logic       cal_range,
+    output real        tia_volts,
+    output real        limiter_volts
+);
+
+    logic decision;
+
+    ortiva_analog_model analog (
+        .clk               (clk),
+        .busy              (busy),
+        .code              (code),
+        .photo_current     (photo_current),
+        .threshold_current (threshold_current),
+        .offset_current    (offset_current),
+        .decision          (decision),
+        .data              (data),
+        .tia_volts         (tia_volts),
+        .limiter_volts     (limiter_volts)
+    );
+
+    cal_fsm fsm (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .decision  (decision),
+        .code      (code),
+        .busy      (busy),
+        .done      (cal_done),
+        .cal_range (cal_range)
+    );
+
+endmodule

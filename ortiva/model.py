@@ -1,0 +1,465 @@
+"""Model bench: block fits, the receiver model, and its chain bandwidth.
+
+At one corner the TIA (open loop), the replica currents and the limiter
+stages are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, each
+block's parameters are fitted, and the model's chain bandwidth (photocurrent
+to limiter output, limiter balanced at its trip point) is compared with the
+transistor chain's, taken the same way.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ortiva import fit
+from ortiva.bandwidth import response_figures
+from ortiva.step_response import read_record, step_bandwidth
+from ortiva.waves import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Photodiode of the benches
+PD_CAPACITANCE = 2e-12
+PD_RESISTANCE = 100.0
+
+# Bench currents
+THRESHOLD = 7.9e-6
+IBIAS = 20e-6
+
+# Model run: time step, record and the small step of light
+MODEL_STEP = 2e-12
+SAMPLE_NS = 0.01
+SETTLE_NS = 400
+RECORD_NS = 600
+STEP_CURRENT = 0.02e-6
+
+SUPPLY = """\
+vsupply vdd 0 {vdd}
+ibias_source vdd ibias 20u
+rbias_shunt vdd ibias 100meg
+ith_source vdd ith 7.9u
+rth_shunt vdd ith 100meg
+"""
+
+SUPPLY_AND_BIAS = SUPPLY + """\
+xbias ibias vb pbias nbias vdd 0 bias
+"""
+
+CODE_DRIVE = """\
+vcode5 code5_drive 0 {vdd}
+rcode5 code5_drive code5 100
+vcode4 code4_drive 0 0
+rcode4 code4_drive code4 100
+vcode3 code3_drive 0 0
+rcode3 code3_drive code3 100
+vcode2 code2_drive 0 0
+rcode2 code2_drive code2 100
+vcode1 code1_drive 0 0
+rcode1 code1_drive code1 100
+vcode0 code0_drive 0 0
+rcode0 code0_drive code0 100
+vbusy busy_drive 0 0
+rbusy busy_drive busy 100
+"""
+
+LIMITER_LOAD = """\
+xlimiter out ref_out limit_p limit_n data nbias vdd 0 limiter
+xcomparator limit_p limit_n vdd busy decision vdd 0 strongarm
+cdata data 0 50f
+cdecision decision 0 5f
+"""
+
+TIA_OPEN = SUPPLY_AND_BIAS + CODE_DRIVE + """\
+xtia in ref_in out ref_out fb ref_fb vb pbias vdd 0 tia_pair
+ibalance in 0 {balance}
+xthreshold ith busy ref_in nbias vdd 0 threshold
+xdac code5 code4 code3 code2 code1 code0 ref_in nbias pbias vdd 0 dac
+cwire_in in 0 20f
+cwire_ref_in ref_in 0 20f
+cwire_out out 0 10f
+cwire_ref_out ref_out 0 10f
+""" + LIMITER_LOAD + """\
+* Loops shut at DC through 1 GH, open at AC, R_F returns to AC ground
+lshut in fb_ground 1g
+vfeedback fb_ground fb 0
+cfeedback fb_ground 0 1
+lshut_ref ref_in ref_fb_ground 1g
+vfeedback_ref ref_fb_ground ref_fb 0
+cfeedback_ref ref_fb_ground 0 1
+vdrive drive 0 dc 0 ac 1
+cdrive drive in 1
+vdrive_ref drive_ref 0 dc 0 ac 0
+cdrive_ref drive_ref ref_in 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 100k 20g
+let gain = v(out) / v(in)
+let admittance = -i(vdrive) / v(in)
+let feedback = v(out) / i(vfeedback)
+wrdata tia_open.txt gain admittance feedback
+alter vdrive ac = 0
+alter vdrive_ref ac = 1
+ac dec 20 100k 20g
+let gain = v(ref_out) / v(ref_in)
+let admittance = -i(vdrive_ref) / v(ref_in)
+let feedback = v(ref_out) / i(vfeedback_ref)
+wrdata replica_open.txt gain admittance feedback
+.endc
+.end
+"""
+
+REPLICA_CURRENTS = SUPPLY_AND_BIAS + CODE_DRIVE + """\
+xthreshold ith busy ref_in nbias vdd 0 threshold
+xdac code5 code4 code3 code2 code1 code0 ref_in nbias pbias vdd 0 dac
+vhold ref_in 0 {ref_in}
+
+.control
+set num_threads=1
+* Calibrating: threshold off, code 32, then 0 and 63
+alter vbusy dc = {vdd}
+op
+echo drawn mid $&i(vhold)
+alter vcode5 dc = 0
+op
+echo drawn code0 $&i(vhold)
+alter vcode5 dc = {vdd}
+alter vcode4 dc = {vdd}
+alter vcode3 dc = {vdd}
+alter vcode2 dc = {vdd}
+alter vcode1 dc = {vdd}
+alter vcode0 dc = {vdd}
+op
+echo drawn code63 $&i(vhold)
+* Threshold on at code 32, at the bench's current and at half of it
+alter vcode4 dc = 0
+alter vcode3 dc = 0
+alter vcode2 dc = 0
+alter vcode1 dc = 0
+alter vcode0 dc = 0
+alter vbusy dc = 0
+op
+echo drawn threshold_full $&i(vhold)
+alter ith_source dc = 3.95u
+op
+echo drawn threshold_half $&i(vhold)
+.endc
+.end
+"""
+
+LIMITER = SUPPLY_AND_BIAS + """\
+vbusy busy 0 0
+vcommon common 0 {common}
+vdifference difference 0 dc 0 ac 1 pulse(-0.05 0.05 1n 50p 50p 10n 20n)
+eplus inp common difference 0 0.5
+eminus inn common difference 0 -0.5
+xinput inp inn stage1_p stage1_n nbias vdd 0 la_input
+xstage2 stage1_p stage1_n stage2_p stage2_n nbias vdd 0 la_stage
+xstage3 stage2_p stage2_n limit_p limit_n nbias vdd 0 la_stage
+xbuffer limit_p limit_n data nbias vdd 0 out_buffer
+cwire_stage1_p stage1_p 0 7f
+cwire_stage1_n stage1_n 0 7f
+cwire_stage2_p stage2_p 0 7f
+cwire_stage2_n stage2_n 0 7f
+cwire_out_p limit_p 0 5f
+cwire_out_n limit_n 0 5f
+xcomparator limit_p limit_n vdd busy decision vdd 0 strongarm
+cdata data 0 50f
+cdecision decision 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1meg 20g
+let stage1 = (v(stage1_p) - v(stage1_n)) / v(difference)
+let stage2 = (v(stage2_p) - v(stage2_n)) / (v(stage1_p) - v(stage1_n))
+let stage3 = (v(limit_p) - v(limit_n)) / (v(stage2_p) - v(stage2_n))
+wrdata limiter_ac.txt stage1 stage2 stage3
+* Clipped swing of each stage, driven hard both ways
+alter vdifference dc = 0.3
+op
+echo clip high $&v(stage1_p) $&v(stage1_n) $&v(stage2_p) $&v(stage2_n) $&v(limit_p) $&v(limit_n)
+alter vdifference dc = -0.3
+op
+echo clip low $&v(stage1_p) $&v(stage1_n) $&v(stage2_p) $&v(stage2_n) $&v(limit_p) $&v(limit_n)
+* Buffer delay from the limiter's zero crossing to data at half the supply
+alter vdifference dc = 0
+tran 5p 4n
+let limit = v(limit_p) - v(limit_n)
+meas tran limit_cross when limit=0 rise=1
+meas tran data_cross when v(data)={half} rise=1
+echo buffer $&limit_cross $&data_cross
+.endc
+.end
+"""
+
+CHAIN = SUPPLY + CODE_DRIVE + """\
+iphoto cathode 0 dc 0 ac 1
+cphoto cathode 0 2p
+rphoto cathode pd 100
+xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
+""" + LIMITER_LOAD + """\
+
+.control
+set num_threads=1
+* Every point falls back to gmin stepping in this deck: go there at once
+option noopiter
+
+* Balance the limiter with the photocurrent, by bisection to 2 nA
+setplot const
+let low = 0
+let high = 16u
+alter iphoto dc = low
+op
+let side = v(limit_p) gt v(limit_n)
+set last = $curplot
+setplot const
+let low_side = {{$last}}.side
+while high - low gt 2n
+  setplot const
+  let middle = (low + high) / 2
+  alter iphoto dc = middle
+  op
+  let side = v(limit_p) gt v(limit_n)
+  set last = $curplot
+  setplot const
+  let this_side = {{$last}}.side
+  if this_side eq low_side
+    let low = middle
+  else
+    let high = middle
+  end
+end
+setplot const
+let balance = (low + high) / 2
+alter iphoto dc = balance
+op
+echo balanced $&balance $&v(out) $&v(ref_out) $&v(xfront.ref_in)
+
+* Chain response from the photocurrent to the limiter output
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1meg 20g
+let chain = v(limit_p) - v(limit_n)
+let coupling = v(ref_out) / v(out)
+wrdata chain_ac.txt chain coupling
+.endc
+.end
+"""
+
+# Model and step bench sources, in compile order
+SOURCES = [ROOT / "rtl" / "cal_fsm.sv", ROOT / "model" / "ortiva_model.sv", ROOT / "model" / "step_tb.sv"]
+
+
+def run_deck(run_dir, name, body, includes):
+    """Write a deck in the run folder and run ngspice on it; return its log."""
+    deck = [f"* Ortiva model bench: {name}"] + [f".include {path}" for path in includes] + [body]
+    deck_path = run_dir / f"{name}.sp"
+    deck_path.write_text("\n".join(deck))
+    log_path = run_dir / f"{name}.log"
+    print(f"model: running {name}", flush=True)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    text = log_path.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+        sys.stderr.write(text[-3000:])
+        raise SystemExit(f"ngspice failed on {deck_path}")
+    return text
+
+
+def echoed(log, key, count):
+    """The numbers of the one line 'KEY v1 v2 ...' of a log."""
+    found = [line.split()[len(key.split()):] for line in log.splitlines() if line.split()[:len(key.split())] == key.split()]
+    if len(found) != 1:
+        raise WaveError(f"{len(found)} lines '{key}' in the log, expected one")
+    try:
+        values = [float(word) for word in found[0]]
+    except ValueError:
+        raise WaveError(f"line '{key}' holds no numbers: {' '.join(found[0])}") from None
+    if len(values) != count:
+        raise WaveError(f"line '{key}' holds {len(values)} numbers, expected {count}")
+    return values
+
+
+def open_loop(path):
+    waves = read_wrdata(path, columns=["gain", "admittance", "feedback"], min_rows=20)
+    return waves.scale, waves["gain"], waves["admittance"], waves["feedback"]
+
+
+def fit_tia(path):
+    """Main TIA: open-loop gain, input capacitance and R_F."""
+    frequency, gain, admittance, feedback = open_loop(path)
+    parameters = fit.amplifier(frequency, gain)
+    capacitance = fit.input_capacitance(frequency, admittance, gain)
+    resistance = abs(feedback[0].real)
+    return {
+        "tia_a0": parameters["a0"],
+        "tia_zero_hz": parameters["zero_hz"],
+        "tia_natural_hz": parameters["natural_hz"],
+        "tia_q": parameters["q"],
+        "tia_c_gs": capacitance["c_gs"],
+        "tia_c_gd": capacitance["c_gd"],
+        "tia_r_f": resistance,
+    }, (parameters["fit_error"], capacitance["fit_error"])
+
+
+def fit_replica(path):
+    """Replica: its closed-loop transimpedance from the measured open loop, as one pole."""
+    frequency, gain, admittance, feedback = open_loop(path)
+    resistance = abs(feedback[0].real)
+    closed = -gain / (admittance + (1 - gain) / resistance)
+    stage = fit.first_order(frequency, closed)
+    return {"replica_zt": stage["gain"], "replica_pole_hz": stage["pole_hz"]}
+
+
+def fit_currents(log):
+    """DAC step and mid-scale current, and the threshold's copy of ith, drawn from ref_in."""
+    drawn = {name: -echoed(log, f"drawn {name}", 1)[0]
+             for name in ("mid", "code0", "code63", "threshold_full", "threshold_half")}
+    lsb = (drawn["code63"] - drawn["code0"]) / 63
+    if lsb <= 0:
+        raise WaveError(f"the DAC does not draw more current as the code rises ({lsb:g} A a step)")
+    on_full = drawn["threshold_full"] - drawn["mid"]
+    on_half = drawn["threshold_half"] - drawn["mid"]
+    ratio = (on_full - on_half) / (THRESHOLD / 2)
+    return {
+        "dac_lsb": lsb,
+        "dac_mid": drawn["mid"],
+        "threshold_ratio": ratio,
+        "threshold_fixed": on_full - ratio * THRESHOLD,
+    }
+
+
+def fit_limiter(run_dir, log, supply):
+    """Gain, pole and clipped swing of each stage, and the buffer's delay."""
+    waves = read_wrdata(run_dir / "limiter_ac.txt", columns=["stage1", "stage2", "stage3"], min_rows=20)
+    high = echoed(log, "clip high", 6)
+    low = echoed(log, "clip low", 6)
+    parameters = {}
+    for stage in range(3):
+        figures = fit.first_order(waves.scale, waves[f"stage{stage + 1}"])
+        swing_high = high[2 * stage] - high[2 * stage + 1]
+        swing_low = low[2 * stage + 1] - low[2 * stage]
+        if swing_high <= 0 or swing_low <= 0:
+            raise WaveError(f"stage {stage + 1} does not clip to the sign of its input")
+        parameters[f"stage{stage + 1}_gain"] = figures["gain"]
+        parameters[f"stage{stage + 1}_pole_hz"] = figures["pole_hz"]
+        parameters[f"stage{stage + 1}_clip"] = (swing_high + swing_low) / 2
+    limit_cross, data_cross = echoed(log, "buffer", 2)
+    if not 0 < data_cross - limit_cross < 2e-9:
+        raise WaveError(f"buffer delay {1e9 * (data_cross - limit_cross):.3f} ns is out of range")
+    parameters["buffer_delay"] = data_cross - limit_cross
+    return parameters
+
+
+def chain_bandwidth(path):
+    waves = read_wrdata(path, columns=["chain"], min_rows=20)
+    return response_figures(waves.scale, waves["chain"], reference=1e6)["bw_mhz"]
+
+
+def fit_coupling(path, low=1e6, high=3e9):
+    """The replica output's response to the main output through the shared bias
+    lines, with both loops closed, as a ratio of two quadratics in s."""
+    waves = read_wrdata(path, columns=["coupling"], min_rows=20)
+    band = (waves.scale >= low) & (waves.scale <= high)
+    numerator, denominator = fit.fit_rational(waves.scale[band], waves["coupling"][band], zeros=2, poles=2)
+    if denominator[1] <= 0 or denominator[2] <= 0:
+        raise WaveError("the coupling fit has an unstable pole")
+    error = np.abs(fit.evaluate(numerator, denominator, waves.scale[band]) - waves["coupling"][band]).max()
+    parameters = {f"coupling_b{k}": float(numerator[k]) for k in range(3)}
+    parameters.update({f"coupling_a{k}": float(denominator[k]) for k in (1, 2)})
+    return parameters, error
+
+
+def plusargs(parameters):
+    return [f"+{name}={value:.9g}" for name, value in parameters.items()]
+
+
+def run_model(run_dir, parameters):
+    """Compile and run the model's step bench; return its bandwidth in MHz."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise SystemExit(f"{tool} is not installed")
+    image = run_dir / "model_step.vvp"
+    print("model: compiling the model", flush=True)
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)], check=True)
+    print("model: running the step bench", flush=True)
+    arguments = plusargs(parameters) + [
+        f"+threshold_current={THRESHOLD}", f"+step_current={STEP_CURRENT}",
+        f"+settle_ns={SETTLE_NS}", f"+record_ns={RECORD_NS}", f"+sample_ns={SAMPLE_NS}",
+    ]
+    result = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=run_dir, capture_output=True,
+                            text=True, timeout=1800)
+    (run_dir / "model_step.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
+        raise SystemExit("the model's step bench failed")
+    time, output = read_record(run_dir / "model_step.txt")
+    return step_bandwidth(time, output, STEP_CURRENT)["bw_mhz"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run-dir", help="work folder when SIGNOFF_DIR is unset")
+    arguments = parser.parse_args(argv)
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or arguments.run_dir or "")
+    if not run_dir.is_dir():
+        raise SystemExit("no run folder: set SIGNOFF_DIR or give --run-dir")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise SystemExit(f"{name} is not set")
+    supply = float(os.environ["SIGNOFF_VDD"])
+    blocks = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    levels = [ROOT / "netlist" / "frontend.spice", ROOT / "netlist" / "limiter.spice"]
+
+    try:
+        # Simulate the blocks at the chain's balanced operating point
+        log = run_deck(run_dir, "chain", CHAIN.format(vdd=supply), blocks + levels)
+        balance, out, ref_out, ref_in = echoed(log, "balanced", 4)
+        run_deck(run_dir, "tia_open", TIA_OPEN.format(vdd=supply, balance=balance), blocks + levels)
+        currents_log = run_deck(run_dir, "replica_currents",
+                                REPLICA_CURRENTS.format(vdd=supply, ref_in=ref_in), blocks + levels)
+        limiter_log = run_deck(run_dir, "limiter",
+                               LIMITER.format(vdd=supply, common=(out + ref_out) / 2, half=supply / 2),
+                               blocks + levels)
+
+        # Fit each block
+        parameters = {"pd_capacitance": PD_CAPACITANCE, "pd_resistance": PD_RESISTANCE}
+        tia, errors = fit_tia(run_dir / "tia_open.txt")
+        parameters.update(tia)
+        parameters.update(fit_replica(run_dir / "replica_open.txt"))
+        coupling, coupling_error = fit_coupling(run_dir / "chain_ac.txt")
+        parameters.update(coupling)
+        parameters.update(fit_currents(currents_log))
+        parameters.update(fit_limiter(run_dir, limiter_log, supply))
+        parameters["step"] = MODEL_STEP
+        (run_dir / "model_params.txt").write_text(
+            "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+        for name, value in parameters.items():
+            print(f"  {name:18s} {value:.6g}")
+        print(f"  fit errors: open loop {100 * errors[0]:.1f} %, input capacitance {100 * errors[1]:.1f} %, "
+              f"coupling {coupling_error:.4f} of the main output")
+
+        # Compare the chain bandwidths
+        transistors = chain_bandwidth(run_dir / "chain_ac.txt")
+        model = run_model(run_dir, parameters)
+    except WaveError as error:
+        raise SystemExit(f"model bench: {error}")
+
+    print(f"chain_bw_mhz = {transistors:.2f}")
+    print(f"model_bw_mhz = {model:.2f}")
+    print(f"bw_error_pct = {100 * abs(model - transistors) / transistors:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,125 @@
+# Block fits and the step-response bandwidth
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from ortiva import fit
+from ortiva.step_response import read_record, step_bandwidth, step_to_frequency
+from ortiva.waves import WaveError
+
+FREQUENCY = np.logspace(5, np.log10(2e10), 200)
+
+
+def amplifier_response(a0, zero_hz, natural_hz, q, frequency=FREQUENCY):
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * natural_hz
+    return -a0 * (1 + s / (2 * np.pi * zero_hz)) / (1 + s / (w0 * q) + (s / w0) ** 2)
+
+
+def test_first_order_pole_recovered():
+    s = 2j * np.pi * FREQUENCY
+    stage = fit.first_order(FREQUENCY, 3.7 / (1 + s / (2 * np.pi * 585e6)))
+    assert stage["gain"] == pytest.approx(3.7, rel=0.01)
+    assert stage["pole_hz"] == pytest.approx(585e6, rel=0.01)
+
+
+def test_first_order_refuses_an_inverting_stage():
+    s = 2j * np.pi * FREQUENCY
+    with pytest.raises(WaveError):
+        fit.first_order(FREQUENCY, -3.7 / (1 + s / (2 * np.pi * 585e6)))
+
+
+@pytest.mark.parametrize("q", [0.21, 0.8])
+def test_pole_pair_and_zero_recovered(q):
+    found = fit.amplifier(FREQUENCY, amplifier_response(14.0, 42e6, 178e6, q))
+    assert found["a0"] == pytest.approx(14.0, rel=0.01)
+    assert found["zero_hz"] == pytest.approx(42e6, rel=0.01)
+    assert found["natural_hz"] == pytest.approx(178e6, rel=0.01)
+    assert found["q"] == pytest.approx(q, rel=0.01)
+
+
+def test_input_capacitance_recovered():
+    gain = amplifier_response(14.0, 42e6, 178e6, 0.29)
+    s = 2j * np.pi * FREQUENCY
+    found = fit.input_capacitance(FREQUENCY, s * 233e-15 + s * 46e-15 * (1 - gain), gain)
+    assert found["c_gs"] == pytest.approx(233e-15, rel=0.01)
+    assert found["c_gd"] == pytest.approx(46e-15, rel=0.01)
+
+
+def test_gain_and_capacitance_not_swapped():
+    # Unequal values in both orders: a swapped pair would not fit
+    gain = amplifier_response(14.0, 42e6, 178e6, 0.29)
+    s = 2j * np.pi * FREQUENCY
+    for c_gs, c_gd in ((233e-15, 46e-15), (46e-15, 233e-15)):
+        found = fit.input_capacitance(FREQUENCY, s * c_gs + s * c_gd * (1 - gain), gain)
+        assert (found["c_gs"], found["c_gd"]) == pytest.approx((c_gs, c_gd), rel=0.01)
+
+
+def test_truncated_sweep_fails():
+    gain = amplifier_response(14.0, 42e6, 178e6, 0.29)
+    keep = FREQUENCY < 4e6
+    with pytest.raises(WaveError):
+        fit.amplifier(FREQUENCY[keep], gain[keep])
+
+
+def test_garbled_sweep_fails():
+    gain = amplifier_response(14.0, 42e6, 178e6, 0.29)
+    gain[50] = np.nan
+    with pytest.raises(WaveError):
+        fit.amplifier(FREQUENCY, gain)
+    with pytest.raises(WaveError):
+        fit.amplifier(FREQUENCY[::-1], gain[::-1])
+
+
+def first_order_step(pole_hz, step=2e-8, gain=2900.0, dt=1e-11, length=60e-9):
+    time = np.arange(0, length, dt)
+    return time, step * gain * (1 - np.exp(-2 * np.pi * pole_hz * time))
+
+
+def test_step_bandwidth_of_a_pole():
+    time, output = first_order_step(250e6)
+    figures = step_bandwidth(time, output, 2e-8)
+    assert figures["bw_mhz"] == pytest.approx(250, rel=0.01)
+    assert 10 ** (figures["zt_dbohm"] / 20) == pytest.approx(2900, rel=0.01)
+
+
+def test_step_bandwidth_tells_poles_apart():
+    # Unequal poles in both orders of a two-pole chain give one bandwidth
+    time = np.arange(0, 80e-9, 5e-12)
+    low, high = 2 * np.pi * 300e6, 2 * np.pi * 900e6
+    output = 1 - (high * np.exp(-low * time) - low * np.exp(-high * time)) / (high - low)
+    first = step_bandwidth(time, output, 1.0)["bw_mhz"]
+    low, high = high, low
+    second = step_bandwidth(time, 1 - (high * np.exp(-low * time) - low * np.exp(-high * time)) / (high - low), 1.0)["bw_mhz"]
+    assert first == pytest.approx(second, rel=0.01)
+    assert 270 < first < 290
+
+
+def test_step_response_sign():
+    time, output = first_order_step(250e6)
+    response = step_to_frequency(time, -output, 2e-8, [1e6])
+    assert response[0].real < 0
+
+
+def test_unsettled_record_fails():
+    time, output = first_order_step(250e6, length=3e-9)
+    with pytest.raises(WaveError):
+        step_bandwidth(time, output, 2e-8)
+
+
+def test_record_reader(tmp_path):
+    good = tmp_path / "good.txt"
+    time, output = first_order_step(250e6)
+    good.write_text("time limiter_volts\n" + "".join(f"{t:.6e} {v:.9e}\n" for t, v in zip(time, output)))
+    assert read_record(good).shape == (2, len(time))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(good.read_text().replace("e-", "x-", 1))
+    with pytest.raises(WaveError):
+        read_record(garbled)
+    truncated = tmp_path / "truncated.txt"
+    truncated.write_text("time limiter_volts\n1e-12 0.1\n")
+    with pytest.raises(WaveError):
+        read_record(truncated)
+    with pytest.raises(WaveError):
+        read_record(tmp_path / "missing.txt")
