@@ -23,7 +23,7 @@ xprobe_dac probe_code probe_code probe_code probe_code probe_code probe_code pro
 vprobe_ref probe_ref vss 0.5
 
 .control
-save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vsupply) i(vprobe_ref)
+save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vsupply) i(vprobe_ref) v(xdut.xanalog.limit_p) v(xdut.xanalog.limit_n)
 tran 50p 6900n 0 0.5n
 
 * Supply current while decoding the first PRBS
@@ -40,6 +40,6 @@ print dac_lsb_ua > dac_lsb.txt
 
 set wr_singlescale
 set wr_vecnames
-wrdata prbs_tran.txt v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+wrdata prbs_tran.txt v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.xanalog.limit_p) v(xdut.xanalog.limit_n)
 .endc
 .end

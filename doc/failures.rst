@@ -11,7 +11,7 @@ ML skewed against its copy in ``bias``
    Fix: ML and its copy at L = 0.35 um.
 
 vb out of headroom
-   Cause: with ML at its first width, vb's PMOS source kept only 0.205 V at ss_cold, at the edge of the plan's 0.2 V.
+   Cause: with ML at its first width, vb's PMOS source kept only 0.205 V at ss_cold, at the edge of the 0.2 V that the design holds there (datasheet, section Budgets).
    Fix: ML's width doubled, which lowers its V_GS; the ``headroom`` bench reads 264 mV on that source at ss_cold in the ``signoff run`` of 2026-12-22.
 
 Replica transimpedance off by 2.3 % at ss_cold
@@ -59,7 +59,7 @@ Comparator offset from its latch
 
 la_input bandwidth short
    Cause: the first la_input reached 736 MHz, short of its 800 MHz share of the limiter.
-   Fix: load resistors and pair resized; in the limiter block benches run by hand at typical it reaches 783 MHz, still under its 800 MHz share while the whole limiter reaches 572 MHz. The share is a budget of the plan, not a row of the specification.
+   Fix: load resistors and pair resized; in the limiter block benches run by hand at typical it reaches 783 MHz, still under its 800 MHz share while the whole limiter reaches 572 MHz. The share is one of the design's own budgets (datasheet, section Budgets), not a row of the specification.
 
 Benches
 -------

@@ -86,7 +86,7 @@ module ortiva_analog_model (
     // State: photodiode, TIA input, amplifier pole pair, replica, stages
     real pd_volts = 0.0, in_volts = 0.0, pole_state = 0.0, pole_slope = 0.0;
     real out_volts = 0.0, replica_volts = 0.0, pickup_state = 0.0, pickup_slope = 0.0;
-    real stage_volts[3] = '{0.0, 0.0, 0.0};
+    real stage_volts[3];
 
     // Current drawn from the replica's input
     function automatic real replica_current(input logic [5:0] trim, input logic calibrating,
@@ -164,6 +164,8 @@ module ortiva_analog_model (
     endtask
 
     initial begin
+        for (int stage = 0; stage < 3; stage++)
+            stage_volts[stage] = 0.0;
         decision = 1'b0;
         data = 1'b0;
         tia_volts = 0.0;

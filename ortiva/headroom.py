@@ -58,7 +58,7 @@ DEVICES = [
     ("la_input", "la_tail_source", "pgate", ("tail_gate", "vdd")),
 ]
 
-# The PMOS source of vb, whose V_SD the plan holds at 0.2 V (design review R6)
+# The PMOS source of vb, whose V_SD the design holds at 0.2 V (design review R6)
 SOURCE_DEVICE = "bias_vb_source"
 
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)

@@ -15,6 +15,7 @@ import numpy as np
 
 from ortiva.bits import count_errors
 from ortiva.eye import vertical_eye
+from ortiva.model import plusargs as model_plusargs
 from ortiva.prbs import BIT_PERIOD
 from ortiva.waves import WaveError
 
@@ -60,7 +61,7 @@ def read_parameters(path):
 def plusargs(parameters, step=None):
     """vvp arguments of the parameters; a given step goes first, and the first match wins."""
     arguments = [f"+step={step:.9g}"] if step is not None else []
-    return arguments + [f"+{name}={value:.9g}" for name, value in parameters.items()]
+    return arguments + model_plusargs(parameters)
 
 
 def read_figures(path, row):

@@ -123,3 +123,31 @@ def test_record_reader(tmp_path):
         read_record(truncated)
     with pytest.raises(WaveError):
         read_record(tmp_path / "missing.txt")
+
+
+def test_echoed_lines():
+    from ortiva.model import echoed
+    log = "noise\nbalanced 8.1e-06 0.66 0.66 0.67\nclip high 1 2\n"
+    assert echoed(log, "balanced", 4) == [8.1e-06, 0.66, 0.66, 0.67]
+    with pytest.raises(WaveError):
+        echoed(log, "clip high", 6)
+    with pytest.raises(WaveError):
+        echoed(log + "balanced 1 2 3 4\n", "balanced", 4)
+    with pytest.raises(WaveError):
+        echoed("buffer 1e-9 x\n", "buffer", 2)
+
+
+def test_replica_currents():
+    from ortiva.model import fit_currents
+    # The holding source's current is the negative of what the DAC draws
+    drawn = {"mid": -0.6e-6, "code0": -16.6e-6, "code63": 15.9e-6,
+             "threshold_full": -0.6e-6 + 7.85e-6 + 0.29e-6, "threshold_half": -0.6e-6 + 3.925e-6 + 0.29e-6}
+    log = "".join(f"drawn {name} {-value:.6e}\n" for name, value in drawn.items())
+    currents = fit_currents(log)
+    assert currents["dac_lsb"] == pytest.approx(32.5e-6 / 63, rel=1e-3)
+    assert currents["dac_mid"] == pytest.approx(-0.6e-6, rel=1e-3)
+    assert currents["threshold_ratio"] == pytest.approx(7.85 / 7.9, rel=1e-3)
+    assert currents["threshold_fixed"] == pytest.approx(0.29e-6, rel=1e-2)
+    reversed_log = log.replace("code0", "swap").replace("code63", "code0").replace("swap", "code63")
+    with pytest.raises(WaveError):
+        fit_currents(reversed_log)

@@ -1,0 +1,263 @@
+Ortiva optical receiver front end
+=================================
+
+Ortiva recovers 250 Mb/s NRZ data from a 2 pF on-chip photodiode at 15.8 uA peak photocurrent on SKY130. It runs from one 1.71 to 1.89 V supply between -40 and 85 C and cancels its own offset each time reset is released. A shunt-feedback TIA with an active-inductor load works against a dark quarter-scale replica, so the signal is differential from the first stage. The slicing threshold current and a 6-bit bipolar offset DAC (+-16 uA in 0.5 uA steps) sum into the replica's input. A three-stage resistively loaded limiter and a CMOS buffer make the data. At reset release a successive-approximation FSM, written in SystemVerilog, reads a StrongARM comparator on the limiter output and sets the DAC in 9 clock cycles.
+
+The TIA with its replica, the first limiter stage and the DAC array are drawn in Magic, and every figure of the receiver below is simulated with those three cells extracted. The other cells (bias, threshold, the two later limiter stages, the output buffer, the comparator and the done buffer) are simulated from their schematics, with estimated loads on the wires between cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - pd
+     - in
+     - Photodiode cathode. The photocurrent leaves the TIA input.
+   * - ith
+     - in
+     - Slicing threshold current, half the peak photocurrent. It is switched off during calibration.
+   * - ibias
+     - in
+     - Bias current into the bias cell.
+   * - clk
+     - in
+     - Calibration clock.
+   * - rst_n
+     - in
+     - Active-low reset. Its release starts a calibration, and asserting it at any time returns the FSM to code 32.
+   * - data
+     - out
+     - Recovered data, rail to rail.
+   * - cal_done
+     - out
+     - High once calibration has finished.
+   * - vdd, vss
+     - supply
+     - Supply and ground.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+   * - Supply vdd
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Peak photocurrent
+     - 8 (stretch)
+     - 15.8
+     -
+     - uA
+   * - Data rate, NRZ
+     -
+     - 250
+     -
+     - Mb/s
+   * - ibias, from a current source
+     -
+     - 20
+     -
+     - uA
+   * - ith, half the peak photocurrent
+     -
+     - 7.9
+     -
+     - uA
+   * - clk, 1 ns edges through 50 Ohm
+     -
+     - 10
+     -
+     - MHz
+   * - Photodiode: capacitance, series resistance, responsivity
+     -
+     - 2, 100, 0.8
+     -
+     - pF, Ohm, A/W
+   * - Load on data
+     -
+     - 50
+     -
+     - fF
+
+The benches drive the photodiode as a current source across 2 pF with 100 Ohm in series and 200 ps edges, and ibias and ith from current sources with 100 MOhm across them. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high), ss_hot (1.71 V, 85 C, high) and ff_cold (1.89 V, -40 C, low).
+
+Operation
+---------
+
+While rst_n is low the FSM holds the DAC at code 32 with busy high and done low, and the threshold current is off. The release passes two synchronising flip-flops, and then one bit is decided a clock cycle, most significant first. The trial bit is set at the rising edge, the DAC and replica settle for 50 ns, the comparator evaluates in the low phase, and the next rising edge keeps the bit while the main TIA's output is above the replica's. The search leaves the DAC up to 1 LSB short of the offset, and a half-LSB sink that enters with the threshold centres the residual. Then busy falls, the threshold current enters the replica's input and cal_done rises. A code that ends at 0 or 63 means that the offset was out of range, and the FSM raises cal_range.
+
+Characteristics
+---------------
+
+Every row of the specification and every own row is listed with its least, typical and greatest value over the four corners (and over the 8 mismatch seeds a corner where the row has them). The third column names the corners (or seeds) of the least and greatest values, then the source. "Extracted core" means the whole receiver with tia_pair, la_input and dac extracted and the other cells from their schematics. "Model" means the real-number model with its parameters fitted at that corner from block simulations of the extracted core. "Routed FSM" means the FSM after the OpenROAD flow, timed at its own slow and fast corners with a 5 % derate.
+
+.. include:: datasheet_rows.rst
+
+The rows come from the run named in the table's generator line, by ``signoff run`` on ``signoff/ortiva.toml``, ``signoff/tia_pair.toml``, ``signoff/la_input.toml`` and ``signoff/dac.toml``. The noise row is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The bandwidth of la_input alone is short of its own row of 625 MHz at ss_hot and is listed as unmet; the section Budgets below explains it.
+
+Transimpedance against frequency at the four corners, from the ``tia`` bench:
+
+.. image:: plot_transimpedance.png
+
+The eye of the data output at ss_hot, the slowest corner, over the 127-bit PRBS7 of the ``prbs`` bench, and the calibration at typical from the same bench:
+
+.. image:: plot_eye.png
+
+.. image:: plot_calibration.png
+
+Long records on the model
+-------------------------
+
+Records too long for transistor-level simulation run on the model, as make targets outside CI. Their summaries are committed in ``doc/records/`` and shown here as written, failures included.
+
+Calibration over 1000 offsets (``make record-cal``), with the model fitted at ff_cold, where the DAC step is largest. The offsets are drawn with a fixed seed from a normal distribution with the mean and spread of the 32 untrimmed offsets that ``cal`` measured:
+
+.. literalinclude:: records/cal_record.txt
+   :language: text
+
+A PRBS15 record of 32768 bits (``make record-prbs``), with the model fitted at ss_hot, the corner of the largest noise. White input noise, drawn with fixed seeds, is sized so that it integrates to the ``noise`` bench's worst figure up to 180 MHz:
+
+.. literalinclude:: records/prbs_record.txt
+   :language: text
+
+Receiver model
+--------------
+
+``model/ortiva_model.sv`` is a real-number model stepped at a fixed time step in Icarus, with the FSM of ``rtl/cal_fsm.sv`` in the loop. Its voltages are deviations from the operating point, and its currents are drawn from the inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Block
+     - Equations
+     - Fitted from
+   * - Photodiode
+     - C_pd dv_pd/dt = -(i_ph + i_os) - (v_pd - v_in)/R_s
+     - Bench values: 2 pF, 100 Ohm
+   * - TIA amplifier
+     - v_out = -A_0 (1 + s/w_z) / (1 + s/(w_0 Q) + s^2/w_0^2) v_in, the zero being the active inductor's
+     - Open-loop AC of tia_pair, loaded by la_input, at the balanced operating point
+   * - TIA input node
+     - (C_gs + C_gd) dv_in/dt = (v_pd - v_in)/R_s + (v_out - v_in)/R_F + C_gd dv_out/dt
+     - Input admittance of the same run, Y = s C_gs + s C_gd (1 - A), and R_F from its current
+   * - Replica
+     - One pole to Z_R times the current drawn: DAC (I_mid + (code - 32) I_lsb), and when not calibrating the threshold (k ith + I_half)
+     - Open-loop AC of the replica, closed by hand; DC currents of dac and threshold at ref_in
+   * - Replica pick-up
+     - v_pick = (b_0 + b_1 s + b_2 s^2) / (1 + a_1 s + a_2 s^2) v_out
+     - ref_out against out in the closed-loop chain (see below)
+   * - Limiter stage k
+     - tau_k dv_k/dt = V_k tanh(G_k v_(k-1) / V_k) - v_k
+     - AC and DC of la_input, la_stage and la_stage, each loaded by the next
+   * - Buffer
+     - data = (v_3 > 0), delayed by t_buf
+     - Transient of the limiter and buffer
+   * - Comparator
+     - decision = (v_3 > 0) at the falling clock edge while busy
+     -
+
+The replica's output follows the main output by 2 to 10 % through the bias lines that the two share, with a resonance near the replica's own closed-loop poles. Without that pick-up the model read the chain bandwidth 11 % low at typical, because the limiter sees out - ref_out. It is fitted with both loops closed, from the ratio of ref_out to out in the chain's own AC run, and is the one parameter set not taken from an open-loop or single-block simulation.
+
+The ``model`` bench runs at every corner. It balances the limiter at its trip point by bisection of the photocurrent, takes the transistor chain's response from the photocurrent to the limiter output there, simulates each block at the same operating point, fits the parameters (``ortiva/fit.py``), and applies a 0.02 uA step of light to the model at the same trip point. The model's bandwidth comes from that step response (``ortiva/step_response.py``). The model bench's figures are in the table above: model_bandwidth compares the two chains, and model_chain_bandwidth holds the model's own figure, which catches a slip that moves the model and the transistors together.
+
+Design notes
+------------
+
+Budgets
+~~~~~~~
+
+The design was laid out against the budgets below, each block's share of the receiver's current, gain, bandwidth, noise and offset. They are the design's own targets, not rows of the specification. The right-hand column gives what the built design reaches where a bench measures it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 22 12 12 24
+
+   * - Block
+     - Current, typical
+     - Gain and speed
+     - Noise share, input-referred
+     - Offset sigma, input-referred
+     - Reached
+   * - TIA
+     - 1.5 mA (ML 50 to 100 uA, the bleed source the rest)
+     - open-loop gain 12 or more in the band, Z_T 2.9 kOhm, 300 MHz with the photodiode at typical and 250 MHz at ss_hot
+     - 60 nA (M1, R_F, R_g, bleed)
+     -
+     - see transimpedance and bandwidth above
+   * - Replica
+     - 0.38 mA
+     - Z_T within 1.5 % of the main's over the corners
+     - 90 nA (M1 with its 2 pF dummy, R_F, R_g)
+     - 0.7 uA (M1, ML)
+     - replica_zt_ratio of the ``tia`` bench
+   * - DAC and threshold
+     - 0.07 mA
+     - a DAC step settles to 0.25 LSB in 40 ns, bias lines decoupled
+     - 40 nA
+     - 0.2 uA
+     - 9 cycles to done at every corner
+   * - la_input
+     - 0.5 mA (followers 2 x 0.1, tail 0.3)
+     - gain 4 and 800 MHz or more, input common mode 0.45 to 0.8 V
+     - 35 nA
+     - 1 uA
+     - 3.70 and 601 MHz drawn at typical, 529 MHz at ss_hot: short of the share
+   * - la_stage, two
+     - 0.3 mA each
+     - gain 4 and 800 MHz or more each, the limiter 36 dB or more and 400 MHz or more
+     -
+     -
+     - fitted by the model bench at every corner
+   * - out_buffer
+     - 0.5 mA
+     - rail to rail into 50 fF, duty-cycle error under 10 % of a bit
+     -
+     -
+     - 0 errors at bit centres in ``prbs``
+   * - strongarm
+     - dynamic
+     - resolves 1 mV in 20 ns
+     -
+     - under 0.1 uA
+     -
+   * - bias
+     - 0.2 mA
+     -
+     -
+     -
+     -
+
+The shares add to about 4.5 mA and to some 120 nA of noise, and the offsets to about 1.3 uA sigma against the DAC's +-16 uA. The top-level targets at typical and at the worst corner were 69 and 67.5 dBohm (ff_cold), 300 and 250 MHz (ss_hot), peaking 0.5 and 1.2 dB, phase margin 60 and 50 deg, noise 120 and 160 nA, a residual within +-0.25 uA from the search and +-0.3 uA from the threshold path, 10 calibration cycles, and 4.5 mA. Headroom at ss_cold is held at 0.1 V above saturation on every saturated device, and 0.2 V on vb's PMOS source and on the followers' current sources. The CPU budgets on the extracted core are 15 minutes for ``prbs`` at a corner and 2 minutes for a ``cal`` sample.
+
+la_input misses its 800 MHz share and its own row of 625 MHz. The drawn cell loses bandwidth to the capacitance of the follower wells and current-source drains on its shift nodes, and three recorded attempts (listed in ``signoff/la_input.toml`` and in the design failures) did not recover it. The whole receiver still meets every row with it, because the TIA and not the limiter sets the chain's bandwidth.
+
+Layout
+~~~~~~
+
+The three drawn cells, from ``make layout-png``:
+
+.. image:: layout_tia_pair.png
+
+.. image:: layout_la_input.png
+
+.. image:: layout_dac.png

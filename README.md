@@ -57,7 +57,7 @@ Each drawn cell is a short Magic Tcl script in `layout/` that places the kit's d
 
 la_input's bandwidth row was set at 90 % of the schematic's worst corner before the layout. The drawn cell loses bandwidth to the capacitance of its follower wells and current-source drains on the shift nodes, and after three recorded attempts it stays unmet in `signoff/pending` with its best figure. The whole receiver still meets every row with the drawn la_input.
 
-The matching follows the plan. In tia_pair the 4 replica units of M1 and MB sit symmetrically among the 16 main units of each row, ML and MLR sit in isolated p-wells over deep n-well, R_F and R_FR lie side by side between dummy strips, and the R_g strings are equal 25 um segments. The la_input pair is ABBA ABBA with dummies at both ends. The DAC's 63 units and one dummy form an 8 x 8 array inside a ring of dummies, with each bit spread about the array's centre. `tests/test_centroids.py` reads the built layouts and checks that the gate centroids of main and replica, of the pair's halves, and of every DAC bit coincide (bit 0, a single unit, with the core dummy opposite it).
+The cells are matched as follows. In tia_pair the 4 replica units of M1 and MB sit symmetrically among the 16 main units of each row, ML and MLR sit in isolated p-wells over deep n-well, R_F and R_FR lie side by side between dummy strips, and the R_g strings are equal 25 um segments. The la_input pair is ABBA ABBA with dummies at both ends. The DAC's 63 units and one dummy form an 8 x 8 array inside a ring of dummies, with each bit spread about the array's centre. `tests/test_centroids.py` reads the built layouts and checks that the gate centroids of main and replica, of the pair's halves, and of every DAC bit coincide (bit 0, a single unit, with the core dummy opposite it).
 
 ![tia_pair](doc/layout_tia_pair.png)
 
@@ -69,7 +69,7 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 with the three cells extracted. The plan's budgets are 15 minutes for `prbs` at a corner and 2 minutes for a `cal` sample on the extracted core.
+CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 with the three cells extracted. The CPU budgets (datasheet, section Budgets) are 15 minutes for `prbs` at a corner and 2 minutes for a `cal` sample on the extracted core.
 
 | Bench | CPU time at tt |
 |---|---|
@@ -91,7 +91,7 @@ The eight receiver benches ran side by side on the 8 cores, so each figure inclu
 
 ## Using it
 
-You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and pytest, the SKY130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. Until the model and the flow are built, the receiver's run ends `SIGNOFF OPEN`, with the open items in `signoff/pending`.
+You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the plots), the SKY130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -101,6 +101,9 @@ You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with 
 | `make layout` | Draws the three cells into `build/layout/` with Magic in batch |
 | `make crossings` | Runs the short benches at the crossings (outside CI) |
 | `make inductor-sweep` | Sweeps the active inductor's R_g and C_x with the `tia` bench |
+| `make model-params` | Copies the model's parameters fitted by the last whole sign-off run into `model/params/` |
+| `make record-cal`, `make record-prbs` | Run the long records on the model (outside CI) into `doc/records/` |
+| `make plots` | Draws the datasheet's plots from the last sign-off run's output |
 | `signoff sim signoff/ortiva.toml BENCH --corner tt` | Runs one bench at one corner while designing |
 
 `.ci/run` installs what CI needs, runs `make test` and prints `signoff/pending`.
@@ -113,12 +116,14 @@ You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with 
 | `netlist/` | Hand-written levels above the leaves: `frontend`, `limiter`, `ortiva`, and the d_cosim wrapper of the FSM |
 | `layout/` | Magic Tcl scripts of tia_pair, la_input and dac, and the script of the layout views |
 | `rtl/` | `cal_fsm.sv` and its co-simulation wrapper |
+| `model/` | The receiver's real-number model, its testbenches (step, FSM, long records) and the parameters fitted at each corner |
+| `flow/` | The FSM's OpenROAD configuration, constraints and timing script |
 | `benches/` | One ngspice deck a bench; `blocks/` holds block benches and the inductor sweep used while designing |
-| `ortiva/` | Measurements run as post scripts or command benches: bandwidth, bit errors, calibration cycles, headroom, noise contributors, stimuli, layout centroids |
+| `ortiva/` | Measurements run as post scripts or command benches: bandwidth, bit errors, calibration cycles, headroom, noise contributors, stimuli, layout centroids, block fits, the model, the FSM bench, the flow and the long records |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `crossings/` | The crossings' configuration, kept out of CI |
 | `tests/` | pytest cases and Icarus testbenches; `cases/` holds inputs written for them, `faults/` the planted faults |
-| `doc/` | The design review, the design failures, the crossings and the layout views |
+| `doc/` | The datasheet with its plots and records, the design review, the design failures and the crossings |
 
 ## Ports of the top cell
 
@@ -162,12 +167,14 @@ The pbias diode is one 2 um unit at 20 uA, half the density of the 1 um unit fir
 
 The `powerup` bench ramps vdd from 0 to its corner value in 1 us from a transient whose every node starts at 0 V (`uic`, with no operating point), holds rst_n low through 50 Ohm until 2 us, and then reads the calibration and a 32-bit segment at 15.8 uA.
 
-## Departures from the plan
+## Design choices and shortfalls
+
+The design's budgets for each block are in the datasheet (`doc/datasheet.rst`, section Budgets). These choices and shortfalls stand against them.
 
 - `tia_pair` has two more ports, fb and ref_fb, the ends of R_F and of the replica's R_F. The front end ties them to in and ref_in.
 - `la_input` has no pbias port. Its follower sources take a low-overdrive gate voltage made inside the cell from nbias, as the design review's case m1 asks. Its tail has its own diode, as the bias notes say.
-- `la_input` reaches 802 MHz and a gain of 3.66 at typical on the schematic (`la_input_ac`, `signoff sim --schematic` of 2026-12-22) and 601 MHz and 3.70 drawn (`la_input_ac` in the same `make test`), under the plan's 800 MHz and 4. The case is listed in `signoff/pending`.
-- `cal` finds its trip points by bisection of single operating points to 0.02 uA rather than by a coarse sweep and 0.05 uA steps. Every DC point of the receiver costs a gmin-stepped solve whether swept or not, so a dozen points reach a finer figure than the 38 of the sweeps.
+- `la_input` reaches 802 MHz and a gain of 3.66 at typical on the schematic (`la_input_ac`, `signoff sim --schematic` of 2026-12-22) and 601 MHz and 3.70 drawn (`la_input_ac` in the same `make test`), under its budget of 800 MHz and 4. The case is listed in `signoff/pending`.
+- `cal` finds its trip points by bisection of single operating points to 0.02 uA rather than by a coarse sweep and 0.05 uA steps, as first designed. Every DC point of the receiver costs a gmin-stepped solve whether swept or not, so a dozen points reach a finer figure than the 38 of the sweeps.
 - The `prbs` bench reads the calibration codes at the DAC step measured in the same run, by a second DAC with its own bias cell and supply stepped from code 0 to 63 before the first reset release. The step moves by about 12 % over the corners, and at the nominal 0.5 uA the drawn receiver's three codes at ff_cold read 1.1 uA apart although its search followed the offset.
 
 ## Calibration bench in `prbs`
