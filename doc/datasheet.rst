@@ -129,12 +129,12 @@ Long records on the model
 
 Records too long for transistor-level simulation run on the model, as make targets outside CI. Their summaries are committed in ``doc/records/`` and shown here as written, failures included.
 
-Calibration over 1000 offsets (``make record-cal``), with the model fitted at ff_cold, where the DAC step is largest. The offsets are drawn with a fixed seed from a normal distribution with the mean and spread of the 32 untrimmed offsets that ``cal`` measured:
+Calibration over 1000 offsets (``make record-cal``), with the model fitted at ff_cold, where the DAC step is largest. The offsets are drawn with a fixed seed from a normal distribution with the mean and spread of the 32 untrimmed offsets that ``cal`` measured over the four corners, and each residual is the model's DC trip point less the threshold current, as ``cal`` measures it:
 
 .. literalinclude:: records/cal_record.txt
    :language: text
 
-A PRBS15 record of 32768 bits (``make record-prbs``), with the model fitted at ss_hot, the corner of the largest noise. White input noise, drawn with fixed seeds, is sized so that it integrates to the ``noise`` bench's worst figure up to 180 MHz:
+A PRBS15 record of one whole period or more (``make record-prbs``), in segments that each start with their own calibration, with the model fitted at ss_hot, the corner of the largest noise. White input noise, drawn with fixed seeds, is sized so that it integrates to the ``noise`` bench's worst figure up to 180 MHz. The vertical eye is read at the TIA's differential output at its best sampling phase and referred to the input by the model's transimpedance, and the horizontal eye at the data output:
 
 .. literalinclude:: records/prbs_record.txt
    :language: text

@@ -106,7 +106,7 @@ The plan's sections on corners, the drawn core, and the model and logic were rev
      - The ``model`` bench refits every block from the same netlists, so a circuit slip moves the model and the transistors together and the second circuit fault fails no row.
      - serious
      - The model prints its own chain bandwidth under an own row of at least 180 MHz, and the second circuit fault aims at it.
-     - Not built yet: the model, its bench and the second circuit fault stand in ``signoff/pending``
+     - The own row model_chain_bandwidth of the ``model`` bench at every corner, and the planted fault ``tests/faults/la_stage_pair_width.patch`` (the la_stage pair typed ten times too wide), which the sign-off run must see fail that row. In a run by hand at typical before the fault was planted, it took the model's chain to 116 MHz and the transistors' to 106 MHz, while bw_error_pct stayed at 9.1 %.
    * - L4
      - C_D was one 31.5 um MIM square, which the kit's generator clamps to 30 um with only a message, and LVS compares w and l within 1 %.
      - serious
@@ -136,4 +136,4 @@ The plan's sections on corners, the drawn core, and the model and logic were rev
      - With the threshold on and no light the limiter is saturated, so a chain bandwidth taken there means nothing.
      - minor
      - The model bench takes the chain bandwidth with the limiter balanced at its trip point.
-     - Not built yet: the ``model`` bench stands in ``signoff/pending``
+     - ``model`` at every corner: the photocurrent is bisected to 2 nA until the limiter's outputs cross, every block is simulated and fitted at that operating point, and the model is stepped from its own trip point.

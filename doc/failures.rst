@@ -153,3 +153,30 @@ R_F width slip no longer caught
    Cause: the planted fault changed R_F only in the schematic, and once tia_pair was drawn every bench simulated its layout, so the bandwidth row did not move.
    Fix: the patch makes the same slip in the layout script, and ``make netlists layout`` rebuilds both. ``tia`` then reads 77.6 MHz at ss_hot.
 
+
+Model and logic
+---------------
+
+Two bias cells on one ibias in the model's chain deck
+   Cause: the chain deck of the ``model`` bench placed a bias cell beside the front end, which holds its own, and both took the one 20 uA source. nbias fell from 0.785 to 0.721 V, the limiter stages lost 3 to 4 dB of gain, and the transistor chain read 10 dB of gain short of the product of its blocks.
+   Fix: the chain deck feeds the front end's own bias cell only, and the block decks, which have no front end, keep theirs.
+
+Model chain bandwidth 11 % low at typical
+   Cause: the limiter sees out - ref_out, and ref_out follows out by 2 to 10 % through the bias lines that main and replica share, with a resonance near the replica's closed-loop poles. That pick-up widened the transistor chain to 273 MHz, while the model, with a quiet replica, read 244 MHz. Taken with the main loop open, the pick-up is quite different (16 % at 1 MHz), because the main's input then swings 1 V.
+   Fix: the model carries the pick-up as a ratio of two quadratics in s, fitted from ref_out against out in the chain's own closed-loop AC run. The model then reads 285 MHz against 273 MHz at typical, 4.4 %.
+
+Limiter blocks fitted away from the trip point
+   Cause: the first block decks were biased dark, with the threshold on, where the limiter is saturated and the TIA carries no photocurrent. At the trip point the TIA's open-loop gain is 12.9 at 1 MHz against 8.5 dark.
+   Fix: the chain deck finds the trip point first, and the open-loop deck carries the same photocurrent as a DC source at the TIA's input, and the limiter deck the same common mode.
+
+FSM bench twice as slow as needed
+   Cause: ``ortiva_model``, unused by the FSM bench, became a second root in Icarus and ran its own analog model alongside.
+   Fix: ``ortiva.fsm`` compiles with the bench as the only root (``-s fsm_tb``).
+
+Model refused by Icarus 12
+   Cause: an initialised real array in ``ortiva_model.sv`` is not supported by Icarus 12, which is also on this machine (/usr/bin) behind Icarus 13.
+   Fix: the array is set in an initial block. The FSM bench still needs Icarus 13, which is the one found first on the path.
+
+Open-loop fit refused under the la_stage fault
+   Cause: with the planted la_stage slip at ss_cold the TIA's open-loop gain fell from 36 at 1 MHz to 18 at 30 MHz, and the fit of one zero and a pole pair from 3 MHz up put a pole in the right half-plane. The model bench refused it and gave no figure, so the fault could not show the own row failing.
+   Fix: the open-loop fit starts at 10 MHz, above the bias lines' low-frequency effects. The model's bandwidth moved by 0.6 % or less at the four corners, computed from the same runs, and the faulty case then reads 120 MHz.

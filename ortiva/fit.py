@@ -54,12 +54,14 @@ def evaluate(numerator, denominator, frequency):
     return np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
 
 
-def amplifier(frequency, gain, low=3e6, high=5e9):
+def amplifier(frequency, gain, low=10e6, high=5e9):
     """The TIA's open-loop gain as -A0 (1 + s/wz) / (1 + s/(w0 Q) + s^2/w0^2).
 
     The zero is the active inductor's, the pole pair its rise and the output
-    pole. Fitted between `low` and `high`, below which bias decoupling bends
-    the response. Return a dict of a0, zero_hz, natural_hz, q and the largest
+    pole. Fitted between `low` and `high`. Below 10 MHz the bias lines, which
+    the limiter also loads, bend the response in ways that this form does not
+    hold, and a fit down to 3 MHz gave a pole in the right half-plane for one
+    slipped la_stage at ss_cold. Return a dict of a0, zero_hz, natural_hz, q and the largest
     relative error of the fit in that band."""
     frequency, gain = _check_sweep(frequency, gain)
     band = (frequency >= low) & (frequency <= high)
