@@ -114,11 +114,11 @@ Every row of the specification and every own row is listed with its least, typic
 
 The rows come from the run named in the table's generator line, by ``signoff run`` on ``signoff/ortiva.toml``, ``signoff/tia_pair.toml``, ``signoff/la_input.toml`` and ``signoff/dac.toml``. The noise row is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The bandwidth of la_input alone is short of its own row of 625 MHz at ss_hot and is listed as unmet; the section Budgets below explains it.
 
-Transimpedance against frequency at the four corners, from the ``tia`` bench:
+Transimpedance against frequency at the four corners, from the ``tia`` bench of the same run (extracted core):
 
 .. image:: plot_transimpedance.png
 
-The eye of the data output at ss_hot, the slowest corner, over the 127-bit PRBS7 of the ``prbs`` bench, and the calibration at typical from the same bench:
+The eye of the limiter's differential output and of the data output at ss_hot, the slowest corner, over the 127-bit PRBS7 of the ``prbs`` bench, and the first calibration at typical from the same bench, both from the same run (extracted core). The plots are drawn by ``make plots`` (``doc/plots.py``) from the benches' own output:
 
 .. image:: plot_eye.png
 
@@ -127,17 +127,17 @@ The eye of the data output at ss_hot, the slowest corner, over the 127-bit PRBS7
 Long records on the model
 -------------------------
 
-Records too long for transistor-level simulation run on the model, as make targets outside CI. Their summaries are committed in ``doc/records/`` and shown here as written, failures included.
+Records too long for transistor-level simulation run on the model, as make targets outside CI. They were run on 2026-12-23 with the parameters that the run above fitted (``make model-params``). Their summaries are committed in ``doc/records/`` and shown here as written, failures included.
 
 Calibration over 1000 offsets (``make record-cal``), with the model fitted at ff_cold, where the DAC step is largest. The offsets are drawn with a fixed seed from a normal distribution with the mean and spread of the 32 untrimmed offsets that ``cal`` measured over the four corners, and each residual is the model's DC trip point less the threshold current, as ``cal`` measures it:
 
-.. literalinclude:: records/cal_record.txt
-   :language: text
+.. include:: records/cal_record.txt
+   :literal:
 
 A PRBS15 record of one whole period or more (``make record-prbs``), in segments that each start with their own calibration, with the model fitted at ss_hot, the corner of the largest noise. White input noise, drawn with fixed seeds, is sized so that it integrates to the ``noise`` bench's worst figure up to 180 MHz. The vertical eye is read at the TIA's differential output at its best sampling phase and referred to the input by the model's transimpedance, and the horizontal eye at the data output:
 
-.. literalinclude:: records/prbs_record.txt
-   :language: text
+.. include:: records/prbs_record.txt
+   :literal:
 
 Receiver model
 --------------
@@ -178,7 +178,7 @@ Receiver model
 
 The replica's output follows the main output by 2 to 10 % through the bias lines that the two share, with a resonance near the replica's own closed-loop poles. Without that pick-up the model read the chain bandwidth 11 % low at typical, because the limiter sees out - ref_out. It is fitted with both loops closed, from the ratio of ref_out to out in the chain's own AC run, and is the one parameter set not taken from an open-loop or single-block simulation.
 
-The ``model`` bench runs at every corner. It balances the limiter at its trip point by bisection of the photocurrent, takes the transistor chain's response from the photocurrent to the limiter output there, simulates each block at the same operating point, fits the parameters (``ortiva/fit.py``), and applies a 0.02 uA step of light to the model at the same trip point. The model's bandwidth comes from that step response (``ortiva/step_response.py``). The model bench's figures are in the table above: model_bandwidth compares the two chains, and model_chain_bandwidth holds the model's own figure, which catches a slip that moves the model and the transistors together.
+The ``model`` bench runs at every corner. It balances the limiter at its trip point by bisection of the photocurrent, takes the transistor chain's response from the photocurrent to the limiter output there, simulates each block at the same operating point, fits the parameters (``ortiva/fit.py``), and applies a 0.02 uA step of light to the model at the same trip point. The model's bandwidth comes from that step response (``ortiva/step_response.py``). The model bench's figures are in the table above: model_bandwidth compares the two chains, and model_chain_bandwidth holds the model's own figure, which catches a slip that moves the model and the transistors together. The model reads the chain 2.6 to 4.5 % wider than the transistors at the four corners. The blocks' measured responses, composed by the model's equations without any fit, already read it 0.6 to 3.6 % wide, so most of the difference lies in splitting the chain into blocks (the current that R_F feeds forward into the output is left out, for one). The fits add 1 to 2 %: one pole a limiter stage keeps the stage's -3 dB point but not the shape of its roll-off, and the open-loop fit is within 18 % of the TIA's measured gain between 10 MHz and 5 GHz. These figures were computed from the ``model`` bench's run files of the run above by a short script that is not part of the project.
 
 Design notes
 ------------

@@ -81,7 +81,8 @@ def count_errors(time, voltage, period, first_edge, bits, threshold,
     """Compare the output at every bit centre with the sent bits.
 
     ``first_edge`` is the first bit's leading boundary at the photodiode,
-    where the 50 % point of a light edge falls (``ortiva.prbs.edge_corners``). The latency is found by ``find_latency`` over a search window of
+    where the 50 % point of a light edge falls (``ortiva.prbs.edge_corners``).
+    The latency is found by ``find_latency`` over a search window of
     (min_latency, max_latency], four bits by default, and bit k is read at
     first_edge + (k + 0.5) * period + latency. Return a dict with errors,
     bits, latency_ns, jitter_pp_ns (spread of the matched crossings about their

@@ -1,11 +1,4 @@
-"""Model bench: block fits, the receiver model, and its chain bandwidth.
-
-At one corner the TIA (open loop), the replica currents and the limiter
-stages are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, each
-block's parameters are fitted, and the model's chain bandwidth (photocurrent
-to limiter output, limiter balanced at its trip point) is compared with the
-transistor chain's, taken the same way.
-"""
+"""Model bench: block fits, the receiver model and its chain bandwidth."""
 
 import argparse
 import os

@@ -16,30 +16,41 @@ Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ dat
 
 ## Results
 
-The figures below come from `make test` of 2026-12-22 on commit 6a8399d, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives). tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, threshold, the two la_stage cells, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. In the run's netlists the three drawn cells hold 228, 157 and 127 extracted devices. No figure comes from the model, which is not built yet.
+The figures below come from `make test` of 2026-12-23 on commit d73b7f7, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF PASS`. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, threshold, the two la_stage cells, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. In the run's netlists the three drawn cells hold 228, 157 and 127 extracted devices. The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
 
-| Row | Limit | Worst figure | Where | Bench |
-|---|---|---|---|---|
-| Transimpedance | at least 66 dBohm | 67.59 dBohm | ff_cold | `tia` |
-| Bandwidth (2 pF photodiode) | at least 180 MHz | 303.4 MHz | ss_hot | `tia` |
-| Peaking | at most 1.5 dB | 0.20 dB | ss_cold | `tia` |
-| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 111.7 nA rms | ss_hot | `noise` |
-| Phase margin, main TIA | at least 45 deg | 86.0 deg | ss_hot | `stability` |
-| Phase margin, replica | at least 45 deg | 81.8 deg | ss_cold | `stability` |
-| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.38 uA | ff_cold, seed 5 | `cal` |
-| Offset before trim, 8 seeds a corner | reported | -5.00 to 5.02 uA | | `cal` |
-| Calibration cycles after reset release | at most 16 | 9 | every corner | `prbs` |
-| Calibration after a reset in operation and in calibration | at most 16 | 9 | every corner | `prbs` |
-| Bit errors, 127-bit PRBS7 at 15.8 uA | 0 | 0 of 127 | every corner | `prbs` |
-| Supply current while decoding | at most 10 mA | 3.09 mA | tt | `prbs` |
-| Bit errors at 8 uA peak, 4 uA threshold (stretch) | 0 | 0 of 127 | tt | `prbs_low` |
-| Least saturation margin, code 63, threshold on (own row) | at least 100 mV | 143.9 mV | ss_cold | `headroom` |
-| V_SD of vb's PMOS source (own row) | at least 200 mV | 261 mV | ss_cold | `headroom` |
-| Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.18 uA | tt | `prbs` |
-| Power-up: calibration cycles after the release (own row) | at most 16 | 9 | every corner | `powerup` |
-| Power-up: bit errors of the 32-bit segment (own row) | 0 | 0 of 32 | every corner | `powerup` |
+| Row | Limit | Worst figure | Where | Source | Bench |
+|---|---|---|---|---|---|
+| Transimpedance | at least 66 dBohm | 67.59 dBohm | ff_cold | extracted core | `tia` |
+| Bandwidth (2 pF photodiode) | at least 180 MHz | 303.4 MHz | ss_hot | extracted core | `tia` |
+| Peaking | at most 1.5 dB | 0.20 dB | ss_cold | extracted core | `tia` |
+| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 111.7 nA rms | ss_hot | extracted core | `noise` |
+| Phase margin, main TIA | at least 45 deg | 86.0 deg | ss_hot | extracted core | `stability` |
+| Phase margin, replica | at least 45 deg | 81.8 deg | ss_cold | extracted core | `stability` |
+| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.38 uA | ff_cold, seed 5 | extracted core | `cal` |
+| Offset before trim, 8 seeds a corner | reported | -5.00 to 5.02 uA | | extracted core | `cal` |
+| Calibration cycles after reset release | at most 16 | 9 | every corner | extracted core | `prbs` |
+| Calibration after a reset in operation and in calibration | at most 16 | 9 | every corner | extracted core | `prbs` |
+| Bit errors, 127-bit PRBS7 at 15.8 uA | 0 | 0 of 127 | every corner | extracted core | `prbs` |
+| Supply current while decoding | at most 10 mA | 3.09 mA | tt | extracted core | `prbs` |
+| Model chain bandwidth against the transistors' | within 10 % | 4.48 % | tt | model and extracted core | `model` |
+| FSM bench around the model: failed checks | 0 | 0 | | model and RTL | `fsm` |
+| FSM outputs unknown after reset | 0 | 0 | | model and RTL | `fsm` |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 77.68 ns | | routed FSM | `flow` |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.210 ns | | routed FSM | `flow` |
+| Routing violations | 0 | 0 | | routed FSM | `flow` |
+| Bit errors at 8 uA peak, 4 uA threshold (stretch) | 0 | 0 of 127 | tt | extracted core | `prbs_low` |
+| Model's own chain bandwidth (own row) | at least 180 MHz | 261.0 MHz | ss_hot | model | `model` |
+| Least saturation margin, code 63, threshold on (own row) | at least 100 mV | 143.9 mV | ss_cold | extracted core | `headroom` |
+| V_SD of vb's PMOS source (own row) | at least 200 mV | 261 mV | ss_cold | extracted core | `headroom` |
+| Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.18 uA | tt | extracted core | `prbs` |
+| Power-up: calibration cycles after the release (own row) | at most 16 | 9 | every corner | extracted core | `powerup` |
+| Power-up: bit errors of the 32-bit segment (own row) | 0 | 0 of 32 | every corner | extracted core | `powerup` |
 
-The offset before trim spreads wider than on the schematic (-1.97 to 2.48 uA). The extracted cells carry every finger as a device of its own with its own mismatch draw, which is the likely cause; it was not examined further, and the calibration still leaves at most 0.38 uA. The tightest device in `headroom` is the NMOS that feeds the pbias diode in `bias`. The model bandwidth, the logic's bench and the FSM's flow rows are not built yet, and stand in `signoff/pending` with every other open part.
+The four planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed in the FSM fails the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
+
+The offset before trim spreads wider than on the schematic (-1.97 to 2.48 uA). The extracted cells carry every finger as a device of its own with its own mismatch draw, which is the likely cause; it was not examined further, and the calibration still leaves at most 0.38 uA. The tightest device in `headroom` is the NMOS that feeds the pbias diode in `bias`.
+
+Long records on the model, too long for CI, are in the datasheet: a calibration over 1000 drawn offsets and a PRBS15 record of a whole period with input noise sized from the `noise` bench.
 
 The same short benches also ran once at the crossings of process, supply, temperature and passives (`make crossings`), where every row is met. The table is in `doc/crossings.rst`.
 
@@ -69,7 +80,7 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 with the three cells extracted. The CPU budgets (datasheet, section Budgets) are 15 minutes for `prbs` at a corner and 2 minutes for a `cal` sample on the extracted core.
+CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 with the three cells extracted (the `model` and `flow` rows on 2026-12-23, and the `fsm` row as the bench printed it in the run of the Results). The CPU budgets (datasheet, section Budgets) are 15 minutes for `prbs` at a corner and 2 minutes for a `cal` sample on the extracted core.
 
 | Bench | CPU time at tt |
 |---|---|
@@ -81,13 +92,16 @@ CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/t
 | `prbs` | 7.7 min |
 | `prbs_low` | 3.0 min |
 | `powerup` | 3.2 min |
+| `model` (block decks, fits and the model's step run) | 65 s a corner |
+| `fsm` (no corners) | 150 s |
+| `flow` (no corners, two threads) | 174 s |
 | `tia_pair_zt` (signoff/tia_pair.toml) | 4.7 s |
 | `la_input_ac` (signoff/la_input.toml) | 6.0 s |
 | `dac_codes` (signoff/dac.toml) | 6.2 s |
 
 The eight receiver benches ran side by side on the 8 cores, so each figure includes some slowing from the others.
 
-`make test` took 17 minutes on 8 cores, of which the receiver's `signoff run` took 16 minutes for its benches.
+`make test` took 20 minutes on 8 cores in the run of the Results, of which the receiver's `signoff run` took 17 minutes for its benches and 2 minutes for its three planted faults.
 
 ## Using it
 
