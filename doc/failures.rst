@@ -180,3 +180,7 @@ Model refused by Icarus 12
 Open-loop fit refused under the la_stage fault
    Cause: with the planted la_stage slip at ss_cold the TIA's open-loop gain fell from 36 at 1 MHz to 18 at 30 MHz, and the fit of one zero and a pole pair from 3 MHz up put a pole in the right half-plane. The model bench refused it and gave no figure, so the fault could not show the own row failing.
    Fix: the open-loop fit starts at 10 MHz, above the bias lines' low-frequency effects. The model's bandwidth moved by 0.6 % or less at the four corners, computed from the same runs, and the faulty case then reads 120 MHz.
+
+la_input's unmet row given its attempts as text
+   Cause: the row's three attempts were written into its ``out_of_reach`` key as sentences, and the sign-off tool reads that key as the paths of three record files, so it reported an error on the row.
+   Fix: the key is gone, the attempts stand in a comment above the row and in this file (section Drawn core), and the row stays in ``signoff/pending`` as before.
