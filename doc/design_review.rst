@@ -106,7 +106,7 @@ The plan's sections on corners, the drawn core, and the model and logic were rev
      - The ``model`` bench refits every block from the same netlists, so a circuit slip moves the model and the transistors together and the second circuit fault fails no row.
      - serious
      - The model prints its own chain bandwidth under an own row of at least 180 MHz, and the second circuit fault aims at it.
-     - The own row model_chain_bandwidth of the ``model`` bench at every corner, and the planted fault ``tests/faults/la_stage_pair_width.patch`` (the la_stage pair typed ten times too wide), which the sign-off run must see fail that row. In a run by hand at typical before the fault was planted, it took the model's chain to 116 MHz and the transistors' to 106 MHz, while bw_error_pct stayed at 9.1 %.
+     - The own row model_chain_bandwidth of the ``model`` bench at every corner, and the planted fault ``tests/faults/la_stage_pair_width.patch`` (the la_stage pair typed ten times too wide), which the sign-off run must see fail that row. In the fault check of the sign-off run of the Results (README) the model's chain read 104 to 134 MHz over the four corners, and the transistors' 93 to 126 MHz.
    * - L4
      - C_D was one 31.5 um MIM square, which the kit's generator clamps to 30 um with only a message, and LVS compares w and l within 1 %.
      - serious
