@@ -176,7 +176,7 @@ Receiver model
      - decision = (v_3 > 0) at the falling clock edge while busy
      -
 
-The replica's output follows the main output by 2 to 10 % through the bias lines that the two share, with a resonance near the replica's own closed-loop poles. Without that pick-up the model read the chain bandwidth 11 % low at typical, because the limiter sees out - ref_out. It is fitted with both loops closed, from the ratio of ref_out to out in the chain's own AC run, and is the one parameter set not taken from an open-loop or single-block simulation.
+The replica's output follows the main output by 2 to 10 % at typical, between 1 MHz and 1 GHz, through the bias lines that the two share, with a resonance near the replica's own closed-loop poles. Without that pick-up the model read the chain bandwidth 11 % low at typical (244 against 273 MHz, in a ``model`` bench run by hand on the extracted core while it was written), because the limiter sees out - ref_out. It is fitted with both loops closed, from the ratio of ref_out to out in the chain's own AC run, and is the one parameter set not taken from an open-loop or single-block simulation.
 
 The ``model`` bench runs at every corner. It balances the limiter at its trip point by bisection of the photocurrent, takes the transistor chain's response from the photocurrent to the limiter output there, simulates each block at the same operating point, fits the parameters (``ortiva/fit.py``), and applies a 0.02 uA step of light to the model at the same trip point. The model's bandwidth comes from that step response (``ortiva/step_response.py``). The model bench's figures are in the table above: model_bandwidth compares the two chains, and model_chain_bandwidth holds the model's own figure, which catches a slip that moves the model and the transistors together. The model reads the chain 2.6 to 4.5 % wider than the transistors at the four corners. The blocks' measured responses, composed by the model's equations without any fit, already read it 0.6 to 3.6 % wide, so most of the difference lies in splitting the chain into blocks (the current that R_F feeds forward into the output is left out, for one). The fits add 1 to 2 %: one pole a limiter stage keeps the stage's -3 dB point but not the shape of its roll-off, and the open-loop fit is within 18 % of the TIA's measured gain between 10 MHz and 5 GHz. These figures were computed from the ``model`` bench's run files of the run above by a short script that is not part of the project.
 

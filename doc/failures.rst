@@ -184,3 +184,15 @@ Open-loop fit refused under the la_stage fault
 la_input's unmet row given its attempts as text
    Cause: the row's three attempts were written into its ``out_of_reach`` key as sentences, and the sign-off tool reads that key as the paths of three record files, so it reported an error on the row.
    Fix: the key is gone, the attempts stand in a comment above the row and in this file (section Drawn core), and the row stays in ``signoff/pending`` as before.
+
+Model code unknown in the step bench
+   Cause: the step bench declared rst_n with an initial value of 0, so the FSM's asynchronous reset saw no falling edge, the code stayed unknown, and the replica current read as if at code 0. The limiter sat saturated at the supposed trip point.
+   Fix: rst_n starts unknown and is driven low at time 0, which the FSM takes as a falling edge.
+
+Unsettled step record passed the bandwidth reader
+   Cause: the reader's test that the record has settled allowed its last tenth to move by 1 % of the step, and a record cut at five time constants passed. The pytest case of a truncated record caught it.
+   Fix: the last tenth may move by 0.1 % of the step.
+
+Datasheet include directive refused
+   Cause: the datasheet used Sphinx's ``literalinclude`` for the record summaries, which plain docutils does not know.
+   Fix: ``include`` with ``:literal:``.

@@ -23,7 +23,6 @@ PD_RESISTANCE = 100.0
 
 # Bench currents
 THRESHOLD = 7.9e-6
-IBIAS = 20e-6
 
 # Model run: time step, record and the small step of light
 MODEL_STEP = 2e-12
@@ -333,7 +332,7 @@ def fit_currents(log):
     }
 
 
-def fit_limiter(run_dir, log, supply):
+def fit_limiter(run_dir, log):
     """Gain, pole and clipped swing of each stage, and the buffer's delay."""
     waves = read_wrdata(run_dir / "limiter_ac.txt", columns=["stage1", "stage2", "stage3"], min_rows=20)
     high = echoed(log, "clip high", 6)
@@ -434,7 +433,7 @@ def main(argv=None):
         coupling, coupling_error = fit_coupling(run_dir / "chain_ac.txt")
         parameters.update(coupling)
         parameters.update(fit_currents(currents_log))
-        parameters.update(fit_limiter(run_dir, limiter_log, supply))
+        parameters.update(fit_limiter(run_dir, limiter_log))
         parameters["step"] = MODEL_STEP
         (run_dir / "model_params.txt").write_text(
             "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))

@@ -92,7 +92,7 @@ CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/t
 | `prbs` | 7.7 min |
 | `prbs_low` | 3.0 min |
 | `powerup` | 3.2 min |
-| `model` (block decks, fits and the model's step run) | 65 s a corner |
+| `model` (block decks, fits and the model's step run) | 65 s |
 | `fsm` (no corners) | 150 s |
 | `flow` (no corners, two threads) | 174 s |
 | `tia_pair_zt` (signoff/tia_pair.toml) | 4.7 s |
