@@ -6,6 +6,8 @@ module fsm_tb;
 
     localparam real PERIOD_NS = 100.0;
     localparam int  CYCLE_LIMIT = 16;
+    localparam int  LOAD_CYCLE = 3;
+    localparam int  CAL_CYCLES = 9;
     localparam real THRESHOLD = 7.9e-6;
     localparam real LIGHT = 15.8e-6;
     localparam real BIT_NS = 4.0;
@@ -14,7 +16,9 @@ module fsm_tb;
     localparam int  SWEEP_CASES = 20;
 
     // Balance codes of the sweep, spread over the DAC and past both ends, with
-    // pairs just either side of a code boundary
+    // pairs 0.02 to 0.04 code either side of a boundary. At each decision the model
+    // has settled to better than 1e-8 code of its DC balance, so the balance alone
+    // decides every trial.
     real sweep [SWEEP_CASES] = '{
         -10.4, -0.5, 0.04, 0.96, 1.03, 6.5, 13.2, 19.98, 24.02, 29.5,
         31.96, 32.04, 38.7, 45.3, 51.5, 57.97, 62.03, 62.97, 63.03, 73.3
@@ -37,6 +41,8 @@ module fsm_tb;
     int   unknown_outputs = 0;
     logic released = 1'b0;
     real  amps_per_code;
+    real  busy_fell_at;
+    real  done_rose_at;
 
     // Light pattern: PRBS7, one bit every 4 ns
     logic [6:0] prbs_state = 7'h7f;
@@ -71,6 +77,14 @@ module fsm_tb;
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
+    // Times of busy falling and done rising
+    always @(busy)
+        if (busy === 1'b0)
+            busy_fell_at = $realtime;
+    always @(done)
+        if (done === 1'b1)
+            done_rose_at = $realtime;
+
     // Count unknown outputs at every clock edge after the first release
     // Use an XOR reduction because $isunknown on a concatenation reports 1 in Icarus 13.
     always @(posedge clk or negedge clk) begin
@@ -87,16 +101,30 @@ module fsm_tb;
         $display("FAIL %s", message);
     endtask
 
-    // Expected final code, before clamping to the DAC
-    // The limiter is above zero, and the comparator keeps the bit, only while the
-    // trial code is below balance_code, so the search ends on the largest code
-    // under it: ceil(balance) - 1.
+    // Ideal final code, before clamping to the DAC
     function automatic int ideal_code(input real offset);
         return int'($ceil(analog.balance_code(offset))) - 1;
     endfunction
 
-    function automatic int clamp_code(input int value);
-        return value < 0 ? 0 : (value > 63 ? 63 : value);
+    // Code on the bus after a rising edge of the calibration, by successive approximation
+    // At DC the limiter input is replica_zt * dac_lsb * (balance - trial), so the
+    // comparator keeps a trial bit only when the trial code is below the balance. A
+    // balance that lands exactly on the trial code clears the bit.
+    function automatic int search_code(input real balance, input int cycle);
+        int decided;
+        int kept;
+        int trial;
+
+        if (cycle <= LOAD_CYCLE)
+            return 32;
+        decided = cycle - LOAD_CYCLE;
+        kept = 0;
+        for (int bit_index = 5; bit_index > 5 - decided; bit_index--) begin
+            trial = kept | (1 << bit_index);
+            if (real'(trial) < balance)
+                kept = trial;
+        end
+        return decided < 6 ? kept | (1 << (5 - decided)) : kept;
     endfunction
 
     // Offset that puts the balance at a given code (balance_code is linear)
@@ -128,40 +156,56 @@ module fsm_tb;
         int   cycles;
         int   ideal;
         int   expected;
+        int   trial;
         real  balance;
-        logic out_of_range;
-
-        release_dark(offset);
-
-        // Count rising edges up to done
-        cycles = 0;
-        while (done !== 1'b1 && cycles < 2 * CYCLE_LIMIT) begin
-            @(posedge clk);
-            cycles++;
-            #1;
-            if (done !== 1'b1 && (busy !== 1'b1 || cal_range !== 1'b0))
-                fail($sformatf("%s: busy %b cal_range %b before done", label, busy, cal_range));
-        end
+        logic expected_range;
+        logic on_sequence;
+        real  edge_time;
 
         balance = analog.balance_code(offset);
         ideal = ideal_code(offset);
-        expected = clamp_code(ideal);
-        out_of_range = ideal < 0 || ideal > 63;
+        expected = search_code(balance, CAL_CYCLES);
+        expected_range = expected == 0 || expected == 63;
+        busy_fell_at = -1.0;
+        done_rose_at = -1.0;
+        on_sequence = 1'b1;
+        release_dark(offset);
+
+        // Follow the search edge by edge
+        cycles = 0;
+        while (done !== 1'b1 && cycles < 2 * CYCLE_LIMIT) begin
+            @(posedge clk);
+            edge_time = $realtime;
+            cycles++;
+            #1;
+            if (on_sequence && cycles <= CAL_CYCLES) begin
+                trial = search_code(balance, cycles);
+                if (code !== 6'(trial)) begin
+                    on_sequence = 1'b0;
+                    fail($sformatf("%s: code %0d after cycle %0d, expected %0d (balance %.3f)",
+                                   label, code, cycles, trial, balance));
+                end
+            end
+            if (done !== 1'b1 && (busy !== 1'b1 || cal_range !== 1'b0))
+                fail($sformatf("%s: busy %b cal_range %b before done", label, busy, cal_range));
+        end
         final_code = int'(code);
 
         // Check the result
         if (done !== 1'b1)
             fail($sformatf("%s: done never rose", label));
-        else if (cycles > CYCLE_LIMIT)
-            fail($sformatf("%s: done after %0d cycles", label, cycles));
+        else if (cycles != CAL_CYCLES)
+            fail($sformatf("%s: done after %0d cycles, expected %0d", label, cycles, CAL_CYCLES));
         if (busy !== 1'b0)
             fail($sformatf("%s: busy %b after done", label, busy));
-        if (out_of_range ? code !== 6'(expected)
-                         : (final_code - expected > 1 || expected - final_code > 1))
-            fail($sformatf("%s: code %0d, ideal %0d (balance %.3f)", label, code, ideal, balance));
-        if (cal_range !== (code == 6'd0 || code == 6'd63) || (out_of_range && cal_range !== 1'b1))
-            fail($sformatf("%s: cal_range %b with code %0d, ideal %0d",
-                           label, cal_range, code, ideal));
+        else if (busy_fell_at != done_rose_at || done_rose_at != edge_time)
+            fail($sformatf("%s: busy fell at %.1f ns, done rose at %.1f ns, edge at %.1f ns",
+                           label, busy_fell_at, done_rose_at, edge_time));
+        if (code !== 6'(expected))
+            fail($sformatf("%s: code %0d, expected %0d (balance %.3f)", label, code, expected, balance));
+        if (cal_range !== expected_range)
+            fail($sformatf("%s: cal_range %b with code %0d, expected %b",
+                           label, cal_range, code, expected_range));
 
         $display("case %-14s offset %7.3f uA balance %7.3f ideal %3d code %2d cal_range %b cycles %0d",
                  label, offset * 1e6, balance, ideal, code, cal_range, cycles);
@@ -170,11 +214,16 @@ module fsm_tb;
 
     // Release reset, then reset again after some rising edges
     task automatic interrupt(input string label, input real offset, input int cycles);
+        int trial;
+
+        trial = search_code(analog.balance_code(offset), cycles);
         release_dark(offset);
         repeat (cycles) @(posedge clk);
         #23;
         if (busy !== 1'b1 || done !== 1'b0)
             fail($sformatf("%s: busy %b done %b before the reset", label, busy, done));
+        if (code !== 6'(trial))
+            fail($sformatf("%s: code %0d after cycle %0d, expected %0d", label, code, cycles, trial));
         $display("reset %-13s after %0d cycles at code %0d", label, cycles, code);
         apply_reset(label);
     endtask
@@ -242,9 +291,9 @@ module fsm_tb;
                  label, delay, mismatches, DATA_BITS);
     endtask
 
-    // Check that a calibration repeats within one code
+    // Check that a calibration repeats its code
     task automatic check_repeat(input string label, input int first_code, input int second_code);
-        if (second_code - first_code > 1 || first_code - second_code > 1)
+        if (second_code != first_code)
             fail($sformatf("%s: code %0d, first %0d", label, second_code, first_code));
     endtask
 
