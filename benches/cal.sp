@@ -45,6 +45,9 @@ cdecision decision vss 5f
 
 .csparam level={vdd}
 
+* Read the corner's temperature, for the drift pass
+btemperature temperature vss V = temper
+
 .control
 * Newton from the last solution never converges in this deck, and every
 * point falls back to gmin stepping: go there at once
@@ -94,9 +97,11 @@ setplot const
 let trip_untrimmed = (low + high) / 2
 op
 let ith_now = i(vth_sense)
+let temperature_now = v(temperature)
 set last = $curplot
 setplot const
 let ith_current = {$last}.ith_now
+let corner_temperature = {$last}.temperature_now
 let untrimmed_crossed = crossed
 let untrimmed_ua = (trip_untrimmed - ith_current) * 1e6
 if untrimmed_crossed
@@ -133,44 +138,73 @@ alter vcode1 dc = level * (floor(code/2) - 2*floor(code/4))
 alter vcode0 dc = level * (code - 2*floor(code/2))
 print code
 
-* Find the trip point at the found code within 4 uA of the 7.9 uA threshold
-* (a trim that leaves more finds no crossing, and residual_ua is not printed)
+* Find the trip point at the found code within 4 uA of the 7.9 uA threshold,
+* first at the corner's temperature, then with the code held at the far end
+* of the range: 85 C from a cold corner, -40 C from the others (a trim that
+* leaves more finds no crossing, and its residual is not printed)
 alter vbusy dc = 0
 setplot const
-let low = 3.9u
-let high = 11.9u
-alter iphoto dc = low
-op
-let side = v(limit_p) gt v(limit_n)
-set last = $curplot
-setplot const
-let low_side = {$last}.side
-alter iphoto dc = high
-op
-let side = v(limit_p) gt v(limit_n)
-set last = $curplot
-setplot const
-let crossed = {$last}.side ne low_side
-while high - low gt 0.02u
+let pass = 0
+while pass lt 2
   setplot const
-  let middle = (low + high) / 2
-  alter iphoto dc = middle
+  if pass eq 1
+    if corner_temperature lt 0
+      option temp=85
+      echo "cal: the trip point again at 85 C"
+    else
+      option temp=-40
+      echo "cal: the trip point again at -40 C"
+    end
+  end
+  setplot const
+  let low = 3.9u
+  let high = 11.9u
+  alter iphoto dc = low
   op
   let side = v(limit_p) gt v(limit_n)
   set last = $curplot
   setplot const
-  let this_side = {$last}.side
-  if this_side eq low_side
-    let low = middle
-  else
-    let high = middle
+  let low_side = {$last}.side
+  alter iphoto dc = high
+  op
+  let side = v(limit_p) gt v(limit_n)
+  set last = $curplot
+  setplot const
+  let crossed = {$last}.side ne low_side
+  while high - low gt 0.02u
+    setplot const
+    let middle = (low + high) / 2
+    alter iphoto dc = middle
+    op
+    let side = v(limit_p) gt v(limit_n)
+    set last = $curplot
+    setplot const
+    let this_side = {$last}.side
+    if this_side eq low_side
+      let low = middle
+    else
+      let high = middle
+    end
   end
-end
-setplot const
-let trip_trimmed = (low + high) / 2
-let residual_ua = abs(trip_trimmed - ith_current) * 1e6
-if crossed
-  print residual_ua
+  setplot const
+  let trip_trimmed = (low + high) / 2
+  alter iphoto dc = trip_trimmed
+  op
+  let ith_now = i(vth_sense)
+  set last = $curplot
+  setplot const
+  let ith_here = {$last}.ith_now
+  let residual_here = abs(trip_trimmed - ith_here) * 1e6
+  if crossed
+    if pass eq 0
+      let residual_ua = residual_here
+      print residual_ua
+    else
+      let residual_drift_ua = residual_here
+      print residual_drift_ua
+    end
+  end
+  let pass = pass + 1
 end
 .endc
 .end

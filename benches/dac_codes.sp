@@ -27,7 +27,7 @@ Rcode2 code2_drive code2 100
 Rcode1 code1_drive code1 100
 Rcode0 code0_drive code0 100
 
-xdut code5 code4 code3 code2 code1 code0 ref_in nbias pbias vdd 0 dac
+xdut code5 code4 code3 code2 code1 code0 ref_in unit pbias vdd 0 dac
 
 .control
 set num_threads=1
@@ -44,7 +44,8 @@ let step_max_ua = vecmax(step_ua)
 let dnl_lsb = vecmax(abs(step_ua / step_mean - 1))
 let current_first = current_ua[0]
 let current_last = current_ua[63]
-echo "dac_codes: $&current_first uA at code 0, $&current_last uA at code 63"
+let current_zero = current_ua[32]
+echo "dac_codes: $&current_first uA at code 0, $&current_zero uA at code 32, $&current_last uA at code 63"
 echo "step_min_ua = $&step_min_ua"
 echo "step_max_ua = $&step_max_ua"
 echo "dnl_lsb = $&dnl_lsb"

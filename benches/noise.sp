@@ -50,6 +50,16 @@ let side = v(limit_p) gt v(limit_n)
 set last = $curplot
 setplot const
 let low_side = {$last}.side
+alter iphoto dc = high
+op
+let side = v(limit_p) gt v(limit_n)
+set last = $curplot
+setplot const
+let crossed = {$last}.side ne low_side
+if crossed eq 0
+  echo "noise: the limiter does not cross between 0 and 16 uA; no balance, no figure"
+  let high = low
+end
 while high - low gt 5n
   setplot const
   let middle = (low + high) / 2
@@ -73,13 +83,16 @@ op
 let offset_mv = (v(limit_p) - v(limit_n)) * 1e3
 print offset_mv
 
-* Integrate the input-referred noise to 180 MHz
-noise v(limit_p, limit_n) iphoto dec 20 10k 180meg 1
-* The integrated plot is the current one after the analysis
-let irn_na = inoise_total * 1e9
-print irn_na
+* Integrate the input-referred noise to 180 MHz, only about a balance found
+setplot const
+if crossed
+  noise v(limit_p, limit_n) iphoto dec 20 10k 180meg 1
+  * The integrated plot is the current one after the analysis
+  let irn_na = inoise_total * 1e9
+  print irn_na
 
-* Keep every device's share for ortiva.noise_parts
-print all > noise_parts.txt
+  * Keep every device's share for ortiva.noise_parts
+  print all > noise_parts.txt
+end
 .endc
 .end

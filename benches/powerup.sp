@@ -1,7 +1,9 @@
 * Ortiva power-up: supply ramp from zero, reset release, calibration and a 32-bit segment
 
 .param ith_current=7.9u
+.param clock_start=1049.5n
 .include $ROOT/benches/include/receiver_rig.sp
+.include $ROOT/benches/include/bias_mirrors.sp
 
 * Supply ramps from 0 in 1 us
 vsupply vdd 0 PWL(0 0 1u {vdd})

@@ -1,7 +1,9 @@
 * Ortiva whole receiver, calibration, PRBS7 decode and reset cases
 
 .param ith_current=7.9u
+.param clock_start=49.5n
 .include $ROOT/benches/include/receiver_rig.sp
+.include $ROOT/benches/include/bias_sources.sp
 vsupply vdd 0 {vdd}
 
 * Light in watts and dark offset current, from ortiva/schedule.py
@@ -19,7 +21,7 @@ rprobe_shunt probe_vdd probe_ibias 100meg
 xprobe_bias probe_ibias probe_vb probe_pbias probe_nbias probe_vdd vss bias
 vprobe_code probe_code_drive vss PWL(0 0 100n 0 101n {vdd})
 rprobe_code probe_code_drive probe_code 100
-xprobe_dac probe_code probe_code probe_code probe_code probe_code probe_code probe_ref probe_nbias probe_pbias probe_vdd vss dac
+xprobe_dac probe_code probe_code probe_code probe_code probe_code probe_code probe_ref probe_unit probe_pbias probe_vdd vss dac
 vprobe_ref probe_ref vss 0.5
 
 .control

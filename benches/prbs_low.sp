@@ -1,7 +1,9 @@
 * Ortiva whole receiver, calibration and PRBS7 decode at 8 uA peak
 
 .param ith_current=4u
+.param clock_start=49.5n
 .include $ROOT/benches/include/receiver_rig.sp
+.include $ROOT/benches/include/bias_sources.sp
 vsupply vdd 0 {vdd}
 
 * Light in watts and dark offset current, from ortiva/schedule.py

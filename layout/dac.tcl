@@ -118,89 +118,101 @@ if {[catch {
     snap internal
     puts "dac: drawing the unit array"
 
-    # Assign the 8 x 8 core, bottom row first (bit per unit, D for the dummy)
-    # Bit 0 has a single unit, so it and the core dummy sit point-symmetric about the centre.
+    # Assign the 8 x 17 core, bottom row first: a bit per sink unit, R for the
+    # reference diode, F for the feeders of MSD, D for the dummy
+    # Every group sits point-symmetric about the centre. Bit 0 has a single
+    # unit, so it and the core dummy sit opposite each other.
     set core_rows {
-        52545453
-        45154535
-        54535452
-        4535D545
-        54505354
-        25453545
-        53545154
-        35454525
+        5RF4R5F3R2F5R4FR5
+        5F4R3F5R2R5FR4F5R
+        F5R4F5R1R5R4F3R5F
+        5FR4R5FDR3F5R4RF5
+        5FR4R5F3R0F5R4RF5
+        F5R3F4R5R1R5F4R5F
+        R5F4RF5R2R5F3R4F5
+        5RF4R5F2R3F5R4FR5
     }
+    set columns 19
+    set rows 10
     set pitch_x 7.5
-    set pitch_y 4.4
-    set slot_of_bit {5 0 4 1 3 2 2 3 1 3 0 3}
-    set right_edge [expr {9 * $pitch_x}]
-    set top_edge [expr {9 * $pitch_y}]
+    set pitch_y 5.1
+    set slot_of_group {5 0 4 1 3 2 F 3 2 4 1 4 0 4}
+    set right_edge [expr {($columns - 1) * $pitch_x}]
+    set top_edge [expr {($rows - 1) * $pitch_y}]
 
-    # Place one sink bus per bit on the array's right
-    foreach bit {5 4 3 2 1 0} {
-        set bus_x($bit) [expr {$right_edge + 4.8 + 0.8 * (5 - $bit)}]
-        set bus_low($bit) 1e9
-        set bus_high($bit) -1e9
+    # Place one drain bus per sink bit and one for the feeders on the array's right
+    foreach group {5 4 3 2 1 0 F} offset {0 1 2 3 4 5 6} {
+        set bus_x($group) [expr {$right_edge + 4.8 + 0.8 * $offset}]
+        set bus_low($group) 1e9
+        set bus_high($group) -1e9
     }
 
-    for {set row 0} {$row < 10} {incr row} {
+    for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
-        set nbias_end -1e9
+        set line_end -1e9
         array unset track_start
-        for {set column 0} {$column < 10} {incr column} {
+        for {set column 0} {$column < $columns} {incr column} {
             set x [expr {$column * $pitch_x}]
-            set bit D
-            if {$row > 0 && $row < 9 && $column > 0 && $column < 9} {
-                set bit [string index [lindex $core_rows [expr {$row - 1}]] [expr {$column - 1}]]
+            set group D
+            if {$row > 0 && $row < $rows - 1 && $column > 0 && $column < $columns - 1} {
+                set group [string index [lindex $core_rows [expr {$row - 1}]] [expr {$column - 1}]]
             }
-            if {$bit eq "D"} {
-                set name dummy_c${column}_r${row}
-            } else {
-                set name sink${bit}_c${column}_r${row}
+            switch -- $group {
+                D { set name dummy_c${column}_r${row} }
+                R { set name ref_c${column}_r${row} }
+                F { set name feed_c${column}_r${row} }
+                default { set name sink${group}_c${column}_r${row} }
             }
             place sky130_fd_pr__nfet_01v8 $name $x $y w 0.5 l 6 nf 1 guard 0
 
             # Tie the source to the tap line above
             rect metal1 [expr {$x - 3.43}] [expr {$y - 0.25}] [expr {$x - 3.13}] [expr {$y + 1.9}]
 
-            if {$bit eq "D"} {
+            if {$group eq "D"} {
                 # Tie drain and gate there too, so LVS drops the dummy
                 rect metal1 [expr {$x + 3.13}] [expr {$y - 0.25}] [expr {$x + 3.43}] [expr {$y + 1.9}]
                 rect metal1 [expr {$x - 0.3}] [expr {$y + 0.41}] [expr {$x + 0.3}] [expr {$y + 1.9}]
                 continue
             }
 
-            # Connect the gate to the row's nbias line
+            # Connect the gate to the row's unit line
             rect metal1 [expr {$x - 0.3}] [expr {$y - 0.685}] [expr {$x + 0.3}] [expr {$y - 0.365}]
             via1 $x [expr {$y - 0.525}]
-            set nbias_end $x
-
-            # Take the drain up to the bit's track
-            set track_y [expr {$y + 0.9 + 0.7 * [dict get $slot_of_bit $bit]}]
+            set line_end [expr {max($line_end, $x + 0.3)}]
             rect metal1 [expr {$x + 3.02}] [expr {$y - 0.25}] [expr {$x + 3.28}] [expr {$y + 0.25}]
             via1 [expr {$x + 3.15}] $y
+
+            # Drop a reference diode's drain onto the unit line below it
+            if {$group eq "R"} {
+                stub [expr {$x + 3.15}] [expr {$y - 0.7}] [expr {$y + 0.18}]
+                set line_end [expr {max($line_end, $x + 3.29)}]
+                continue
+            }
+
+            # Take the drain up to the group's track
+            set track_y [expr {$y + 0.9 + 0.7 * [dict get $slot_of_group $group]}]
             stub [expr {$x + 3.15}] [expr {$y - 0.18}] [expr {$track_y + 0.19}]
             via2 [expr {$x + 3.15}] $track_y
-            if {![info exists track_start($bit)]} {
-                set track_start($bit) [expr {$x + 3.15}]
+            if {![info exists track_start($group)]} {
+                set track_start($group) [expr {$x + 3.15}]
             }
         }
 
-        # Run the row's nbias line and bit tracks
-        if {$nbias_end > -1e9} {
-            rect metal2 -5.6 [expr {$y - 0.7}] [expr {$nbias_end + 0.3}] [expr {$y - 0.35}]
+        # Run the row's unit line and drain tracks
+        if {$line_end > -1e9} {
+            rect metal2 -5.6 [expr {$y - 0.7}] $line_end [expr {$y - 0.35}]
         }
-        foreach bit [array names track_start] {
-            set track_y [expr {$y + 0.9 + 0.7 * [dict get $slot_of_bit $bit]}]
-            track [expr {$track_start($bit) - 0.2}] [expr {$bus_x($bit) + 0.2}] $track_y
-            via2 $bus_x($bit) $track_y
-            set bus_low($bit) [expr {min($bus_low($bit), $track_y)}]
-            set bus_high($bit) [expr {max($bus_high($bit), $track_y)}]
+        foreach group [array names track_start] {
+            set track_y [expr {$y + 0.9 + 0.7 * [dict get $slot_of_group $group]}]
+            track [expr {$track_start($group) - 0.2}] [expr {$bus_x($group) + 0.2}] $track_y
+            via2 $bus_x($group) $track_y
+            set bus_low($group) [expr {min($bus_low($group), $track_y)}]
+            set bus_high($group) [expr {max($bus_high($group), $track_y)}]
         }
     }
 
     # Lay tap rows between the unit rows and join them on the left
-    for {set row -1} {$row < 10} {incr row} {
+    for {set row -1} {$row < $rows} {incr row} {
         set tap_y [expr {$row * $pitch_y + 1.9}]
         tap p -3.8 [expr {$right_edge + 3.8}] $tap_y
         rect metal1 -4.6 [expr {$tap_y - 0.15}] -3.7 [expr {$tap_y + 0.15}]
@@ -208,8 +220,6 @@ if {[catch {
     set bottom_tap_y [expr {-$pitch_y + 1.9}]
     rect metal1 -4.6 [expr {$bottom_tap_y - 0.15}] -4.0 [expr {$top_edge + 2.05}]
 
-    # Join the nbias lines on the left
-    rect metal2 -5.6 [expr {$pitch_y - 0.7}] -5.0 [expr {8 * $pitch_y - 0.35}]
 
     puts "dac: drawing the switch rows"
 
@@ -286,58 +296,102 @@ if {[catch {
         set code_track($bit) [list [expr {$x + 1.0}] $code_y]
     }
 
-    # Draw the sink buses
-    foreach bit {5 4 3 2 1 0} {
-        rect metal2 [expr {$bus_x($bit) - 0.2}] [expr {$bus_low($bit) - 0.25}] \
-            [expr {$bus_x($bit) + 0.2}] [expr {$bus_high($bit) + 0.25}]
+    # Draw the drain buses
+    foreach group {5 4 3 2 1 0} {
+        rect metal2 [expr {$bus_x($group) - 0.2}] [expr {$bus_low($group) - 0.25}] \
+            [expr {$bus_x($group) + 0.2}] [expr {$bus_high($group) + 0.25}]
     }
 
-    puts "dac: drawing the source MS"
-
-    # Place MS between two dummies
-    set y [expr {$first_y + $row_pitch * 6}]
+    # Cover the inverter p-devices with one n-well
     set x $origin_x
+    set top_switch_y [expr {$first_y + $row_pitch * 5}]
+    rect nwell [expr {$x + 4.0}] [expr {$first_y - 2.0}] [expr {$x + 8.8}] [expr {$top_switch_y + 0.9}]
+
+    puts "dac: drawing the PMOS row"
+
+    # Place MSD and MS as ABBA between dummies, then MPR between dummies
+    # Every PMOS dummy has its terminals on vdd.
+    set y [expr {$top_edge + 6.5}]
     set ref_y [expr {$y - 3.0}]
-    set vss_y [expr {$y - 3.7}]
+    set msd_y [expr {$y - 3.7}]
     set vdd_y [expr {$y - 4.4}]
-    set pbias_y [expr {$y + 1.6}]
-    set tie_y [expr {$y + 2.3}]
-    place sky130_fd_pr__pfet_01v8 MS_dummy_left [expr {$x + 4.5}] $y w 1.68 l 0.5 nf 1 guard 0 topc 1 botc 0
-    place sky130_fd_pr__pfet_01v8 MS [expr {$x + 6.0}] $y w 1.68 l 0.5 nf 1 guard 0 topc 1 botc 0
-    place sky130_fd_pr__pfet_01v8 MS_dummy_right [expr {$x + 7.5}] $y w 1.68 l 0.5 nf 1 guard 0 topc 1 botc 0
-    tap n [expr {$x + 4.2}] [expr {$x + 8.6}] [expr {$y - 1.75}]
-    rect metal1 [expr {$x + 8.0}] [expr {$y - 1.9}] [expr {$x + 8.6}] [expr {$y - 1.6}]
-    via1 [expr {$x + 8.35}] [expr {$y - 1.75}]
-    stub [expr {$x + 8.35}] [expr {$y - 1.57}] [expr {$vdd_y - 0.19}]
-    via2 [expr {$x + 8.35}] $vdd_y
-
-    foreach offset {4.105 4.895 7.105 7.895} {
-        pad_to_track [expr {$x + $offset}] [expr {$y - 1.02}] $vss_y
+    set unit_y [expr {$y - 5.1}]
+    set gate_y [expr {$y + 2.5}]
+    set pbias_y [expr {$y + 3.2}]
+    set tie_y [expr {$y + 3.9}]
+    set mirror_x [expr {$right_edge - 14.5}]
+    set mirror_names {dummy_left msd_a ms_a ms_b msd_b dummy_middle}
+    foreach name $mirror_names index {0 1 2 3 4 5} {
+        set device_x [expr {$mirror_x + 3.2 * $index}]
+        place sky130_fd_pr__pfet_01v8 $name $device_x $y w 3.36 l 2 nf 1 guard 0 topc 1 botc 0
+        set source_x [expr {$device_x - 1.145}]
+        set drain_x [expr {$device_x + 1.145}]
+        pad_to_track $source_x [expr {$y - 1.86}] $vdd_y
+        switch -glob -- $name {
+            dummy* {
+                pad_to_track $drain_x [expr {$y - 1.86}] $vdd_y
+                gate_to_track $device_x [expr {$y + 1.705}] 0.98 $tie_y
+            }
+            ms_* {
+                pad_to_track $drain_x [expr {$y - 1.86}] $ref_y
+                gate_to_track $device_x [expr {$y + 1.705}] 0.98 $gate_y
+            }
+            msd_* {
+                # Join drain and gate in metal1 to make the diode
+                pad_to_track $drain_x [expr {$y - 1.86}] $msd_y
+                rect metal1 [expr {$device_x + 1.03}] [expr {$y + 1.44}] [expr {$device_x + 1.26}] [expr {$y + 1.935}]
+                rect metal1 [expr {$device_x + 0.98}] [expr {$y + 1.705}] [expr {$device_x + 1.26}] [expr {$y + 1.935}]
+                gate_to_track $device_x [expr {$y + 1.705}] 0.98 $gate_y
+            }
+        }
     }
-    pad_to_track [expr {$x + 5.605}] [expr {$y - 1.02}] $vdd_y
-    pad_to_track [expr {$x + 6.395}] [expr {$y - 1.02}] $ref_y
-    gate_to_track [expr {$x + 6.0}] [expr {$y + 0.865}] 0.23 $pbias_y
-    gate_to_track [expr {$x + 4.5}] [expr {$y + 0.865}] 0.23 $tie_y
-    gate_to_track [expr {$x + 7.5}] [expr {$y + 0.865}] 0.23 $tie_y
+    set mirror_right [expr {$mirror_x + 3.2 * 5}]
 
-    track [expr {$x + 6.2}] [expr {$ref_bus_x + 0.2}] $ref_y
-    track [expr {$x + 3.9}] [expr {$vss_bus_x + 0.2}] $vss_y
-    track [expr {$x + 5.4}] [expr {$vdd_bus_x + 0.2}] $vdd_y
-    track [expr {$x + 5.8}] [expr {$x + 12.0}] $pbias_y
-    track [expr {$x + 4.3}] [expr {$vss_bus_x + 0.2}] $tie_y
+    set reference_x [expr {$mirror_right + 3.0}]
+    foreach name {dummy_reference_left mpr dummy_reference_right} index {0 1 2} {
+        set device_x [expr {$reference_x + 1.5 * $index}]
+        place sky130_fd_pr__pfet_01v8 $name $device_x $y w 2 l 0.5 nf 1 guard 0 topc 1 botc 0
+        pad_to_track [expr {$device_x - 0.395}] [expr {$y - 1.18}] $vdd_y
+        if {$name eq "mpr"} {
+            pad_to_track [expr {$device_x + 0.395}] [expr {$y - 1.18}] $unit_y
+            gate_to_track $device_x [expr {$y + 1.025}] 0.23 $pbias_y
+        } else {
+            pad_to_track [expr {$device_x + 0.395}] [expr {$y - 1.18}] $vdd_y
+            gate_to_track $device_x [expr {$y + 1.025}] 0.23 $tie_y
+        }
+    }
+    set mpr_x [expr {$reference_x + 1.5}]
+    set reference_right [expr {$reference_x + 3.0}]
+
+    # Tap the n-well and cover the row
+    tap n [expr {$mirror_x - 1.6}] [expr {$reference_right + 1.0}] [expr {$y - 2.6}]
+    via1 [expr {$reference_right + 0.6}] [expr {$y - 2.6}]
+    stub [expr {$reference_right + 0.6}] [expr {$y - 2.42}] [expr {$vdd_y - 0.19}]
+    via2 [expr {$reference_right + 0.6}] $vdd_y
+    rect nwell [expr {$mirror_x - 1.9}] [expr {$y - 3.05}] [expr {$reference_right + 1.3}] [expr {$y + 2.3}]
+
+    # Run the row's tracks
+    track [expr {$mirror_x + 3.2 - 0.2}] [expr {$mirror_x + 3.2 * 4 + 0.2}] $gate_y
+    track [expr {$mirror_x - 1.345}] [expr {$vdd_bus_x + 0.2}] $tie_y
+    track [expr {$mirror_x + 3.2 * 2 + 1.145 - 0.2}] [expr {$ref_bus_x + 0.2}] $ref_y
+    track [expr {$mirror_x + 3.2 + 1.145 - 0.2}] [expr {$bus_x(F) + 0.2}] $msd_y
+    track [expr {$mirror_x - 1.345}] [expr {$vdd_bus_x + 0.2}] $vdd_y
+    track -5.5 [expr {$mpr_x + 0.595}] $unit_y
+    track [expr {$mpr_x - 0.2}] [expr {$mpr_x + 3.0}] $pbias_y
     via2 $ref_bus_x $ref_y
-    via2 $vss_bus_x $vss_y
     via2 $vdd_bus_x $vdd_y
-    via2 $vss_bus_x $tie_y
+    via2 $vdd_bus_x $tie_y
+    via2 $bus_x(F) $msd_y
+    via2 -5.3 $unit_y
 
-    # Cover the inverter p-devices and MS with one n-well
-    rect nwell [expr {$x + 4.0}] [expr {$first_y - 2.0}] [expr {$x + 8.8}] [expr {$y + 1.6}]
+    # Draw the feeder bus up to the msd track, and join the unit lines on the left
+    rect metal2 [expr {$bus_x(F) - 0.2}] [expr {$bus_low(F) - 0.25}] [expr {$bus_x(F) + 0.2}] [expr {$msd_y + 0.25}]
+    rect metal2 -5.6 [expr {$pitch_y - 0.7}] -5.0 [expr {$unit_y + 0.25}]
 
     # Draw the reference and supply buses
-    set top_y [expr {$tie_y + 0.25}]
     rect metal2 [expr {$ref_bus_x - 0.2}] [expr {$first_y - 3.25}] [expr {$ref_bus_x + 0.2}] [expr {$ref_y + 0.25}]
-    rect metal2 [expr {$vss_bus_x - 0.2}] [expr {$bottom_tap_y - 0.25}] [expr {$vss_bus_x + 0.2}] $top_y
-    rect metal2 [expr {$vdd_bus_x - 0.2}] [expr {$first_y - 4.65}] [expr {$vdd_bus_x + 0.2}] [expr {$vdd_y + 0.25}]
+    rect metal2 [expr {$vss_bus_x - 0.2}] [expr {$bottom_tap_y - 0.25}] [expr {$vss_bus_x + 0.2}] [expr {$top_switch_y - 3.45}]
+    rect metal2 [expr {$vdd_bus_x - 0.2}] [expr {$first_y - 4.65}] [expr {$vdd_bus_x + 0.2}] [expr {$tie_y + 0.25}]
 
     # Join the array ground to the switch rows along the bottom tap line
     rect metal1 [expr {$right_edge + 3.6}] [expr {$bottom_tap_y - 0.15}] [expr {$vss_bus_x + 0.2}] [expr {$bottom_tap_y + 0.15}]
@@ -349,8 +403,8 @@ if {[catch {
         port_label code$bit metal3 $label_x [expr {$label_y - 0.2}] [expr {$label_x + 0.4}] [expr {$label_y + 0.2}]
     }
     port_label ref_in metal2 [expr {$ref_bus_x - 0.2}] [expr {$first_y - 3.2}] [expr {$ref_bus_x + 0.2}] [expr {$first_y - 2.8}]
-    port_label nbias metal2 -5.6 [expr {$pitch_y}] -5.0 [expr {$pitch_y + 0.4}]
-    port_label pbias metal3 [expr {$x + 11.4}] [expr {$pbias_y - 0.2}] [expr {$x + 11.8}] [expr {$pbias_y + 0.2}]
+    port_label unit metal2 -5.6 [expr {$pitch_y}] -5.0 [expr {$pitch_y + 0.4}]
+    port_label pbias metal3 [expr {$mpr_x + 2.6}] [expr {$pbias_y - 0.2}] [expr {$mpr_x + 3.0}] [expr {$pbias_y + 0.2}]
     port_label vdd metal2 [expr {$vdd_bus_x - 0.2}] [expr {$first_y - 4.6}] [expr {$vdd_bus_x + 0.2}] [expr {$first_y - 4.2}]
     port_label vss metal2 [expr {$vss_bus_x - 0.2}] [expr {$bottom_tap_y - 0.2}] [expr {$vss_bus_x + 0.2}] [expr {$bottom_tap_y + 0.2}]
 

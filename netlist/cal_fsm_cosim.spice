@@ -1,7 +1,16 @@
 * Calibration FSM co-simulation
 
-* The deck must define .param vdd, because both thresholds and the output
+* The deck must define .param vdd, because the bridges' thresholds and output
 * high level follow it. $ROOT is replaced by the project root before the run.
+
+* Output driver: two inverters on the receiver's supply
+.subckt fsm_driver in out vdd vss
+xfirst_p middle in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+xfirst_n middle in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
+xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+xsecond_n out middle vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
+.ends fsm_driver
+
 .subckt cal_fsm_cosim clk rst_n decision code5 code4 code3 code2 code1 code0
 + busy done cal_range vdd vss
 
@@ -21,9 +30,22 @@ afsm [clk_digital rst_n_digital decision_digital]
 * Output bridges
 aoutputs [code5_digital code4_digital code3_digital code2_digital code1_digital
 + code0_digital busy_digital done_digital cal_range_digital]
-+ [%vd(code5 vss) %vd(code4 vss) %vd(code3 vss) %vd(code2 vss) %vd(code1 vss)
-+ %vd(code0 vss) %vd(busy vss) %vd(done vss) %vd(cal_range vss)] output_bridge
++ [%vd(code5_bridge vss) %vd(code4_bridge vss) %vd(code3_bridge vss)
++ %vd(code2_bridge vss) %vd(code1_bridge vss) %vd(code0_bridge vss)
++ %vd(busy_bridge vss) %vd(done_bridge vss) %vd(cal_range_bridge vss)] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100p t_fall=100p
+
+* Drive every output from the receiver's supply, so that the levels follow it
+* while it ramps
+xdrive_code5 code5_bridge code5 vdd vss fsm_driver
+xdrive_code4 code4_bridge code4 vdd vss fsm_driver
+xdrive_code3 code3_bridge code3 vdd vss fsm_driver
+xdrive_code2 code2_bridge code2 vdd vss fsm_driver
+xdrive_code1 code1_bridge code1 vdd vss fsm_driver
+xdrive_code0 code0_bridge code0 vdd vss fsm_driver
+xdrive_busy busy_bridge busy vdd vss fsm_driver
+xdrive_done done_bridge done vdd vss fsm_driver
+xdrive_cal_range cal_range_bridge cal_range vdd vss fsm_driver
 
 .ends cal_fsm_cosim

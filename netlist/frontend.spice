@@ -7,12 +7,13 @@ xtia in ref_in out ref_out in ref_in vb pbias vdd vss tia_pair
 
 * Bias, threshold and offset DAC
 xbias ibias vb pbias nbias vdd vss bias
-xthreshold ith busy ref_in nbias vdd vss threshold
-xdac code5 code4 code3 code2 code1 code0 ref_in nbias pbias vdd vss dac
+xthreshold ith busy ref_in unit vdd vss threshold
+xdac code5 code4 code3 code2 code1 code0 ref_in unit pbias vdd vss dac
 
 * Estimated wire loads, to be removed once the blocks are drawn and extracted
 cwire_in in vss 20f
 cwire_ref_in ref_in vss 20f
+cwire_unit unit vss 10f
 cwire_out out vss 10f
 cwire_ref_out ref_out vss 10f
 

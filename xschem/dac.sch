@@ -12,19 +12,19 @@ C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=code2}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=code1}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=code0}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=ref_in}
-C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=nbias}
+C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=unit}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=pbias}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} 0 400 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MS W=1.68 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MS W=6.72 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l1 lab=ref_in}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=pbias}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=msd}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vdd}
-T {MS: 16 uA, cancels code 32} 340 40 0 0 0.2 0.2 {}
+T {MS: mirrors MSD, so code 32 nets to zero at every corner; L = 2 for matching} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MK0 W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l5 lab=sink0}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l6 lab=nbias}
+C {devices/lab_pin.sym} 640 0 0 0 {name=l6 lab=unit}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l8 lab=vss}
 T {MK0: one unit of 0.5 uA at L=6} 700 40 0 0 0.2 0.2 {}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 320 330 0 0 {name=l23 lab=sink0}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 300 0 0 {name=MK1 W=1 L=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 270 0 0 {name=l25 lab=sink1}
-C {devices/lab_pin.sym} 640 300 0 0 {name=l26 lab=nbias}
+C {devices/lab_pin.sym} 640 300 0 0 {name=l26 lab=unit}
 C {devices/lab_pin.sym} 680 330 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 300 0 0 {name=MIP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 320 630 0 0 {name=l43 lab=sink1}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 600 0 0 {name=MK2 W=2 L=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 570 0 0 {name=l45 lab=sink2}
-C {devices/lab_pin.sym} 640 600 0 0 {name=l46 lab=nbias}
+C {devices/lab_pin.sym} 640 600 0 0 {name=l46 lab=unit}
 C {devices/lab_pin.sym} 680 630 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 600 0 0 {name=MIP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 320 930 0 0 {name=l63 lab=sink2}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 900 0 0 {name=MK3 W=4 L=6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 870 0 0 {name=l65 lab=sink3}
-C {devices/lab_pin.sym} 640 900 0 0 {name=l66 lab=nbias}
+C {devices/lab_pin.sym} 640 900 0 0 {name=l66 lab=unit}
 C {devices/lab_pin.sym} 680 930 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 680 900 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 900 0 0 {name=MIP3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 320 1230 0 0 {name=l83 lab=sink3}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1200 0 0 {name=MK4 W=8 L=6 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 1170 0 0 {name=l85 lab=sink4}
-C {devices/lab_pin.sym} 640 1200 0 0 {name=l86 lab=nbias}
+C {devices/lab_pin.sym} 640 1200 0 0 {name=l86 lab=unit}
 C {devices/lab_pin.sym} 680 1230 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l88 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 1200 0 0 {name=MIP4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 320 1530 0 0 {name=l103 lab=sink4}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l104 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1500 0 0 {name=MK5 W=16 L=6 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 1470 0 0 {name=l105 lab=sink5}
-C {devices/lab_pin.sym} 640 1500 0 0 {name=l106 lab=nbias}
+C {devices/lab_pin.sym} 640 1500 0 0 {name=l106 lab=unit}
 C {devices/lab_pin.sym} 680 1530 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 680 1500 0 0 {name=l108 lab=vss}
 T {MK5: 32 units} 700 1540 0 0 0.2 0.2 {}
@@ -174,3 +174,27 @@ C {devices/lab_pin.sym} 320 1770 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l122 lab=code5_bar}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l123 lab=sink5}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2100 0 0 {name=MSD W=6.72 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2070 0 0 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 280 2100 0 0 {name=l201 lab=msd}
+C {devices/lab_pin.sym} 320 2130 0 0 {name=l202 lab=msd}
+C {devices/lab_pin.sym} 320 2100 0 0 {name=l203 lab=vdd}
+T {MSD: diode of the MS mirror, fed by MF} 340 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2100 0 0 {name=MF W=16 L=6 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 2070 0 0 {name=l204 lab=msd}
+C {devices/lab_pin.sym} 640 2100 0 0 {name=l205 lab=unit}
+C {devices/lab_pin.sym} 680 2130 0 0 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 680 2100 0 0 {name=l207 lab=vss}
+T {MF: 32 units, the current that MS returns} 700 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 2100 0 0 {name=MR W=20 L=6 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2070 0 0 {name=l208 lab=unit}
+C {devices/lab_pin.sym} 1000 2100 0 0 {name=l209 lab=unit}
+C {devices/lab_pin.sym} 1040 2130 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 1040 2100 0 0 {name=l211 lab=vss}
+T {MR: reference diode of 40 units, 0.5 uA each} 1060 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2100 0 0 {name=MPR W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2070 0 0 {name=l212 lab=vdd}
+C {devices/lab_pin.sym} 1360 2100 0 0 {name=l213 lab=pbias}
+C {devices/lab_pin.sym} 1400 2130 0 0 {name=l214 lab=unit}
+C {devices/lab_pin.sym} 1400 2100 0 0 {name=l215 lab=vdd}
+T {MPR: the pbias unit of bias, 20 uA = ibias} 1420 2140 0 0 0.2 0.2 {}

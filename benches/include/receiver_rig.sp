@@ -5,7 +5,7 @@
 .include $ROOT/netlist/cal_fsm_cosim.spice
 .include $ROOT/netlist/ortiva.spice
 
-* Ground; each deck brings its own supply
+* Ground; each deck brings its own supply and bias sources
 vground vss 0 0
 
 * Photodiode: 0.8 A/W across 2 pF, 100 Ohm in series
@@ -13,16 +13,12 @@ gphoto cathode vss light 0 0.8
 cphoto cathode vss 2p
 rphoto cathode pd 100
 
-* Bias and threshold currents, 100 MOhm across each
-ibias_source vdd ibias_node 20u
-rbias_shunt vdd ibias_node 100meg
+* Bias and threshold currents, sensed at the pins
 vbias_sense ibias_node ibias 0
-ith_source vdd ith_node {ith_current}
-rth_shunt vdd ith_node 100meg
 vth_sense ith_node ith 0
 
-* Clock through 50 Ohm, 1 ns edges
-vclock clock_source 0 PULSE(0 {vdd} 49.5n 1n 1n 49n 100n)
+* Clock through 50 Ohm, 1 ns edges, from the deck's clock_start on
+vclock clock_source 0 PULSE(0 {vdd} {clock_start} 1n 1n 49n 100n)
 rclock clock_source clk 50
 rreset reset_source rst_n 50
 
