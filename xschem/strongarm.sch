@@ -49,34 +49,34 @@ C {devices/lab_pin.sym} 280 320 0 0 {name=l26 lab=evaluate}
 C {devices/lab_pin.sym} 320 350 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 320 320 0 0 {name=l28 lab=vss}
 T {MT: clocked tail} 340 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 320 0 0 {name=MI1 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 320 0 0 {name=MI1 W=16 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 290 0 0 {name=l29 lab=nodex}
 C {devices/lab_pin.sym} 540 320 0 0 {name=l30 lab=inp}
 C {devices/lab_pin.sym} 580 350 0 0 {name=l31 lab=common}
 C {devices/lab_pin.sym} 580 320 0 0 {name=l32 lab=vss}
-T {MI1, MI2: input pair, offset far below the limiter output swing} 600 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 0 {name=MI2 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MI1, MI2: input pair, 8 um2 each so that the offset stays well under 10 mV over mismatch} 600 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 0 {name=MI2 W=16 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 290 0 0 {name=l33 lab=nodey}
 C {devices/lab_pin.sym} 800 320 0 0 {name=l34 lab=inn}
 C {devices/lab_pin.sym} 840 350 0 0 {name=l35 lab=common}
 C {devices/lab_pin.sym} 840 320 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 320 0 0 {name=MN1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 320 0 0 {name=MN1 W=4 L=0.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 290 0 0 {name=l37 lab=outm}
 C {devices/lab_pin.sym} 1060 320 0 0 {name=l38 lab=outp}
 C {devices/lab_pin.sym} 1100 350 0 0 {name=l39 lab=nodex}
 C {devices/lab_pin.sym} 1100 320 0 0 {name=l40 lab=vss}
-T {MN1, MN2, MQ1, MQ2: regenerative pair} 1120 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 320 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN1, MN2, MQ1, MQ2: regenerative pair, at L = 0.3 to keep its share of the offset small} 1120 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 320 0 0 {name=MN2 W=4 L=0.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 290 0 0 {name=l41 lab=outp}
 C {devices/lab_pin.sym} 1320 320 0 0 {name=l42 lab=outm}
 C {devices/lab_pin.sym} 1360 350 0 0 {name=l43 lab=nodey}
 C {devices/lab_pin.sym} 1360 320 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 320 0 0 {name=MQ1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 320 0 0 {name=MQ1 W=4 L=0.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 350 0 0 {name=l45 lab=outm}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l46 lab=outp}
 C {devices/lab_pin.sym} 1620 290 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1620 320 0 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 540 0 0 {name=MQ2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 540 0 0 {name=MQ2 W=4 L=0.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l49 lab=outp}
 C {devices/lab_pin.sym} 280 540 0 0 {name=l50 lab=outm}
 C {devices/lab_pin.sym} 320 510 0 0 {name=l51 lab=vdd}
