@@ -6,7 +6,7 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -59,13 +59,13 @@ if {[catch {
 
     # Rows
     set pair_y 7.0
-    set pmos_y 28.0
     set follower_x 10.5
     set follower_y 17.0
     set load_y 17.0
-    set bias_x 27.5
-    set bias_y 20.5
-    set sink_x 34.0
+    set block_y 31.5
+    set unit_x 14.88
+    set sink_x 25.5
+    set sink_y 14.0
 
     # Pair units, ABBA ABBA with a dummy at each end
     set pair_order {dummy a b b a a b b a dummy}
@@ -94,24 +94,19 @@ if {[catch {
     # Load resistors between two dummy strips
     device loads sky130_fd_pr__res_high_po_1p41 0 $load_y 0 l 8 nx 4 guard 0
 
-    # Current sources interdigitated about the diode
-    set pmos_order {a b b a d a b b a}
-    set counts {a 0 b 0}
-    for {set j 0} {$j < 9} {incr j} {
-        set kind [lindex $pmos_order $j]
-        set x [expr {($j - 4) * 11.0}]
-        if {$kind eq "d"} {
-            device md sky130_fd_pr__pfet_01v8 $x $pmos_y 0 w 4 l 1 nf 8 guard 0 topc 0
-        } else {
-            dict incr counts $kind
-            set name [expr {$kind eq "a" ? "mcp" : "mcn"}]_[dict get $counts $kind]
-            device $name sky130_fd_pr__pfet_01v8 $x $pmos_y 0 w 5 l 1 nf 8 guard 0 topc 0 viasrc +60 viadrn -30
-        }
+    # Current sources as a cross-coupled quad in two rows mirrored about their shared gate line,
+    # MD and MPT in the middle of each row
+    set row_y [expr {$block_y + 2.64}]
+    set low_row_y [expr {$block_y - 2.64}]
+    foreach {name x y orientation} [list mcn_1 [expr {-$unit_x}] $row_y 0 mcp_2 $unit_x $row_y 0 \
+            mcp_1 [expr {-$unit_x}] $low_row_y v mcn_2 $unit_x $low_row_y v] {
+        device $name sky130_fd_pr__pfet_01v8 $x $y $orientation w 5 l 1 nf 16 guard 0 topc 0 viasrc +60 viadrn -30
     }
+    device md_mpt_1 sky130_fd_pr__pfet_01v8 0 [expr {$block_y + 2.14}] 0 w 4 l 1 nf 6 guard 0 topc 0 viasrc -60 viadrn +30
+    device md_mpt_2 sky130_fd_pr__pfet_01v8 0 [expr {$block_y - 2.14}] v w 4 l 1 nf 6 guard 0 topc 0 viasrc -60 viadrn +30
 
-    # Tail mirror source and the pgate sinks
-    device mpt sky130_fd_pr__pfet_01v8 $bias_x $bias_y 0 w 4 l 1 nf 4 guard 1
-    device ms1_ms2 sky130_fd_pr__nfet_01v8 $sink_x $bias_y 0 w 2 l 1 nf 2 guard 1
+    # pgate sinks
+    device ms1_ms2 sky130_fd_pr__nfet_01v8 $sink_x $sink_y 0 w 2 l 1 nf 2 guard 1
 
     # Pair drains, sources and gates
     set outp_y [expr {$pair_y + 0.7}]
@@ -161,13 +156,15 @@ if {[catch {
     }
 
     # Join each gate's top and bottom tracks and carry it to its follower and current sources
-    foreach {side top bottom pmos_bus} [list -1 $top_near $bottom_far 0.45 1 $top_far $bottom_near -1.85] {
+    set bus_low [expr {$block_y - 3.0}]
+    set bus_high [expr {$block_y + 3.0}]
+    foreach {side top bottom} [list -1 $top_near $bottom_far 1 $top_far $bottom_near] {
         set x [expr {$side * $follower_x}]
-        rect metal3 [expr {$x - 0.3}] [expr {$bottom - 0.3}] [expr {$x + 0.3}] [expr {$pmos_y + $pmos_bus + 0.3}]
+        rect metal3 [expr {$x - 0.3}] [expr {$bottom - 0.3}] [expr {$x + 0.3}] [expr {$bus_low + 0.3}]
         via via2 $x $top
         via via2 $x $bottom
         via via2 $x [expr {$follower_y + 3.35}]
-        via via2 $x [expr {$pmos_y + $pmos_bus}]
+        via via2 $x $bus_low
     }
 
     # Tail from the pair down to MT
@@ -194,11 +191,10 @@ if {[catch {
     via via1 -14.0 -0.9
     via via1 14.0 -0.9
 
-    # tail_gate to MPT
-    rect metal2 12.2 2.2 23.8 2.65
-    via via2 23.5 2.42
-    rect metal3 23.2 2.12 23.8 19.85
-    via via2 23.5 [expr {$bias_y - 0.95}]
+    # tail_gate up to MPT
+    rect metal2 3.9 2.2 12.6 2.65
+    via via2 4.05 2.42
+    rect metal3 3.75 2.12 4.35 [expr {$block_y - 0.7}]
 
     # Substrate ties: bottom rail and two frame columns
     rect psd -18.4 -4.0 18.4 -3.4
@@ -281,87 +277,101 @@ if {[catch {
         label_port $port metal3 $x [expr {$pair_y + 3.5}] $index
     }
 
-    # Current source rows: drains to shift buses, sources up to vdd, gates on pgate
-    set shiftp_bus [expr {$pmos_y + 0.45}]
-    set shiftn_bus [expr {$pmos_y - 1.85}]
-    rect metal2 -48.1 [expr {$shiftp_bus - 0.2}] 48.1 [expr {$shiftp_bus + 0.2}]
-    rect metal2 -48.1 [expr {$shiftn_bus - 0.2}] 48.1 [expr {$shiftn_bus + 0.2}]
-    set rail_low [expr {$pmos_y + 3.3}]
-    for {set j 0} {$j < 9} {incr j} {
-        set kind [lindex $pmos_order $j]
-        set xu [expr {($j - 4) * 11.0}]
-        set top [expr {$kind eq "d" ? $pmos_y + 2.18 : $pmos_y + 2.68}]
-        for {set strip 0} {$strip <= 8} {incr strip} {
-            set x [expr {$xu + ($strip - 4) * 1.29}]
+    # Source block: drains onto short buses, sources out to the vdd rails
+    foreach {x side} [list [expr {-$unit_x}] 1 $unit_x 1 [expr {-$unit_x}] -1 $unit_x -1] {
+        for {set strip 0} {$strip <= 16} {incr strip} {
+            set xs [expr {$x + ($strip - 8) * 1.29}]
             if {$strip % 2 == 0} {
-                rect metal1 [expr {$x - 0.115}] [expr {$top - 0.5}] [expr {$x + 0.115}] $rail_low
-            } elseif {$kind eq "a"} {
-                via via1 $x $shiftp_bus
-            } elseif {$kind eq "b"} {
-                via via1 $x $shiftn_bus
+                rect metal1 [expr {$xs - 0.115}] [expr {$block_y + $side * 4.82}] [expr {$xs + 0.115}] [expr {$block_y + $side * 5.94}]
             } else {
-                rect metal1 [expr {$x - 0.115}] [expr {$pmos_y - 2.025}] [expr {$x + 0.115}] [expr {$pmos_y - 1.72}]
+                via via1 $xs [expr {$block_y + $side * 3.0}]
             }
         }
     }
-    rect metal1 -49.3 [expr {$pmos_y - 3.1}] 49.3 [expr {$pmos_y - 2.525}]
-    rect metal1 -5.3 [expr {$pmos_y - 3.1}] 5.3 [expr {$pmos_y - 2.025}]
+    rect metal2 -24.13 [expr {$bus_high - 0.2}] -5.2 [expr {$bus_high + 0.2}]
+    rect metal2 -1.7 [expr {$bus_high - 0.2}] 24.13 [expr {$bus_high + 0.2}]
+    rect metal2 -24.13 [expr {$bus_low - 0.2}] -1.3 [expr {$bus_low + 0.2}]
+    rect metal2 1.3 [expr {$bus_low - 0.2}] 24.13 [expr {$bus_low + 0.2}]
 
-    # N-well and its tap under the vdd rail
-    rect nwell -50.0 [expr {$pmos_y - 3.1}] 50.0 [expr {$pmos_y + 4.75}]
-    rect nsd -49.5 [expr {$pmos_y + 3.55}] 49.5 [expr {$pmos_y + 4.25}]
-    rect nsc -49.3 [expr {$pmos_y + 3.815}] 49.3 [expr {$pmos_y + 3.985}]
-    rect locali -49.4 [expr {$pmos_y + 3.73}] 49.4 [expr {$pmos_y + 4.07}]
-    rect mcon -49.2 [expr {$pmos_y + 3.815}] 49.2 [expr {$pmos_y + 3.985}]
-    rect metal1 -49.5 $rail_low 49.5 [expr {$pmos_y + 4.5}]
+    # MD and MPT: sources to vdd, MD drains to the gate line, MPT drains to tail_gate
+    foreach side {1 -1} {
+        for {set strip 0} {$strip <= 6} {incr strip} {
+            set xs [expr {($strip - 3) * 1.29}]
+            if {$strip % 2} {
+                rect metal1 [expr {$xs - 0.115}] [expr {$block_y + $side * 3.9}] [expr {$xs + 0.115}] [expr {$block_y + $side * 5.94}]
+            } elseif {$strip == 0 || $strip == 6} {
+                via via1 $xs [expr {$block_y + $side * 1.2}]
+            } else {
+                rect metal1 [expr {$xs - 0.115}] [expr {$block_y + $side * 0.1}] [expr {$xs + 0.115}] [expr {$block_y + $side * 0.8}]
+            }
+        }
+    }
+    rect metal1 -25.0 [expr {$block_y - 0.2}] 25.0 [expr {$block_y + 0.2}]
+    foreach x {-3.87 3.87} {
+        rect metal2 [expr {$x - 0.15}] [expr {$block_y - 1.2}] [expr {$x + 0.15}] [expr {$block_y + 1.2}]
+    }
+    rect metal2 -3.87 [expr {$block_y - 0.15}] 3.87 [expr {$block_y + 0.15}]
+    rect metal2 3.72 [expr {$block_y - 1.2}] 4.235 [expr {$block_y - 0.5}]
+    via via2 4.05 [expr {$block_y - 0.85}]
 
-    # vdd columns from the loads and from MPT up to the rail
+    # Cross the quad: shiftp from the top right to the bottom left, shiftn from the top left to the bottom right
+    rect metal3 -1.8 [expr {$bus_low - 0.3}] -1.2 [expr {$bus_high + 0.3}]
+    via via2 -1.5 $bus_high
+    via via2 -1.5 $bus_low
+    set jog [expr {$bus_high + 0.9}]
+    rect metal2 -5.6 [expr {$bus_high - 0.2}] -5.2 [expr {$jog + 0.2}]
+    rect metal2 -5.6 [expr {$jog - 0.2}] 1.7 [expr {$jog + 0.2}]
+    rect metal3 1.2 [expr {$bus_low - 0.3}] 1.8 [expr {$jog + 0.3}]
+    via via2 1.5 $jog
+    via via2 1.5 $bus_low
+
+    # N-well with tap rails above and below and tap columns at the ends
+    rect nwell -26.85 [expr {$block_y - 7.39}] 26.85 [expr {$block_y + 7.39}]
+    foreach side {-1 1} {
+        set y [expr {$block_y + $side * 6.54}]
+        rect nsd -26.35 [expr {$y - 0.35}] 26.35 [expr {$y + 0.35}]
+        rect nsc -26.15 [expr {$y - 0.085}] 26.15 [expr {$y + 0.085}]
+        rect locali -26.25 [expr {$y - 0.17}] 26.25 [expr {$y + 0.17}]
+        rect mcon -26.15 [expr {$y - 0.085}] 26.15 [expr {$y + 0.085}]
+        rect metal1 -26.5 [expr {$y - 0.6}] 26.5 [expr {$y + 0.6}]
+        set x [expr {$side * 26.1}]
+        rect nsd [expr {$x - 0.25}] [expr {$block_y - 6.89}] [expr {$x + 0.25}] [expr {$block_y + 6.89}]
+        rect nsc [expr {$x - 0.085}] [expr {$block_y - 6.7}] [expr {$x + 0.085}] [expr {$block_y + 6.7}]
+        rect locali [expr {$x - 0.17}] [expr {$block_y - 6.71}] [expr {$x + 0.17}] [expr {$block_y + 6.71}]
+        rect mcon [expr {$x - 0.085}] [expr {$block_y - 6.7}] [expr {$x + 0.085}] [expr {$block_y + 6.7}]
+        rect metal1 [expr {$x - 0.4}] [expr {$block_y - 7.14}] [expr {$x + 0.4}] [expr {$block_y + 7.14}]
+    }
+
+    # Loads' vdd up to the lower rail
     via via1 0.0 [expr {$top_head - 0.95}]
     rect metal2 -0.4 [expr {$top_head - 1.25}] 0.4 $top_head
     via via2 0.0 [expr {$top_head - 0.3}]
-    foreach {x bottom} [list 0.0 [expr {$top_head - 0.6}] 28.3 [expr {$bias_y + 1.1}]] {
-        rect metal3 [expr {$x - 0.4}] $bottom [expr {$x + 0.4}] [expr {$pmos_y + 4.5}]
-        rect metal2 [expr {$x - 0.4}] $rail_low [expr {$x + 0.4}] [expr {$pmos_y + 4.5}]
-        via via1 $x [expr {$rail_low + 0.3}]
-        via via2 $x [expr {$pmos_y + 4.2}]
-    }
+    rect metal3 -0.4 [expr {$top_head - 0.6}] 0.4 [expr {$block_y - 5.94}]
+    rect metal2 -0.4 [expr {$block_y - 7.14}] 0.4 [expr {$block_y - 5.94}]
+    via via1 0.0 [expr {$block_y - 6.9}]
+    via via2 0.0 [expr {$block_y - 6.2}]
 
-    # MPT: sources and n-well ring to vdd, drains to tail_gate, gate to pgate
-    rect nwell [expr {$bias_x - 3.415}] [expr {$bias_y + 2.5}] [expr {$bias_x + 3.415}] [expr {$pmos_y - 2.9}]
-    rect metal2 [expr {$bias_x - 2.9}] [expr {$bias_y + 0.2}] [expr {$bias_x + 2.9}] [expr {$bias_y + 1.7}]
-    rect metal2 23.2 [expr {$bias_y - 1.7}] [expr {$bias_x + 1.7}] [expr {$bias_y - 0.2}]
-    foreach strip {0 1 2 3 4} {
-        set x [expr {$bias_x + ($strip - 2) * 1.29}]
-        if {$strip % 2} {
-            via via1 $x [expr {$bias_y - 0.95}]
-        } else {
-            via via1 $x [expr {$bias_y + 0.95}]
-        }
-    }
-    via via2 28.3 [expr {$bias_y + 1.4}]
-    rect locali [expr {$bias_x - 3.2}] [expr {$bias_y - 0.2}] [expr {$bias_x - 2.5}] [expr {$bias_y + 0.2}]
-    rect locali [expr {$bias_x + 2.5}] [expr {$bias_y - 0.2}] [expr {$bias_x + 3.2}] [expr {$bias_y + 0.2}]
-    rect metal1 [expr {$bias_x - 2.415}] [expr {$bias_y + 2.205}] [expr {$bias_x + 2.415}] [expr {$bias_y + 2.435}]
-    rect metal1 [expr {$bias_x - 0.3}] [expr {$bias_y + 2.205}] [expr {$bias_x + 0.3}] [expr {$pmos_y - 2.8}]
-
-    # MS1 and MS2: drains to pgate, gates to nbias, sources and ring to vss
-    via via1 $sink_x $bias_y
-    rect metal2 [expr {$sink_x - 0.2}] [expr {$bias_y - 0.13}] [expr {$sink_x + 0.2}] [expr {$pmos_y - 2.6}]
-    via via1 $sink_x [expr {$pmos_y - 2.85}]
-    rect locali [expr {$sink_x - 1.9}] [expr {$bias_y - 0.2}] [expr {$sink_x - 1.25}] [expr {$bias_y + 0.2}]
-    rect locali [expr {$sink_x + 1.25}] [expr {$bias_y - 0.2}] [expr {$sink_x + 1.9}] [expr {$bias_y + 0.2}]
-    rect metal1 [expr {$sink_x - 1.125}] [expr {$bias_y + 1.16}] [expr {$sink_x + 1.125}] [expr {$bias_y + 1.5}]
-    via via1 [expr {$sink_x + 0.8}] [expr {$bias_y + 1.3}] h
-    rect metal2 [expr {$sink_x + 0.6}] [expr {$bias_y + 1.1}] [expr {$sink_x + 6.0}] [expr {$bias_y + 1.5}]
-    label_port nbias metal2 [expr {$sink_x + 5.5}] [expr {$bias_y + 1.3}] 5
-    rect mcon [expr {$sink_x - 1.0}] [expr {$bias_y - 1.87}] [expr {$sink_x + 1.0}] [expr {$bias_y - 1.7}]
-    rect metal1 [expr {$sink_x - 1.1}] [expr {$bias_y - 1.95}] [expr {$sink_x + 1.1}] [expr {$bias_y - 1.6}]
-    rect metal1 [expr {$sink_x - 0.3}] [expr {$follower_y - 2.85}] [expr {$sink_x + 0.3}] [expr {$bias_y - 1.6}]
-    rect metal1 17.7 [expr {$follower_y - 2.85}] [expr {$sink_x + 0.3}] [expr {$follower_y - 2.35}]
-    via via1 18.0 [expr {$follower_y - 2.6}]
+    # MS1 and MS2: drains up to the gate line, gates to nbias, sources and ring to vss
+    via via1 $sink_x $sink_y
+    rect metal2 [expr {$sink_x - 0.2}] [expr {$sink_y - 0.13}] [expr {$sink_x + 0.2}] [expr {$sink_y + 0.7}]
+    via via2 $sink_x [expr {$sink_y + 0.5}]
+    rect metal3 [expr {$sink_x - 0.3}] [expr {$sink_y + 0.2}] [expr {$sink_x + 0.3}] [expr {$block_y + 0.3}]
+    via via2 $sink_x $block_y
+    rect metal2 24.6 [expr {$block_y - 0.14}] [expr {$sink_x + 0.185}] [expr {$block_y + 0.14}]
+    via via1 24.8 $block_y h
+    rect locali [expr {$sink_x - 1.9}] [expr {$sink_y - 0.2}] [expr {$sink_x - 1.25}] [expr {$sink_y + 0.2}]
+    rect locali [expr {$sink_x + 1.25}] [expr {$sink_y - 0.2}] [expr {$sink_x + 1.9}] [expr {$sink_y + 0.2}]
+    rect metal1 [expr {$sink_x - 1.125}] [expr {$sink_y + 1.16}] [expr {$sink_x + 1.125}] [expr {$sink_y + 1.5}]
+    via via1 [expr {$sink_x + 0.8}] [expr {$sink_y + 1.3}] h
+    rect metal2 [expr {$sink_x + 0.6}] [expr {$sink_y + 1.1}] [expr {$sink_x + 6.0}] [expr {$sink_y + 1.5}]
+    label_port nbias metal2 [expr {$sink_x + 5.5}] [expr {$sink_y + 1.3}] 5
+    rect mcon [expr {$sink_x - 1.0}] [expr {$sink_y - 1.87}] [expr {$sink_x + 1.0}] [expr {$sink_y - 1.7}]
+    rect metal1 17.7 [expr {$sink_y - 1.95}] [expr {$sink_x + 1.1}] [expr {$sink_y - 1.6}]
+    via via1 18.0 [expr {$sink_y - 1.75}]
+    rect metal2 17.785 [expr {$sink_y - 1.88}] 18.215 [expr {$follower_y - 4.3}]
 
     # Supply ports
-    label_port vdd metal1 -40.0 [expr {$pmos_y + 3.9}] 6
+    label_port vdd metal1 -20.0 [expr {$block_y + 6.54}] 6
     label_port vss metal1 0.0 -3.7 7
 
     select top cell
