@@ -114,38 +114,33 @@ if {[catch {
     rect metal2 -7.3 [expr {$outp_y - 0.15}] 7.3 [expr {$outp_y + 0.15}]
     rect metal2 -7.8 [expr {$pair_y - 0.15}] 7.8 [expr {$pair_y + 0.15}]
     rect metal2 -7.3 [expr {$outn_y - 0.15}] 7.3 [expr {$outn_y + 0.15}]
-    set top_near [expr {$pair_y + 1.75}]
-    set top_far [expr {$pair_y + 2.95}]
-    set bottom_near [expr {$pair_y - 1.75}]
-    set bottom_far [expr {$pair_y - 2.95}]
-    foreach track [list $top_near $bottom_far] {
-        rect metal2 [expr {-$follower_x - 0.4}] [expr {$track - 0.2}] 7.5 [expr {$track + 0.2}]
-    }
-    foreach track [list $top_far $bottom_near] {
-        rect metal2 -7.5 [expr {$track - 0.2}] [expr {$follower_x + 0.4}] [expr {$track + 0.2}]
-    }
+    set shiftp_track [expr {$pair_y + 1.75}]
+    set shiftn_track [expr {$pair_y - 1.75}]
+    rect metal2 [expr {-$follower_x - 0.4}] [expr {$shiftp_track - 0.2}] 7.5 [expr {$shiftp_track + 0.2}]
+    rect metal2 -7.5 [expr {$shiftn_track - 0.2}] [expr {$follower_x + 0.4}] [expr {$shiftn_track + 0.2}]
     foreach unit $pair_units {
         lassign $unit kind x
         if {$kind eq "dummy"} {
             continue
         }
-        # MP1 (a) takes shiftp near the top, MP2 (b) takes shiftn near the bottom
-        if {$kind eq "a"} {
-            set drain_y $outn_y
-            set top_track $top_near
-            set bottom_track $bottom_far
-        } else {
-            set drain_y $outp_y
-            set top_track $top_far
-            set bottom_track $bottom_near
-        }
-        via via1 $x $drain_y
         via via1 [expr {$x - 0.54}] $pair_y
         via via1 [expr {$x + 0.54}] $pair_y
-        rect metal1 [expr {$x + 0.125}] [expr {$pair_y + 1.16}] [expr {$x + 0.415}] $top_track
-        via via1 [expr {$x + 0.27}] $top_track
-        rect metal1 [expr {$x - 0.415}] $bottom_track [expr {$x - 0.125}] [expr {$pair_y - 1.16}]
-        via via1 [expr {$x - 0.27}] $bottom_track
+
+        # The two fingers are contacted at opposite ends, so join them round the unit's left side
+        rect metal1 [expr {$x - 1.115}] [expr {$pair_y + 1.16}] [expr {$x + 0.415}] [expr {$pair_y + 1.39}]
+        rect metal1 [expr {$x - 1.115}] [expr {$pair_y - 1.39}] [expr {$x - 0.885}] [expr {$pair_y + 1.39}]
+        rect metal1 [expr {$x - 1.115}] [expr {$pair_y - 1.39}] [expr {$x - 0.125}] [expr {$pair_y - 1.16}]
+
+        # MP1 (a) takes shiftp above the row, MP2 (b) takes shiftn below it
+        if {$kind eq "a"} {
+            via via1 $x $outn_y
+            rect metal1 [expr {$x + 0.125}] [expr {$pair_y + 1.16}] [expr {$x + 0.415}] $shiftp_track
+            via via1 [expr {$x + 0.27}] $shiftp_track
+        } else {
+            via via1 $x $outp_y
+            rect metal1 [expr {$x - 0.415}] $shiftn_track [expr {$x - 0.125}] [expr {$pair_y - 1.16}]
+            via via1 [expr {$x - 0.27}] $shiftn_track
+        }
     }
 
     # Short the dummies and tie them to the vss frame
@@ -155,14 +150,13 @@ if {[catch {
         rect metal1 [expr {min($x, $side * 14.0)}] [expr {$pair_y - 0.3}] [expr {max($x, $side * 14.0)}] [expr {$pair_y + 0.3}]
     }
 
-    # Join each gate's top and bottom tracks and carry it to its follower and current sources
+    # Carry each gate track to its follower and current sources
     set bus_low [expr {$block_y - 3.0}]
     set bus_high [expr {$block_y + 3.0}]
-    foreach {side top bottom} [list -1 $top_near $bottom_far 1 $top_far $bottom_near] {
+    foreach {side track} [list -1 $shiftp_track 1 $shiftn_track] {
         set x [expr {$side * $follower_x}]
-        rect metal3 [expr {$x - 0.3}] [expr {$bottom - 0.3}] [expr {$x + 0.3}] [expr {$bus_low + 0.3}]
-        via via2 $x $top
-        via via2 $x $bottom
+        rect metal3 [expr {$x - 0.3}] [expr {$track - 0.3}] [expr {$x + 0.3}] [expr {$bus_low + 0.3}]
+        via via2 $x $track
         via via2 $x [expr {$follower_y + 3.35}]
         via via2 $x $bus_low
     }
