@@ -116,8 +116,8 @@ if {[catch {
     rect metal2 -7.3 [expr {$outn_y - 0.15}] 7.3 [expr {$outn_y + 0.15}]
     set shiftp_track [expr {$pair_y + 1.75}]
     set shiftn_track [expr {$pair_y - 1.75}]
-    rect metal2 [expr {-$follower_x - 0.4}] [expr {$shiftp_track - 0.2}] 7.5 [expr {$shiftp_track + 0.2}]
-    rect metal2 -7.5 [expr {$shiftn_track - 0.2}] [expr {$follower_x + 0.4}] [expr {$shiftn_track + 0.2}]
+    rect metal2 -7.5 [expr {$shiftp_track - 0.2}] 7.5 [expr {$shiftp_track + 0.2}]
+    rect metal2 -7.5 [expr {$shiftn_track - 0.2}] 7.5 [expr {$shiftn_track + 0.2}]
     foreach unit $pair_units {
         lassign $unit kind x
         if {$kind eq "dummy"} {
@@ -150,13 +150,14 @@ if {[catch {
         rect metal1 [expr {min($x, $side * 14.0)}] [expr {$pair_y - 0.3}] [expr {max($x, $side * 14.0)}] [expr {$pair_y + 0.3}]
     }
 
-    # Carry each gate track to its follower and current sources
+    # Carry each gate track up past the inner side of its follower to the current sources
     set bus_low [expr {$block_y - 3.0}]
     set bus_high [expr {$block_y + 3.0}]
     foreach {side track} [list -1 $shiftp_track 1 $shiftn_track] {
-        set x [expr {$side * $follower_x}]
+        set x [expr {$side * 5.05}]
         rect metal3 [expr {$x - 0.3}] [expr {$track - 0.3}] [expr {$x + 0.3}] [expr {$bus_low + 0.3}]
         via via2 $x $track
+        rect metal2 [expr {$side * 4.75}] [expr {$follower_y + 3.1}] [expr {$side * 5.9}] [expr {$follower_y + 3.6}]
         via via2 $x [expr {$follower_y + 3.35}]
         via via2 $x $bus_low
     }
