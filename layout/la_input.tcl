@@ -20,10 +20,14 @@ proc via {layer x y {direction v}} {
         }
         rect metal2 [expr {$x - 0.215}] [expr {$y - 0.13}] [expr {$x + 0.215}] [expr {$y + 0.13}]
         set half 0.13
-    } else {
+    } elseif {$layer eq "via2"} {
         rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
         rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
         set half 0.14
+    } else {
+        rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+        rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+        set half 0.16
     }
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -84,8 +88,10 @@ if {[catch {
         lappend pair_units [list $kind $x]
     }
 
-    # Tail with its diode as the last finger
-    device mt_mtd sky130_fd_pr__nfet_01v8 0.395 0 0 w 4 l 0.5 nf 31 guard 0
+    # Tail in two halves about its diode MTD, each half with a dummy finger beside MTD
+    device mt_left sky130_fd_pr__nfet_01v8 -7.355 0 0 w 4 l 0.5 nf 16 guard 0
+    device mtd sky130_fd_pr__nfet_01v8 0 0 0 w 4 l 0.5 nf 1 guard 0
+    device mt_right sky130_fd_pr__nfet_01v8 7.355 0 0 w 4 l 0.5 nf 16 guard 0
 
     # Followers, mirrored about the axis
     device mfp sky130_fd_pr__pfet_01v8_lvt [expr {-$follower_x}] $follower_y 0 w 10 l 0.45 nf 12 guard 0 viasrc +30 viadrn -30
@@ -147,7 +153,7 @@ if {[catch {
     foreach side {-1 1} {
         set x [expr {$side * 9.0}]
         rect metal1 [expr {$x - 0.655}] [expr {$pair_y - 1.39}] [expr {$x + 0.655}] [expr {$pair_y + 1.39}]
-        rect metal1 [expr {min($x, $side * 14.0)}] [expr {$pair_y - 0.3}] [expr {max($x, $side * 14.0)}] [expr {$pair_y + 0.3}]
+        rect metal1 [expr {min($x, $side * 15.0)}] [expr {$pair_y - 0.3}] [expr {max($x, $side * 15.0)}] [expr {$pair_y + 0.3}]
     }
 
     # Carry each gate track up past the inner side of its follower to the current sources
@@ -169,27 +175,46 @@ if {[catch {
         via via2 $x 1.2
     }
 
-    # MT drains to tail, sources to vss, the last strip is MTD's drain
-    rect metal2 -11.95 0.3 11.95 1.5
-    rect metal2 -14.4 -1.5 14.4 -0.3
-    for {set strip 0} {$strip <= 30} {incr strip} {
-        set x [expr {($strip - 15) * 0.79}]
-        if {$strip % 2} {
-            via via1 $x 0.75
-        } else {
-            via via1 $x -0.9
+    # MT drains to tail and sources to vss, the strips beside MTD and its source to vss
+    rect metal2 -13.9 0.3 13.9 1.5
+    rect metal2 -15.4 -1.5 15.4 -0.3
+    foreach {centre first} {-7.355 0 7.355 1} {
+        for {set strip 0} {$strip <= 16} {incr strip} {
+            set x [expr {$centre + ($strip - 8) * 0.79}]
+            if {$strip % 2 == 0 && $strip != 16 - 16 * $first} {
+                via via1 $x 0.75
+            } else {
+                via via1 $x -0.9
+            }
         }
     }
-    rect metal1 -11.655 2.16 12.755 2.6
-    rect metal1 12.525 1.9 12.755 2.6
-    via via1 12.4 2.42
-    via via1 -14.0 -0.9
-    via via1 14.0 -0.9
+    via via1 -0.395 -0.9
+    via via1 -15.0 -0.9
+    via via1 15.0 -0.9
 
-    # tail_gate up to MPT
-    rect metal2 3.9 2.2 12.6 2.65
-    via via2 4.05 2.42
-    rect metal3 3.75 2.12 4.35 [expr {$block_y - 0.7}]
+    # Gates of MT and MTD on one line with MTD's drain, the dummies' gates to their source strips
+    rect metal1 -13.51 2.6 13.51 2.95
+    for {set finger 0} {$finger < 16} {incr finger} {
+        foreach x [list [expr {-13.28 + $finger * 0.79}] [expr {13.28 - $finger * 0.79}]] {
+            if {$finger < 15} {
+                rect metal1 [expr {$x - 0.23}] 2.16 [expr {$x + 0.23}] 2.6
+            }
+        }
+    }
+    rect metal1 -0.23 2.16 0.51 2.6
+    rect metal1 0.28 1.9 0.51 2.16
+    foreach side {-1 1} {
+        rect metal1 [expr {$side * 0.92}] -2.39 [expr {$side * 1.66}] -2.16
+        rect metal1 [expr {$side * 0.92}] -2.39 [expr {$side * 1.15}] -1.9
+    }
+
+    # tail_gate up to MPT on metal4
+    via via1 0.0 2.78
+    rect metal2 -0.215 2.65 0.215 3.64
+    via via2 0.0 3.5
+    rect metal3 -0.19 3.335 0.19 4.39
+    via via3 0.0 4.2
+    rect metal4 -0.3 4.2 0.3 [expr {$block_y - 0.5}]
 
     # Substrate ties: bottom rail and two frame columns
     rect psd -18.4 -4.0 18.4 -3.4
@@ -197,7 +222,7 @@ if {[catch {
     rect locali -18.3 -3.87 18.3 -3.53
     rect mcon -18.1 -3.785 18.1 -3.615
     rect metal1 -18.4 -4.3 18.4 -3.1
-    foreach x {-14.0 14.0} {
+    foreach x {-15.0 15.0} {
         rect psd [expr {$x - 0.25}] -4.0 [expr {$x + 0.25}] 9.5
         rect psc [expr {$x - 0.085}] -3.8 [expr {$x + 0.085}] 9.3
         rect locali [expr {$x - 0.17}] -3.87 [expr {$x + 0.17}] 9.38
@@ -306,8 +331,9 @@ if {[catch {
         rect metal2 [expr {$x - 0.15}] [expr {$block_y - 1.2}] [expr {$x + 0.15}] [expr {$block_y + 1.2}]
     }
     rect metal2 -3.87 [expr {$block_y - 0.15}] 3.87 [expr {$block_y + 0.15}]
-    rect metal2 3.72 [expr {$block_y - 1.2}] 4.235 [expr {$block_y - 0.5}]
-    via via2 4.05 [expr {$block_y - 0.85}]
+    via via2 0.0 $block_y
+    rect metal3 -0.19 [expr {$block_y - 0.69}] 0.19 $block_y
+    via via3 0.0 [expr {$block_y - 0.5}]
 
     # Cross the quad: shiftp from the top right to the bottom left, shiftn from the top left to the bottom right
     rect metal3 -1.8 [expr {$bus_low - 0.3}] -1.2 [expr {$bus_high + 0.3}]

@@ -22,6 +22,9 @@ GROUPS = {
         "mp2": r"mp2_\d+",
         "mcp": r"mcp_\d+",
         "mcn": r"mcn_\d+",
+        "md_mpt": r"md_mpt_\d+",
+        "mt": r"mt_left|mt_right",
+        "mtd": r"mtd",
     },
     "dac": {
         "core": r"sink\d_c[1-8]_r[1-8]|dummy_c[1-8]_r[1-8]",
@@ -33,7 +36,7 @@ GROUPS = {
 }
 MATCHED = {
     "tia_pair": [("m1", "m1r"), ("mb", "mbr")],
-    "la_input": [("mp1", "mp2"), ("mcp", "mcn")],
+    "la_input": [("mp1", "mp2"), ("mcp", "mcn"), ("mcp", "md_mpt"), ("mt", "mtd")],
     "dac": [("core", f"bit{bit}") for bit in range(6)],
 }
 
