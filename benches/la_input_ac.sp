@@ -28,6 +28,7 @@ cwire_load_p load_p 0 7f
 cwire_load_n load_n 0 7f
 
 .control
+set num_threads=1
 save inp inn cm outp outn nbias xdut.shiftp xdut.shiftn xdut.tail
 
 * Report the operating point
