@@ -1,5 +1,6 @@
 * Offset DAC step over the 64 codes
 .include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/unit_source.spice
 
 Vdd vdd 0 {vdd}
 
@@ -27,7 +28,8 @@ Rcode2 code2_drive code2 100
 Rcode1 code1_drive code1 100
 Rcode0 code0_drive code0 100
 
-xdut code5 code4 code3 code2 code1 code0 ref_in unit pbias vdd 0 dac
+xunit nbias unit vdd 0 unit_source
+xdut code5 code4 code3 code2 code1 code0 ref_in unit vdd 0 dac
 
 .control
 set num_threads=1

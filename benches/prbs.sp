@@ -21,7 +21,8 @@ rprobe_shunt probe_vdd probe_ibias 100meg
 xprobe_bias probe_ibias probe_vb probe_pbias probe_nbias probe_vdd vss bias
 vprobe_code probe_code_drive vss PWL(0 0 100n 0 101n {vdd})
 rprobe_code probe_code_drive probe_code 100
-xprobe_dac probe_code probe_code probe_code probe_code probe_code probe_code probe_ref probe_unit probe_pbias probe_vdd vss dac
+xprobe_unit probe_nbias probe_unit probe_vdd vss unit_source
+xprobe_dac probe_code probe_code probe_code probe_code probe_code probe_code probe_ref probe_unit probe_vdd vss dac
 vprobe_ref probe_ref vss 0.5
 
 .control

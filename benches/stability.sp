@@ -30,7 +30,8 @@ Rbusy 0 busy 100
 xtia in ref_in out ref_out fb ref_fb vb pbias vdd 0 tia_pair
 xbias ibias vb pbias nbias vdd 0 bias
 xthreshold ith busy ref_in unit vdd 0 threshold
-xdac code5 code4 code3 code2 code1 code0 ref_in unit pbias vdd 0 dac
+xunit nbias unit vdd 0 unit_source
+xdac code5 code4 code3 code2 code1 code0 ref_in unit vdd 0 dac
 
 * Estimated wire loads, as in the front end
 cwire_in in 0 20f

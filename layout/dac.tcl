@@ -309,15 +309,13 @@ if {[catch {
 
     puts "dac: drawing the PMOS row"
 
-    # Place MSD and MS as ABBA between dummies, then MPR between dummies
+    # Place MSD and MS as ABBA between dummies
     # Every PMOS dummy has its terminals on vdd.
     set y [expr {$top_edge + 6.5}]
     set ref_y [expr {$y - 3.0}]
     set msd_y [expr {$y - 3.7}]
     set vdd_y [expr {$y - 4.4}]
-    set unit_y [expr {$y - 5.1}]
     set gate_y [expr {$y + 2.5}]
-    set pbias_y [expr {$y + 3.2}]
     set tie_y [expr {$y + 3.9}]
     set mirror_x [expr {$right_edge - 14.5}]
     set mirror_names {dummy_left msd_a ms_a ms_b msd_b dummy_middle}
@@ -347,21 +345,7 @@ if {[catch {
     }
     set mirror_right [expr {$mirror_x + 3.2 * 5}]
 
-    set reference_x [expr {$mirror_right + 3.0}]
-    foreach name {dummy_reference_left mpr dummy_reference_right} index {0 1 2} {
-        set device_x [expr {$reference_x + 1.5 * $index}]
-        place sky130_fd_pr__pfet_01v8 $name $device_x $y w 2 l 0.5 nf 1 guard 0 topc 1 botc 0
-        pad_to_track [expr {$device_x - 0.395}] [expr {$y - 1.18}] $vdd_y
-        if {$name eq "mpr"} {
-            pad_to_track [expr {$device_x + 0.395}] [expr {$y - 1.18}] $unit_y
-            gate_to_track $device_x [expr {$y + 1.025}] 0.23 $pbias_y
-        } else {
-            pad_to_track [expr {$device_x + 0.395}] [expr {$y - 1.18}] $vdd_y
-            gate_to_track $device_x [expr {$y + 1.025}] 0.23 $tie_y
-        }
-    }
-    set mpr_x [expr {$reference_x + 1.5}]
-    set reference_right [expr {$reference_x + 3.0}]
+    set reference_right [expr {$mirror_right + 2.0}]
 
     # Tap the n-well and cover the row
     tap n [expr {$mirror_x - 1.6}] [expr {$reference_right + 1.0}] [expr {$y - 2.6}]
@@ -376,17 +360,14 @@ if {[catch {
     track [expr {$mirror_x + 3.2 * 2 + 1.145 - 0.2}] [expr {$ref_bus_x + 0.2}] $ref_y
     track [expr {$mirror_x + 3.2 + 1.145 - 0.2}] [expr {$bus_x(F) + 0.2}] $msd_y
     track [expr {$mirror_x - 1.345}] [expr {$vdd_bus_x + 0.2}] $vdd_y
-    track -5.5 [expr {$mpr_x + 0.595}] $unit_y
-    track [expr {$mpr_x - 0.2}] [expr {$mpr_x + 3.0}] $pbias_y
     via2 $ref_bus_x $ref_y
     via2 $vdd_bus_x $vdd_y
     via2 $vdd_bus_x $tie_y
     via2 $bus_x(F) $msd_y
-    via2 -5.3 $unit_y
 
     # Draw the feeder bus up to the msd track, and join the unit lines on the left
     rect metal2 [expr {$bus_x(F) - 0.2}] [expr {$bus_low(F) - 0.25}] [expr {$bus_x(F) + 0.2}] [expr {$msd_y + 0.25}]
-    rect metal2 -5.6 [expr {$pitch_y - 0.7}] -5.0 [expr {$unit_y + 0.25}]
+    rect metal2 -5.6 [expr {$pitch_y - 0.7}] -5.0 [expr {$top_edge - $pitch_y - 0.35}]
 
     # Draw the reference and supply buses
     rect metal2 [expr {$ref_bus_x - 0.2}] [expr {$first_y - 3.25}] [expr {$ref_bus_x + 0.2}] [expr {$ref_y + 0.25}]
@@ -404,7 +385,6 @@ if {[catch {
     }
     port_label ref_in metal2 [expr {$ref_bus_x - 0.2}] [expr {$first_y - 3.2}] [expr {$ref_bus_x + 0.2}] [expr {$first_y - 2.8}]
     port_label unit metal2 -5.6 [expr {$pitch_y}] -5.0 [expr {$pitch_y + 0.4}]
-    port_label pbias metal3 [expr {$mpr_x + 2.6}] [expr {$pbias_y - 0.2}] [expr {$mpr_x + 3.0}] [expr {$pbias_y + 0.2}]
     port_label vdd metal2 [expr {$vdd_bus_x - 0.2}] [expr {$first_y - 4.6}] [expr {$vdd_bus_x + 0.2}] [expr {$first_y - 4.2}]
     port_label vss metal2 [expr {$vss_bus_x - 0.2}] [expr {$bottom_tap_y - 0.2}] [expr {$vss_bus_x + 0.2}] [expr {$bottom_tap_y + 0.2}]
 

@@ -8,7 +8,8 @@ xtia in ref_in out ref_out in ref_in vb pbias vdd vss tia_pair
 * Bias, threshold and offset DAC
 xbias ibias vb pbias nbias vdd vss bias
 xthreshold ith busy ref_in unit vdd vss threshold
-xdac code5 code4 code3 code2 code1 code0 ref_in unit pbias vdd vss dac
+xunit nbias unit vdd vss unit_source
+xdac code5 code4 code3 code2 code1 code0 ref_in unit vdd vss dac
 
 * Estimated wire loads, to be removed once the blocks are drawn and extracted
 cwire_in in vss 20f

@@ -27,17 +27,22 @@ GROUPS = {
         "mtd": r"mtd",
     },
     "dac": {
-        "core": r"sink\d_c[1-8]_r[1-8]|dummy_c[1-8]_r[1-8]",
+        "core": r"(sink\d|ref|feed|dummy)_c([1-9]|1[0-7])_r[1-8]",
         **{f"bit{bit}": rf"sink{bit}_c\d+_r\d+" for bit in range(1, 6)},
         # A single unit can't sit on the centre of an even array: bit 0 is
         # judged with the core dummy placed opposite it
-        "bit0": r"sink0_c\d+_r\d+|dummy_c[1-8]_r[1-8]",
+        "bit0": r"sink0_c\d+_r\d+|dummy_c([1-9]|1[0-7])_r[1-8]",
+        "reference": r"ref_c\d+_r\d+",
+        "feed": r"feed_c\d+_r\d+",
+        "source": r"ms_a|ms_b",
+        "source_diode": r"msd_a|msd_b",
     },
 }
 MATCHED = {
     "tia_pair": [("m1", "m1r"), ("mb", "mbr")],
     "la_input": [("mp1", "mp2"), ("mcp", "mcn"), ("mcp", "md_mpt"), ("mt", "mtd")],
-    "dac": [("core", f"bit{bit}") for bit in range(6)],
+    "dac": [("core", f"bit{bit}") for bit in range(6)]
+    + [("core", "reference"), ("core", "feed"), ("source", "source_diode")],
 }
 
 # One Magic unit at magscale 1 2 is 5 nm; centroids must agree within 10 nm

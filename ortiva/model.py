@@ -71,7 +71,8 @@ TIA_OPEN = SUPPLY_AND_BIAS + CODE_DRIVE + """\
 xtia in ref_in out ref_out fb ref_fb vb pbias vdd 0 tia_pair
 ibalance in 0 {balance}
 xthreshold ith busy ref_in unit vdd 0 threshold
-xdac code5 code4 code3 code2 code1 code0 ref_in unit pbias vdd 0 dac
+xunit nbias unit vdd 0 unit_source
+xdac code5 code4 code3 code2 code1 code0 ref_in unit vdd 0 dac
 cwire_in in 0 20f
 cwire_ref_in ref_in 0 20f
 cwire_out out 0 10f
@@ -111,7 +112,8 @@ wrdata replica_open.txt gain admittance feedback
 
 REPLICA_CURRENTS = SUPPLY_AND_BIAS + CODE_DRIVE + """\
 xthreshold ith busy ref_in unit vdd 0 threshold
-xdac code5 code4 code3 code2 code1 code0 ref_in unit pbias vdd 0 dac
+xunit nbias unit vdd 0 unit_source
+xdac code5 code4 code3 code2 code1 code0 ref_in unit vdd 0 dac
 vhold ref_in 0 {ref_in}
 
 .control

@@ -13,9 +13,8 @@ C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=code1}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=code0}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=ref_in}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=unit}
-C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=pbias}
-C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} 0 400 0 0 {name=p11 lab=vss}
+C {devices/iopin.sym} 0 360 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} 0 400 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MS W=6.72 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l1 lab=ref_in}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=msd}
@@ -191,10 +190,4 @@ C {devices/lab_pin.sym} 1040 2070 0 0 {name=l208 lab=unit}
 C {devices/lab_pin.sym} 1000 2100 0 0 {name=l209 lab=unit}
 C {devices/lab_pin.sym} 1040 2130 0 0 {name=l210 lab=vss}
 C {devices/lab_pin.sym} 1040 2100 0 0 {name=l211 lab=vss}
-T {MR: reference diode of 40 units, 0.5 uA each} 1060 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 2100 0 0 {name=MPR W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 2070 0 0 {name=l212 lab=vdd}
-C {devices/lab_pin.sym} 1360 2100 0 0 {name=l213 lab=pbias}
-C {devices/lab_pin.sym} 1400 2130 0 0 {name=l214 lab=unit}
-C {devices/lab_pin.sym} 1400 2100 0 0 {name=l215 lab=vdd}
-T {MPR: the pbias unit of bias, 20 uA = ibias} 1420 2140 0 0 0.2 0.2 {}
+T {MR: reference diode of 40 units, fed 20 uA by unit_source} 1060 2140 0 0 0.2 0.2 {}

@@ -11,13 +11,13 @@ C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=ref_in}
 C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=unit}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MD W=8 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MD W=32 L=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l1 lab=ith}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=ith}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
-T {MD, MM: 32 um2 of gate each for matching} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MM W=8 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MD, MM: 256 um2 each for matching; L = 8 holds the copy although steer sits below the diode} 340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MM W=32 L=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l5 lab=steer}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l6 lab=ith}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l7 lab=vss}
