@@ -242,8 +242,35 @@ set wr_singlescale
 set wr_vecnames
 ac dec 40 1meg 20g
 let chain = v(limit_p) - v(limit_n)
+wrdata chain_ac.txt chain
+.endc
+.end
+"""
+
+PICKUP = SUPPLY + CODE_DRIVE + """\
+iphoto cathode 0 dc {balance} ac 1
+cphoto cathode 0 2p
+rphoto cathode pd 100
+xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
+xinput out ref_out stage1_p stage1_n nbias vdd 0 la_input
+xstage2 stage1_p stage1_n stage2_p stage2_n nbias vdd 0 la_stage
+cwire_stage1_p stage1_p 0 7f
+cwire_stage1_n stage1_n 0 7f
+cwire_stage2_p stage2_p 0 7f
+cwire_stage2_n stage2_n 0 7f
+
+.control
+set num_threads=1
+option noopiter
+op
+echo operating $&v(out) $&v(ref_out)
+
+* Replica output against the main output, both loops closed
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1meg 20g
 let coupling = v(ref_out) / v(out)
-wrdata chain_ac.txt chain coupling
+wrdata pickup_ac.txt coupling
 .endc
 .end
 """
@@ -361,7 +388,8 @@ def chain_bandwidth(path):
 
 def fit_coupling(path, low=1e6, high=3e9):
     """The replica output's response to the main output through the shared bias
-    lines, with both loops closed, as a ratio of two quadratics in s."""
+    lines, from the front end closed-loop with la_input as its load, as a ratio
+    of two quadratics in s."""
     waves = read_wrdata(path, columns=["coupling"], min_rows=20)
     band = (waves.scale >= low) & (waves.scale <= high)
     numerator, denominator = fit.fit_rational(waves.scale[band], waves["coupling"][band], zeros=2, poles=2)
@@ -371,6 +399,13 @@ def fit_coupling(path, low=1e6, high=3e9):
     parameters = {f"coupling_b{k}": float(numerator[k]) for k in range(3)}
     parameters.update({f"coupling_a{k}": float(denominator[k]) for k in (1, 2)})
     return parameters, error
+
+
+def check_operating_point(found, expected, tolerance=1e-3):
+    """A block deck's out and ref_out must sit within a millivolt of the chain's balance."""
+    for name, value, target in zip(("out", "ref_out"), found, expected):
+        if abs(value - target) > tolerance:
+            raise WaveError(f"{name} sits at {value:.4f} V in the block deck, {target:.4f} V in the chain")
 
 
 def plusargs(parameters):
@@ -418,6 +453,8 @@ def main(argv=None):
         # Simulate the blocks at the chain's balanced operating point
         log = run_deck(run_dir, "chain", CHAIN.format(vdd=supply), blocks + levels)
         balance, out, ref_out, ref_in = echoed(log, "balanced", 4)
+        pickup_log = run_deck(run_dir, "pickup", PICKUP.format(vdd=supply, balance=balance), blocks + levels)
+        check_operating_point(echoed(pickup_log, "operating", 2), (out, ref_out))
         run_deck(run_dir, "tia_open", TIA_OPEN.format(vdd=supply, balance=balance), blocks + levels)
         currents_log = run_deck(run_dir, "replica_currents",
                                 REPLICA_CURRENTS.format(vdd=supply, ref_in=ref_in), blocks + levels)
@@ -430,7 +467,7 @@ def main(argv=None):
         tia, errors = fit_tia(run_dir / "tia_open.txt")
         parameters.update(tia)
         parameters.update(fit_replica(run_dir / "replica_open.txt"))
-        coupling, coupling_error = fit_coupling(run_dir / "chain_ac.txt")
+        coupling, coupling_error = fit_coupling(run_dir / "pickup_ac.txt")
         parameters.update(coupling)
         parameters.update(fit_currents(currents_log))
         parameters.update(fit_limiter(run_dir, limiter_log))
