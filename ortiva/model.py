@@ -60,6 +60,12 @@ vbusy busy_drive 0 0
 rbusy busy_drive busy 100
 """
 
+INPUT_LOAD = """\
+xinput out ref_out stage1_p stage1_n nbias vdd 0 la_input
+cwire_stage1_p stage1_p 0 7f
+cwire_stage1_n stage1_n 0 7f
+"""
+
 LIMITER_LOAD = """\
 xlimiter out ref_out limit_p limit_n data nbias vdd 0 limiter
 xcomparator limit_p limit_n vdd busy decision vdd 0 strongarm
@@ -76,7 +82,7 @@ cwire_in in 0 20f
 cwire_ref_in ref_in 0 20f
 cwire_out out 0 10f
 cwire_ref_out ref_out 0 10f
-""" + LIMITER_LOAD + """\
+""" + INPUT_LOAD + """\
 * Loops shut at DC through 1 GH, open at AC, R_F returns to AC ground
 lshut in fb_ground 1g
 vfeedback fb_ground fb 0
@@ -252,12 +258,7 @@ iphoto cathode 0 dc {balance} ac 1
 cphoto cathode 0 2p
 rphoto cathode pd 100
 xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
-xinput out ref_out stage1_p stage1_n nbias vdd 0 la_input
-xstage2 stage1_p stage1_n stage2_p stage2_n nbias vdd 0 la_stage
-cwire_stage1_p stage1_p 0 7f
-cwire_stage1_n stage1_n 0 7f
-cwire_stage2_p stage2_p 0 7f
-cwire_stage2_n stage2_n 0 7f
+""" + INPUT_LOAD + """\
 
 .control
 set num_threads=1
