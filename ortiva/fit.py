@@ -58,11 +58,12 @@ def amplifier(frequency, gain, low=10e6, high=5e9):
     """The TIA's open-loop gain as -A0 (1 + s/wz) / (1 + s/(w0 Q) + s^2/w0^2).
 
     The zero is the active inductor's, the pole pair its rise and the output
-    pole. Fitted between `low` and `high`. Below 10 MHz the bias lines, which
-    the limiter also loads, bend the response in ways that this form does not
-    hold, and a fit down to 3 MHz gave a pole in the right half-plane for one
-    slipped la_stage at ss_cold. Return a dict of a0, zero_hz, natural_hz, q and the largest
-    relative error of the fit in that band."""
+    pole. Fitted between `low` and `high`. The 10 MHz lower edge dates from
+    when the whole limiter loaded the open-loop deck and the buffer's pull on
+    the bias lines bent the response below it (a fit from 3 MHz then put a pole
+    in the right half-plane for one slipped la_stage at ss_cold). Return a dict
+    of a0, zero_hz, natural_hz, q and the largest relative error of the fit in
+    that band."""
     frequency, gain = _check_sweep(frequency, gain)
     band = (frequency >= low) & (frequency <= high)
     if np.count_nonzero(band) < 10:

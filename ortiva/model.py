@@ -60,6 +60,10 @@ vbusy busy_drive 0 0
 rbusy busy_drive busy 100
 """
 
+# Block decks load the front end with la_input alone. The buffer's tail pulls
+# nbias, which sets pbias and vb, so with the whole limiter balanced behind
+# them the open-loop and pick-up runs would take in a loop through the bias
+# lines that the model leaves out.
 INPUT_LOAD = """\
 xinput out ref_out stage1_p stage1_n nbias vdd 0 la_input
 cwire_stage1_p stage1_p 0 7f
@@ -97,6 +101,10 @@ cdrive_ref drive_ref ref_in 1
 
 .control
 set num_threads=1
+op
+echo operating $&v(out) $&v(ref_out)
+
+* Main loop open, then the replica's
 set wr_singlescale
 set wr_vecnames
 ac dec 20 100k 20g
@@ -389,8 +397,8 @@ def chain_bandwidth(path):
 
 def fit_coupling(path, low=1e6, high=3e9):
     """The replica output's response to the main output through the shared bias
-    lines, from the front end closed-loop with la_input as its load, as a ratio
-    of two quadratics in s."""
+    lines, from the front end with both loops closed and la_input as its load,
+    as a ratio of two quadratics in s."""
     waves = read_wrdata(path, columns=["coupling"], min_rows=20)
     band = (waves.scale >= low) & (waves.scale <= high)
     numerator, denominator = fit.fit_rational(waves.scale[band], waves["coupling"][band], zeros=2, poles=2)
@@ -456,7 +464,8 @@ def main(argv=None):
         balance, out, ref_out, ref_in = echoed(log, "balanced", 4)
         pickup_log = run_deck(run_dir, "pickup", PICKUP.format(vdd=supply, balance=balance), blocks + levels)
         check_operating_point(echoed(pickup_log, "operating", 2), (out, ref_out))
-        run_deck(run_dir, "tia_open", TIA_OPEN.format(vdd=supply, balance=balance), blocks + levels)
+        open_log = run_deck(run_dir, "tia_open", TIA_OPEN.format(vdd=supply, balance=balance), blocks + levels)
+        check_operating_point(echoed(open_log, "operating", 2), (out, ref_out))
         currents_log = run_deck(run_dir, "replica_currents",
                                 REPLICA_CURRENTS.format(vdd=supply, ref_in=ref_in), blocks + levels)
         limiter_log = run_deck(run_dir, "limiter",

@@ -151,3 +151,38 @@ def test_replica_currents():
     reversed_log = log.replace("code0", "swap").replace("code63", "code0").replace("swap", "code63")
     with pytest.raises(WaveError):
         fit_currents(reversed_log)
+
+
+def test_operating_point_check():
+    from ortiva.model import check_operating_point
+    check_operating_point((0.7011, 0.7015), (0.7010, 0.7010))
+    with pytest.raises(WaveError):
+        check_operating_point((0.7011, 0.7030), (0.7010, 0.7010))
+
+
+def test_pickup_fit_recovered(tmp_path):
+    from ortiva.model import fit_coupling
+    numerator = np.array([-0.003, 5.9e-12, 8.9e-21])
+    denominator = np.array([1.0, 2.65e-10, 9.3e-20])
+    frequency = np.logspace(6, np.log10(2e10), 300)
+    coupling = fit.evaluate(numerator, denominator, frequency)
+    sweep = tmp_path / "pickup_ac.txt"
+    sweep.write_text("frequency coupling coupling\n" + "".join(
+        f"{f:.9e} {h.real:.9e} {h.imag:.9e}\n" for f, h in zip(frequency, coupling)))
+    parameters, error = fit_coupling(sweep)
+    for k in range(3):
+        assert parameters[f"coupling_b{k}"] == pytest.approx(numerator[k], rel=0.01)
+    for k in (1, 2):
+        assert parameters[f"coupling_a{k}"] == pytest.approx(denominator[k], rel=0.01)
+    assert error < 1e-4
+
+
+@pytest.mark.parametrize("name", ["PICKUP", "TIA_OPEN"])
+def test_block_decks_load_la_input_alone(name):
+    from ortiva import model
+    deck = getattr(model, name).format(vdd=1.8, balance=8.2e-6)
+    cells = [line.split()[-1] for line in deck.splitlines() if line.startswith("x")]
+    assert "la_input" in cells
+    for later in ("la_stage", "limiter", "out_buffer", "strongarm"):
+        assert later not in cells
+    assert "8.2e-06" in deck
