@@ -165,7 +165,7 @@ Receiver model
      - Open-loop AC of the replica, closed by hand; DC currents of dac and threshold at ref_in
    * - Replica pick-up
      - v_pick = (b_0 + b_1 s + b_2 s^2) / (1 + a_1 s + a_2 s^2) v_out
-     - ref_out against out in the closed-loop chain (see below)
+     - ref_out against out, front end loaded by la_input, both loops closed (see below)
    * - Limiter stage k
      - tau_k dv_k/dt = V_k tanh(G_k v_(k-1) / V_k) - v_k
      - AC and DC of la_input, la_stage and la_stage, each loaded by the next
@@ -176,9 +176,40 @@ Receiver model
      - decision = (v_3 > 0) at the falling clock edge while busy
      -
 
-The replica's output follows the main output by 2 to 10 % at typical, between 1 MHz and 1 GHz, through the bias lines that the two share, with a resonance near the replica's own closed-loop poles. Without that pick-up the model read the chain bandwidth 11 % low at typical (244 against 273 MHz, in a ``model`` bench run by hand on the extracted core while it was written), because the limiter sees out - ref_out. It is fitted with both loops closed, from the ratio of ref_out to out in the chain's own AC run, and is the one parameter set not taken from an open-loop or single-block simulation.
+The replica's output follows the main output through the bias lines that the two share (vb and pbias). The pick-up is under 0.1 % at 1 MHz and rises to a resonance of 12 % between 0.6 and 1 GHz, near the replica's own closed-loop poles. Because the limiter sees out - ref_out, the pick-up is worth about 3 % of the model's bandwidth (249 instead of 256 MHz at tt with its coefficients set to zero, in a model run by hand on the fits of the run named below). It is taken from a deck of its own, in which the front end carries la_input as its only load and the photocurrent that balances the chain. The open-loop deck carries the same load. The bench stops unless out and ref_out in both decks lie within 1 mV of their values in the balanced chain.
 
-The ``model`` bench runs at every corner. It balances the limiter at its trip point by bisection of the photocurrent, takes the transistor chain's response from the photocurrent to the limiter output there, simulates each block at the same operating point, fits the parameters (``ortiva/fit.py``), and applies a 0.02 uA step of light to the model at the same trip point. The model's bandwidth comes from that step response (``ortiva/step_response.py``). The model bench's figures are in the table above: model_bandwidth compares the two chains, and model_chain_bandwidth holds the model's own figure, which catches a slip that moves the model and the transistors together. The model reads the chain 2.6 to 4.5 % wider than the transistors at the four corners. The blocks' measured responses, composed by the model's equations without any fit, already read it 0.6 to 3.6 % wide, so most of the difference lies in splitting the chain into blocks (the current that R_F feeds forward into the output is left out, for one). The fits add 1 to 2 %: one pole a limiter stage keeps the stage's -3 dB point but not the shape of its roll-off, and the open-loop fit is within 18 % of the TIA's measured gain between 10 MHz and 5 GHz. These figures were computed from the ``model`` bench's run files of the run above by a short script that is not part of the project.
+The model leaves out one path through the bias lines. At the trip point the output buffer's tail moves by about a quarter of the limiter's output and pulls nbias through the gate-drain capacitance of its tail source, and nbias sets pbias and vb in the bias block. The limiter's output therefore reaches both TIAs. Block decks load the front end with la_input alone to keep this path out of the fits. With the whole limiter as the load of the open-loop deck, the path put a resonance near 3 MHz into the TIA's and the replica's open-loop responses at ss_cold, which their forms cannot hold, and the model read the chain 66 % wide there (in a model bench run at ss_cold with that load). The path moves the chain's own bandwidth little. With the buffer's nbias copied through a unity-gain source, the chain deck of the model bench reads 255.5 instead of 256.0 MHz at tt and 255.0 instead of 257.2 MHz at ss_cold (run by hand on the extracted core).
+
+The ``model`` bench runs at every corner. It balances the limiter at its trip point by bisection of the photocurrent, takes the transistor chain's response from the photocurrent to the limiter output there, simulates each block at the same operating point, fits the parameters (``ortiva/fit.py``), and applies a 0.02 uA step of light to the model at the same trip point. The model's bandwidth comes from that step response (``ortiva/step_response.py``). model_bandwidth compares the two chains, and model_chain_bandwidth holds the model's own figure, which catches a slip that moves the model and the transistors together.
+
+The figures below come from ``signoff sim signoff/ortiva.toml model --corner C`` at each corner on commit df61fe0, with tia_pair, la_input and dac extracted and the other cells from their schematics. They are newer than the table above, whose run predates the block decks' la_input load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Transistor chain (MHz)
+     - Model (MHz)
+     - bw_error_pct (%)
+   * - tt
+     - 256.00
+     - 256.00
+     - 0.00
+   * - ss_cold
+     - 257.24
+     - 253.64
+     - 1.40
+   * - ss_hot
+     - 236.63
+     - 235.31
+     - 0.56
+   * - ff_cold
+     - 279.66
+     - 281.00
+     - 0.48
+
+The blocks' measured responses, composed by the model's equations without any fit, read the chain within 0.5 % at every corner, so the fits account for the rest. The open-loop fit is within 22 % of the TIA's measured gain between 10 MHz and 5 GHz and within 12 % below 1 GHz, and the largest errors lie near 5 GHz, where the measured phase keeps falling past the form's last pole. Because the band starts above the active inductor's zero, the fitted A_0 lies 10 to 17 % above the TIA's open-loop gain at 100 kHz, and the model's DC transimpedance, A_0 R_F / (1 + A_0), reads 0.8 to 1.3 % high. These figures were computed from the run files of the same runs by a short script that is not part of the project.
 
 Design notes
 ------------
