@@ -60,6 +60,16 @@ vbusy busy_drive 0 0
 rbusy busy_drive busy 100
 """
 
+# Block decks load the front end with la_input alone. The buffer's tail pulls
+# nbias, which sets pbias and vb, so with the whole limiter balanced behind
+# them the open-loop and pick-up runs would take in a loop through the bias
+# lines that the model leaves out.
+INPUT_LOAD = """\
+xinput out ref_out stage1_p stage1_n nbias vdd 0 la_input
+cwire_stage1_p stage1_p 0 7f
+cwire_stage1_n stage1_n 0 7f
+"""
+
 LIMITER_LOAD = """\
 xlimiter out ref_out limit_p limit_n data nbias vdd 0 limiter
 xcomparator limit_p limit_n vdd busy decision vdd 0 strongarm
@@ -77,7 +87,7 @@ cwire_in in 0 20f
 cwire_ref_in ref_in 0 20f
 cwire_out out 0 10f
 cwire_ref_out ref_out 0 10f
-""" + LIMITER_LOAD + """\
+""" + INPUT_LOAD + """\
 * Loops shut at DC through 1 GH, open at AC, R_F returns to AC ground
 lshut in fb_ground 1g
 vfeedback fb_ground fb 0
@@ -92,6 +102,10 @@ cdrive_ref drive_ref ref_in 1
 
 .control
 set num_threads=1
+op
+echo operating $&v(out) $&v(ref_out)
+
+* Main loop open, then the replica's
 set wr_singlescale
 set wr_vecnames
 ac dec 20 100k 20g
@@ -244,8 +258,30 @@ set wr_singlescale
 set wr_vecnames
 ac dec 40 1meg 20g
 let chain = v(limit_p) - v(limit_n)
+wrdata chain_ac.txt chain
+.endc
+.end
+"""
+
+PICKUP = SUPPLY + CODE_DRIVE + """\
+iphoto cathode 0 dc {balance} ac 1
+cphoto cathode 0 2p
+rphoto cathode pd 100
+xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
+""" + INPUT_LOAD + """\
+
+.control
+set num_threads=1
+option noopiter
+op
+echo operating $&v(out) $&v(ref_out)
+
+* Replica output against the main output, both loops closed
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1meg 20g
 let coupling = v(ref_out) / v(out)
-wrdata chain_ac.txt chain coupling
+wrdata pickup_ac.txt coupling
 .endc
 .end
 """
@@ -363,7 +399,8 @@ def chain_bandwidth(path):
 
 def fit_coupling(path, low=1e6, high=3e9):
     """The replica output's response to the main output through the shared bias
-    lines, with both loops closed, as a ratio of two quadratics in s."""
+    lines, from the front end with both loops closed and la_input as its load,
+    as a ratio of two quadratics in s."""
     waves = read_wrdata(path, columns=["coupling"], min_rows=20)
     band = (waves.scale >= low) & (waves.scale <= high)
     numerator, denominator = fit.fit_rational(waves.scale[band], waves["coupling"][band], zeros=2, poles=2)
@@ -373,6 +410,13 @@ def fit_coupling(path, low=1e6, high=3e9):
     parameters = {f"coupling_b{k}": float(numerator[k]) for k in range(3)}
     parameters.update({f"coupling_a{k}": float(denominator[k]) for k in (1, 2)})
     return parameters, error
+
+
+def check_operating_point(found, expected, tolerance=1e-3):
+    """A block deck's out and ref_out must sit within a millivolt of the chain's balance."""
+    for name, value, target in zip(("out", "ref_out"), found, expected):
+        if abs(value - target) > tolerance:
+            raise WaveError(f"{name} sits at {value:.4f} V in the block deck, {target:.4f} V in the chain")
 
 
 def plusargs(parameters):
@@ -420,7 +464,10 @@ def main(argv=None):
         # Simulate the blocks at the chain's balanced operating point
         log = run_deck(run_dir, "chain", CHAIN.format(vdd=supply), blocks + levels)
         balance, out, ref_out, ref_in = echoed(log, "balanced", 4)
-        run_deck(run_dir, "tia_open", TIA_OPEN.format(vdd=supply, balance=balance), blocks + levels)
+        pickup_log = run_deck(run_dir, "pickup", PICKUP.format(vdd=supply, balance=balance), blocks + levels)
+        check_operating_point(echoed(pickup_log, "operating", 2), (out, ref_out))
+        open_log = run_deck(run_dir, "tia_open", TIA_OPEN.format(vdd=supply, balance=balance), blocks + levels)
+        check_operating_point(echoed(open_log, "operating", 2), (out, ref_out))
         currents_log = run_deck(run_dir, "replica_currents",
                                 REPLICA_CURRENTS.format(vdd=supply, ref_in=ref_in), blocks + levels)
         limiter_log = run_deck(run_dir, "limiter",
@@ -432,7 +479,7 @@ def main(argv=None):
         tia, errors = fit_tia(run_dir / "tia_open.txt")
         parameters.update(tia)
         parameters.update(fit_replica(run_dir / "replica_open.txt"))
-        coupling, coupling_error = fit_coupling(run_dir / "chain_ac.txt")
+        coupling, coupling_error = fit_coupling(run_dir / "pickup_ac.txt")
         parameters.update(coupling)
         parameters.update(fit_currents(currents_log))
         parameters.update(fit_limiter(run_dir, limiter_log))
