@@ -137,3 +137,68 @@ The plan's sections on corners, the drawn core, and the model and logic were rev
      - minor
      - The model bench takes the chain bandwidth with the limiter balanced at its trip point.
      - ``model`` at every corner: the photocurrent is bisected to 2 nA until the limiter's outputs cross, every block is simulated and fitted at that operating point, and the model is stepped from its own trip point.
+
+Review of the landed receiver
+-----------------------------
+
+The signed-off receiver was read by three reviewers side by side (layout and extraction; model, FSM and flow; circuits and benches), each with the project, its CI run and the kit. They ran it against cases that the project's benches do not hold: the extracted core at the crossings, long and varied PRBS9 patterns, unseen mismatch seeds, and a calibration at one temperature read at another. The fixes below went into the receiver as the table says, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - Calibrated at 27 C and read at -40 C with the code held, the extracted core's trip point moved by +0.48 to +0.73 uA on every seed tried, and one seed read 1.013 uA. The DAC's 0.5/6 sinks mirrored a reference of another geometry and its 16 uA source mirrored pbias, so code 32 was zero and the step 0.5 uA only at typical. The same corner shift was the larger part of the spread of the offset before trim, which the README had put down to per-finger mismatch draws.
+     - serious
+     - The DAC is ratiometric to one 0.5/6 unit: a local reference diode MR of 40 units carries the 20 uA of a copy of the pbias unit, every sink is a copy of the unit, and MS is a PMOS mirror fed by 32 units (MF), so code 32 nets to zero at every corner within mismatch. The threshold's half-LSB sink is two units in series on the same gate. ``cal`` holds the code it found and finds the trip point again at the far end of the temperature range in the same ngspice run. The README's account of the offset before trim is corrected.
+     - The own row residual_offset_over_temperature of ``cal`` (8 seeds at the four corners), the ``prbs`` probe's step, and the DAC's own rows in ``signoff/dac.toml``
+   * - T2
+     - ``cal`` compares the limiter's outputs with an ideal comparison and holds the StrongARM idle, so the comparator's own offset was in no row.
+     - serious
+     - A transient bench of the StrongARM, driven by the last la_stage and loaded by the buffer, ramps its input slowly and reads the input difference between the last low and the first high decision. The input pair grew from 4/0.15 to 16/0.5 and the latch to L = 0.3 when the first run read up to 17.5 mV at ss_cold.
+     - The own row comparator_offset of ``strongarm_offset`` (8 seeds at the four corners)
+   * - T3
+     - ``powerup`` drove the FSM's outputs and the clock at 1.8 V from t = 0 while vdd ramped, and ibias and ith came from ideal sources that held their pins at 0.70 and 0.46 V with 18 mV of supply, so its rows tested a release on a settled supply.
+     - serious
+     - Every FSM output reaches the receiver through two inverters on vdd (``netlist/cal_fsm_cosim.spice``), the bench starts the clock once vdd is up, and ibias and ith come from PMOS mirrors on vdd whose references draw current only while their diodes can carry it (``benches/include/bias_mirrors.sp``).
+     - The ``powerup`` rows at every corner
+   * - T4
+     - out_buffer's input pair sat 18 mV above saturation at ss_cold at the limiter's balance point, and its PMOS mirror left a slicer offset of about 0.11 uA outside the calibration loop. ``headroom`` judged only bias, tia_pair, threshold, dac and la_input, and only dark at code 63.
+     - serious
+     - See the fix recorded below with the headroom bench's extension.
+     - ``headroom`` at every corner
+   * - T5
+     - ``model/fsm_tb.sv`` accepted in-range codes within 1 LSB and any latency up to 16 cycles, so a search that never decides the LSB failed only an out-of-range case and a one-flop synchroniser passed with 0 failures.
+     - serious
+     - The bench computes each case's code by successive approximation from the model's DC balance, compares every final code exactly, checks the trial code after every cycle of the search and of the interrupted searches, and requires exactly 9 cycles with busy falling on done's edge. Both mutants are planted.
+     - ``fsm`` with the faults ``tests/faults/lsb_never_decided.patch`` (59 failures when run by hand on the model) and ``tests/faults/one_flop_sync.patch`` (45 failures)
+   * - T6
+     - The model's replica pick-up was fitted from the chain's own closed-loop AC, the response that bw_error_pct compares with. Without it the model read 11.1 % low at tt and 12.1 % at ss_hot.
+     - serious
+     - See the fix recorded below with the model's change.
+     - ``model`` bw_error_pct at every corner
+   * - T7
+     - la_input's shift nodes carried about 50 fF of wiring each (96 um shift buses along a 1 x 9 source row, two gate tracks, a gate column over each follower), so it reached 529 MHz drawn at ss_hot against 660 MHz with that wiring removed. Its tail reference MTD was the bare end finger of MT, and MPT sat 27 um from MD.
+     - serious for its own row
+     - See the fix recorded below with la_input's redraw.
+     - la_input's own bandwidth row in ``signoff/la_input.toml``
+   * - t1
+     - The DAC's two PMOS dummies were tied to vss, so Magic booked the vss tap (427 um2) as a 0.3 pF junction between vss and vdd.
+     - minor
+     - The redrawn DAC ties every PMOS dummy's terminals to vdd.
+     - LVS and extraction of dac
+   * - t2
+     - ``noise.sp`` bisected without checking that a crossing exists.
+     - minor
+     - It reads the limiter at 16 uA as well, and without a crossing it runs no noise analysis and prints no figure.
+     - ``noise``
+   * - t3
+     - A pyflakes wheel had been committed at the project's root.
+     - minor
+     - Removed.
+     - The tree
