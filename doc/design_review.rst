@@ -155,8 +155,8 @@ The signed-off receiver was read by three reviewers side by side (layout and ext
    * - T1
      - Calibrated at 27 C and read at -40 C with the code held, the extracted core's trip point moved by +0.48 to +0.73 uA on every seed tried, and one seed read 1.013 uA. The DAC's 0.5/6 sinks mirrored a reference of another geometry and its 16 uA source mirrored pbias, so code 32 was zero and the step 0.5 uA only at typical. The same corner shift was the larger part of the spread of the offset before trim, which the README had put down to per-finger mismatch draws.
      - serious
-     - The DAC is ratiometric to one 0.5/6 unit: a local reference diode MR of 40 units carries the 20 uA of a copy of the pbias unit, every sink is a copy of the unit, and MS is a PMOS mirror fed by 32 units (MF), so code 32 nets to zero at every corner within mismatch. The threshold's half-LSB sink is two units in series on the same gate. ``cal`` holds the code it found and finds the trip point again at the far end of the temperature range in the same ngspice run. The README's account of the offset before trim is corrected.
-     - The own row residual_offset_over_temperature of ``cal`` (8 seeds at the four corners), the ``prbs`` probe's step, and the DAC's own rows in ``signoff/dac.toml``
+     - The DAC is ratiometric to one 0.5/6 unit: a local reference diode MR of 40 units takes 20 uA from ``unit_source``, every sink is a copy of the unit, and MS is a PMOS mirror fed by 32 units (MF), so the step holds within 4 % over corners and 1 % over temperature. ``unit_source`` copies ibias with two series pairs of MREF's unit and returns it through a 9:10 low-Vt PMOS mirror, because a copy of the pbias unit read the step 7 % low and 3 % higher at 85 C than at -40 C. The threshold's half-LSB sink is two units in series on the same gate, and its mirror of ith is at L = 8 um. ``cal`` holds the code it found and finds the trip point again at the far end of the temperature range in the same ngspice run. The README's account of the offset before trim is corrected.
+     - The own row residual_offset_over_temperature of ``cal`` (8 seeds at the four corners), the ``prbs`` probe's dac_lsb_ua, and the DAC's own rows in ``signoff/dac.toml``
    * - T2
      - ``cal`` compares the limiter's outputs with an ideal comparison and holds the StrongARM idle, so the comparator's own offset was in no row.
      - serious
@@ -180,12 +180,12 @@ The signed-off receiver was read by three reviewers side by side (layout and ext
    * - T6
      - The model's replica pick-up was fitted from the chain's own closed-loop AC, the response that bw_error_pct compares with. Without it the model read 11.1 % low at tt and 12.1 % at ss_hot.
      - serious
-     - See the fix recorded below with the model's change.
-     - ``model`` bw_error_pct at every corner
+     - The pick-up is fitted from a deck of its own, the front end at the chain's balance loaded by la_input alone, and the TIA's open-loop deck carries the same load. Both must sit within 1 mV of the chain's operating point. The model's equations were left as they were, because with both decks loaded alike the model reads within 1.4 % of the chain at every corner.
+     - ``model`` bw_error_pct at every corner, with the la_stage fault still failing the model's own chain bandwidth
    * - T7
      - la_input's shift nodes carried about 50 fF of wiring each (96 um shift buses along a 1 x 9 source row, two gate tracks, a gate column over each follower), so it reached 529 MHz drawn at ss_hot against 660 MHz with that wiring removed. Its tail reference MTD was the bare end finger of MT, and MPT sat 27 um from MD.
      - serious for its own row
-     - See the fix recorded below with la_input's redraw.
+     - The current sources were redrawn as a cross-coupled quad about MD and MPT with short shift buses, each pair gate has one track, the gate columns run on the followers' inner sides, MTD sits at the centre of MT's row between dummy fingers, and MPT beside MD. The cell reaches 546 MHz at ss_hot. A trial with the shift wiring replaced by the devices' own extracted capacitance reaches 595 MHz, so the row stays unmet after seven recorded attempts, in ``signoff/pending``.
      - la_input's own bandwidth row in ``signoff/la_input.toml``
    * - t1
      - The DAC's two PMOS dummies were tied to vss, so Magic booked the vss tap (427 um2) as a 0.3 pF junction between vss and vdd.

@@ -139,7 +139,8 @@ Current-source drains off their buses (la_input, LVS)
 
 la_input bandwidth lost to the shift nodes
    Cause: the first drawn la_input reached 469 MHz at ss_hot in ``la_input_ac`` against 695 MHz on the schematic. Removing all extracted capacitance gives back 698 MHz, and removing only that of shiftp and shiftn gives 657 MHz. Each shift node carries about 24 fF to vss (12 fF of it the follower's own n-well), 13 fF to pgate from the current-source drains, 9 fF to vdd, 7 fF to the other shift node and 6 fF to its input.
-   Fix, in part: the followers lost their guard rings for a side tap, source and drain metal went to opposite ends of each strip, and the buses were thinned and spaced. That reached 529 MHz at ss_hot. Raising the follower current by scaling the current-source fingers of the extracted netlist by 1.5 and 2 (a trial outside the design, run by hand with ngspice at ss_hot) gave 578 and 617 MHz, still short of the own row's 625 MHz and at 100 to 200 uA more. The row stays unmet in ``signoff/pending`` with 529 MHz.
+   Fix, in part: the followers lost their guard rings for a side tap, source and drain metal went to opposite ends of each strip, and the buses were thinned and spaced. That reached 529 MHz at ss_hot. Raising the follower current by scaling the current-source fingers of the extracted netlist by 1.5 and 2 (a trial outside the design, run by hand with ngspice at ss_hot) gave 578 and 617 MHz, still short of the own row's 625 MHz and at 100 to 200 uA more.
+   Later attempts, at ss_hot in ``la_input_ac``: the current sources as a cross-coupled quad about MD and MPT with short shift buses over their own units (547 MHz), one gate track for each pair gate (548 MHz), the gate columns moved off the followers (546 MHz), and MTD at the centre of MT's row between dummy fingers with MPT beside MD (546 MHz, the drawn cell). The same trial on that cell's extracted netlist, with the shift nodes' wiring replaced by what the kit's devices hold when extracted alone (the follower wells and contact strips), reaches 595 MHz, so routing alone can't meet the row. It stays unmet in ``signoff/pending`` with 546 MHz.
 
 Calibration codes read 1.10 uA apart at ff_cold (extracted core)
    Cause: the first ``signoff run`` with the three cells extracted ended the three calibrations of ``prbs`` at ff_cold on codes 35, 35 and 20. Read at the nominal 0.5 uA step these imply own offsets 1.10 uA apart, over the own row cal_tracking, but the drawn DAC's step at ff_cold is about 0.56 uA, and at that step the codes agree.
@@ -153,6 +154,35 @@ R_F width slip no longer caught
    Cause: the planted fault changed R_F only in the schematic, and once tia_pair was drawn every bench simulated its layout, so the bandwidth row did not move.
    Fix: the patch makes the same slip in the layout script, and ``make netlists layout`` rebuilds both. ``tia`` then reads 77.6 MHz at ss_hot.
 
+
+Offset over temperature
+-----------------------
+
+Each failure below was met while making the offset trim hold over temperature. ``cal`` figures are the worst of its 8 seeds, with tia_pair, la_input and dac extracted.
+
+DAC step 7 % low and rising with temperature
+   Cause: the first ratiometric DAC fed its 40-unit reference diode MR from MPR, a copy of the pbias unit in ``bias``. MPR's drain sits at the unit diode, so its V_SD was about 1.0 V against MPD's 1.33 V at L = 0.5, and ``dac_codes`` read a mean step of 0.445 uA at ss_cold and 0.487 uA at ff_cold, rising 3 % from -40 to 85 C at every corner. The rise turned a trimmed draw far from code 32 by up to 0.1 uA.
+   Fix: the unit current comes from ``unit_source``. Two series pairs of MREF's own unit copy ibias with an output conductance too small to matter, and a 9:10 low-Vt PMOS mirror returns their 0.9 of ibias as 20 uA with its V_SG near the V_SD of its output. The drawn DAC's mean step now reads 0.490 uA at ss_cold and 0.509 uA at ff_cold in ``signoff run signoff/dac.toml``, within 1 % over temperature.
+
+Cascoded copy of MREF out of headroom at ss_cold
+   Cause: a first ``unit_source`` trial cascoded a single MREF copy with a low-Vt NMOS on vb. At ss_cold, 1.71 V, the PMOS diode's V_SG left the cascode 50 mV of V_DS.
+   Fix: the two series pairs, which need no cascode bias.
+
+Copy off MREF's geometry drifted with temperature
+   Cause: widening the series pairs to 4.42 um, to bring their 0.9 of ibias to 1, made the copy's ratio fall 1.5 % from -40 to 85 C, because the units no longer matched MREF's.
+   Fix: the pairs keep MREF's 4/1 unit, and the 9:10 finger count of the PMOS mirror sets the ratio.
+
+Slicing threshold 2 % low
+   Cause: the threshold mirror MD and MM at L = 4 um copied ith 2 % low, because MM's drain (steer) sits a switch below ref_in while MD's sits at its own V_GS. With the DAC's step rise this left 0.91 uA at ff_cold and 0.75 uA at ss_cold on the residual read at the far end of the temperature range.
+   Fix: MD and MM at W = 32, L = 8 um. With ``unit_source`` the worst residual at the far temperature reads 0.76 uA at ff_cold and 0.69 uA at ss_cold.
+
+StrongARM offset 17.5 mV at ss_cold
+   Cause: the first run of ``strongarm_offset`` read up to 17.5 mV over its 8 seeds at ss_cold, against the 10 mV own row, from the 4/0.15 input pair and the minimum-length latch.
+   Fix: the input pair at 16/0.5 and the latch devices at L = 0.3 um. The bench reads 5.2 mV or less at every corner.
+
+``Dsub`` stop in hand runs
+   Cause: ngspice run by hand on the kit's models, outside ``signoff``, stopped with "Dsub is negative".
+   Fix: a ``.spiceinit`` with ``set ngbehavior=hsa`` in the folder of the run, as the sign-off tool writes for its own runs.
 
 Model and logic
 ---------------
@@ -177,9 +207,13 @@ Model refused by Icarus 12
    Cause: an initialised real array in ``ortiva_model.sv`` is not supported by Icarus 12, which is also on this machine (/usr/bin) behind Icarus 13.
    Fix: the array is set in an initial block. The FSM bench still needs Icarus 13, which is the one found first on the path.
 
+Model 66 % wide at ss_cold with the pick-up from its own deck
+   Cause: once the replica's pick-up came from a front-end deck of its own, the model read 428 MHz at ss_cold against the chain's 257 MHz. The TIA's open-loop deck was still loaded by the whole balanced limiter, whose output buffer pulls nbias through its tail source's gate capacitance, and nbias sets pbias and vb. That path put a resonance near 3 MHz into the open-loop response, which the TIA's fitted form cannot hold, and the replica's pole was read as 2.2 MHz.
+   Fix: the open-loop deck, like the pick-up deck, is loaded by la_input alone, and both must sit within 1 mV of the chain's balanced operating point. The model leaves the buffer's path out; with the buffer's nbias copied through a unity-gain source, the chain read by hand moves from 256.0 to 255.5 MHz at tt.
+
 Open-loop fit refused under the la_stage fault
    Cause: with the planted la_stage slip at ss_cold the TIA's open-loop gain fell from 36 at 1 MHz to 18 at 30 MHz, and the fit of one zero and a pole pair from 3 MHz up put a pole in the right half-plane. The model bench refused it and gave no figure, so the fault could not show the own row failing.
-   Fix: the open-loop fit starts at 10 MHz, above the bias lines' low-frequency effects. The model's bandwidth moved by 0.6 % or less at the four corners, computed from the same runs, and the faulty case then reads 120 MHz.
+   Fix: the open-loop fit starts at 10 MHz, above the bias lines' low-frequency effects in the deck of that time, which the whole limiter loaded. The model's bandwidth moved by 0.6 % or less at the four corners, computed from the same runs, and the faulty case then reads 120 MHz.
 
 la_input's unmet row given its attempts as text
    Cause: the row's three attempts were written into its ``out_of_reach`` key as sentences, and the sign-off tool reads that key as the paths of three record files, so it reported an error on the row.
