@@ -1,35 +1,31 @@
-"""Headroom bench: the least margin above saturation, |V_DS| - |V_DSAT|, of the
-saturated devices of the receiver, dark, at code 63 with the threshold on.
-
-Drawn cells come out of extraction with their devices renumbered (X0, X1, ...)
-and split per finger, while their nets keep the schematic's names. So each
-device is found in the cell netlists by its gate net and its two channel nets,
-never by its instance name, and a device drawn as many fingers is judged by its
-worst finger. A device whose terminals share one net is a dummy and is skipped.
-
-Run as the command of the `headroom` bench: it writes a deck in $SIGNOFF_DIR
-that includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, the netlist levels and the
-bench's rig, runs ngspice once, and prints margin_mv and source_vsd_mv.
-"""
+"""Saturation margin of the receiver's analog cells."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-# Where each cell sits in the rig, and the devices judged in it:
-# (label, gate net, channel nets). The channel nets are unordered, because
-# extraction may swap a MOSFET's drain and source.
+# Cell placements in the rig: subcircuit and instance path
 INSTANCES = {
-    "bias": "xfront.xbias",
-    "tia_pair": "xfront.xtia",
-    "threshold": "xfront.xthreshold",
-    "dac": "xfront.xdac",
-    "la_input": "xlimiter.xinput",
+    "bias": ("bias", "xfront.xbias"),
+    "tia_pair": ("tia_pair", "xfront.xtia"),
+    "threshold": ("threshold", "xfront.xthreshold"),
+    "dac": ("dac", "xfront.xdac"),
+    "la_input": ("la_input", "xlimiter.xinput"),
+    "stage2": ("la_stage", "xlimiter.xstage2"),
+    "stage3": ("la_stage", "xlimiter.xstage3"),
+    "out_buffer": ("out_buffer", "xlimiter.xbuffer"),
+    "strongarm": ("strongarm", "xcomparator"),
+    "done_buffer": ("done_buffer", "xdone"),
 }
 
+# Judged devices: (placement, label, gate net, channel nets)
+# Extraction renumbers devices, splits them per finger and may swap drain and
+# source, so a device is found by its nets and judged by its worst finger.
+# Diodes are saturated by their connection and are not listed.
 DEVICES = [
     ("bias", "bias_vb_source", "source_gate", ("vb", "vdd")),
     ("bias", "bias_pbias_sink", "nbias", ("pbias", "vss")),
@@ -56,10 +52,51 @@ DEVICES = [
     ("la_input", "la_pair_n", "shiftn", ("outp", "tail")),
     ("la_input", "la_tail", "tail_gate", ("tail", "vss")),
     ("la_input", "la_tail_source", "pgate", ("tail_gate", "vdd")),
+] + [
+    device
+    for stage in ("stage2", "stage3")
+    for device in (
+        (stage, f"{stage}_pair_p", "inp", ("outn", "tail")),
+        (stage, f"{stage}_pair_n", "inn", ("outp", "tail")),
+        (stage, f"{stage}_tail", "nbias", ("tail", "vss")),
+    )
+] + [
+    ("out_buffer", "buffer_pair_p", "inp", ("left", "tail")),
+    ("out_buffer", "buffer_pair_n", "inn", ("right", "tail")),
+    ("out_buffer", "buffer_tail", "nbias", ("tail", "vss")),
+    ("out_buffer", "buffer_fold_source", "right", ("fold", "vdd")),
+    ("out_buffer", "buffer_pull_up", "left", ("single", "vdd")),
+    ("out_buffer", "buffer_pull_down", "fold", ("single", "vss")),
 ]
+
+POINTS = ("dark", "balance")
+
+# Dark, the limiter clips, so the pairs of la_stage and out_buffer are switched
+# and the buffer's output sits at a rail. These devices are judged at the
+# balance point only. The buffer's inverters are logic and are never judged.
+BALANCE_ONLY = {
+    "stage2_pair_p", "stage2_pair_n", "stage3_pair_p", "stage3_pair_n",
+    "buffer_pair_p", "buffer_pair_n", "buffer_pull_up", "buffer_pull_down",
+}
+
+# The StrongARM idles with evaluate held low by busy, and done_buffer's
+# inverters sit at a rail, so neither cell has a saturated device. Every device
+# of both is read at both points, and one that conducts in saturation fails the
+# run, because it would need a row in DEVICES.
+IDLE_CELLS = ("strongarm", "done_buffer")
+IDLE_CURRENT = 1e-6
 
 # The PMOS source of vb, whose V_SD the design holds at 0.2 V (design review R6)
 SOURCE_DEVICE = "bias_vb_source"
+
+# Bisection of the photocurrent for the limiter's balance
+BALANCE_HIGH = 40e-6
+BALANCE_STEP = 5e-9
+BALANCE_MISS = 0.02
+
+# Transient that settles the latch at each point
+SETTLE_STEP = 50e-12
+SETTLE_TIME = 3e-9
 
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
 
@@ -97,61 +134,197 @@ def read_subcircuits(text):
     return cells
 
 
+def subcircuit(cells, placement):
+    """The MOSFETs of the subcircuit placed as placement."""
+    name = INSTANCES[placement][0]
+    if name not in cells:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return cells[name]
+
+
 def find_devices(cells, wanted=DEVICES):
-    """For each wanted device, the list of (instance, model) in its cell that match
-    its gate and its two channel nets in either order. Dummies, whose drain, gate
-    and source share one net, never match. A wanted device with no match is an error."""
+    """For each wanted device, its placement and the list of (instance, model) that
+    match its gate and its two channel nets in either order. Dummies, whose drain,
+    gate and source share one net, never match. A wanted device with no match is an error."""
     found = {}
-    for cell, label, gate, channel in wanted:
-        if cell not in cells:
-            raise ValueError(f"no subcircuit {cell} in the netlist")
+    for placement, label, gate, channel in wanted:
         matches = []
-        for instance, drain, gate_net, source, _body, model in cells[cell]:
+        for instance, drain, gate_net, source, _body, model in subcircuit(cells, placement):
             if drain == gate_net == source:
                 continue
             if gate_net == gate and sorted((drain, source)) == sorted(channel):
                 matches.append((instance, model))
         if not matches:
-            raise ValueError(f"{label}: no device in {cell} with gate {gate} between {channel[0]} and {channel[1]}")
-        found[label] = (cell, matches)
+            raise ValueError(f"{label}: no device in {placement} with gate {gate} between {channel[0]} and {channel[1]}")
+        found[label] = (placement, matches)
     return found
 
 
-def probe(cell, instance, model):
-    """ngspice's name of the kit MOSFET inside one instance of the rig."""
-    return f"@m.{INSTANCES[cell]}.{instance.lower()}.m{model.lower()}"
+def find_idle(cells, placements=IDLE_CELLS):
+    """Every MOSFET of the idle cells as {name: (placement, instance, model)}. A cell with none is an error."""
+    idle = {}
+    for placement in placements:
+        devices = [device for device in subcircuit(cells, placement) if not device[1] == device[2] == device[3]]
+        if not devices:
+            raise ValueError(f"no MOSFET in {placement}")
+        for instance, _drain, _gate, _source, _body, model in devices:
+            idle[f"{placement}.{instance}"] = (placement, instance, model)
+    return idle
 
 
-def control_lines(found):
-    """The .control section: one operating point, then a line 'margin LABEL INDEX VALUE VSD' a device."""
-    lines = [".control", "set num_threads=1", "op"]
-    for label, (cell, matches) in found.items():
+def probe(placement, instance, model):
+    """ngspice's name of the kit MOSFET inside one placement in the rig."""
+    return f"@m.{INSTANCES[placement][1]}.{instance.lower()}.m{model.lower()}"
+
+
+def judged_points(label):
+    return ("balance",) if label in BALANCE_ONLY else POINTS
+
+
+def print_lines(point, found, idle):
+    """Lines 'margin POINT LABEL INDEX MARGIN VDS' and 'idle POINT NAME ID VDS VDSAT' for one point."""
+    lines = []
+    for label, (placement, matches) in found.items():
+        if point not in judged_points(label):
+            continue
         for index, (instance, model) in enumerate(matches):
-            name = probe(cell, instance, model)
+            name = probe(placement, instance, model)
             lines.append(f"let m = abs({name}[vds]) - abs({name}[vdsat])")
             lines.append(f"let v = abs({name}[vds])")
-            lines.append(f"echo margin {label} {index} $&m $&v")
+            lines.append(f"echo margin {point} {label} {index} $&m $&v")
+    for name, (placement, instance, model) in idle.items():
+        device = probe(placement, instance, model)
+        lines.append(f"let i = abs({device}[id])")
+        lines.append(f"let v = abs({device}[vds])")
+        lines.append(f"let s = abs({device}[vdsat])")
+        lines.append(f"echo idle {point} {name} $&i $&v $&s")
+    return lines
+
+
+def balance_lines():
+    """Bisection of iphoto until limit_p and limit_n balance, as in the noise bench.
+
+    Values that outlive an operating point are kept in the const plot."""
+    return [
+        "setplot const",
+        "let low = 0",
+        f"let high = {BALANCE_HIGH:g}",
+        "alter iphoto dc = low",
+        "op",
+        "let side = v(limit_p) gt v(limit_n)",
+        "set last = $curplot",
+        "setplot const",
+        "let low_side = {$last}.side",
+        f"while high - low gt {BALANCE_STEP:g}",
+        "  setplot const",
+        "  let middle = (low + high) / 2",
+        "  alter iphoto dc = middle",
+        "  op",
+        "  let side = v(limit_p) gt v(limit_n)",
+        "  set last = $curplot",
+        "  setplot const",
+        "  let this_side = {$last}.side",
+        "  if this_side eq low_side",
+        "    let low = middle",
+        "  else",
+        "    let high = middle",
+        "  end",
+        "end",
+        "setplot const",
+        "let balance = (low + high) / 2",
+        "alter iphoto dc = balance",
+        "op",
+        "let miss = v(limit_p) - v(limit_n)",
+        "let balance_ua = const.balance * 1e6",
+        "echo balance $&balance_ua $&miss",
+    ]
+
+
+def control_lines(found, idle):
+    """The .control section: dark, then the balance point, each printed for every device it judges.
+
+    Each point is read at the end of a transient, because an operating point
+    leaves the StrongARM's latch metastable. The rig's .ic holds it in the
+    dark state for the transient's operating point."""
+    settle = f"tran {SETTLE_STEP:g} {SETTLE_TIME:g}"
+    lines = [".control", "set num_threads=1", settle]
+    lines += print_lines("dark", found, idle)
+    lines += balance_lines()
+    lines += [settle]
+    lines += print_lines("balance", found, idle)
     lines += [".endc", ".end"]
     return lines
 
 
+def number(word, line):
+    value = float(word)
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite number in: {line}")
+    return value
+
+
 def read_margins(log_text, found):
-    """The worst margin and its |V_DS| of each wanted device, in V, from the run's log.
-    A device missing from the log, or printed with a value that is no number, is an error."""
-    worst = {}
+    """Each wanted device's worst margin, its least |V_DS| and the point of that margin, as
+    (margin, vds, point) in V. A device missing from the print of a point that judges it, or printed with a
+    value that is no number, is an error."""
+    worst, printed = {}, set()
     for line in log_text.splitlines():
         words = line.split()
-        if len(words) != 5 or words[0] != "margin":
+        if not words or words[0] != "margin":
             continue
-        label, margin, vds = words[1], float(words[3]), float(words[4])
-        if label not in found:
-            raise ValueError(f"margin of an unknown device {label}")
-        if label not in worst or margin < worst[label][0]:
-            worst[label] = (margin, vds)
-    missing = [label for label in found if label not in worst]
+        if len(words) != 6:
+            raise ValueError(f"cannot read the margin line: {line}")
+        point, label = words[1], words[2]
+        if label not in found or point not in judged_points(label):
+            raise ValueError(f"margin of {label} at {point}, which is not judged there")
+        margin, vds = number(words[4], line), number(words[5], line)
+        printed.add((label, point))
+        if label not in worst:
+            worst[label] = (margin, vds, point)
+        elif margin < worst[label][0]:
+            worst[label] = (margin, min(vds, worst[label][1]), point)
+        else:
+            worst[label] = (worst[label][0], min(vds, worst[label][1]), worst[label][2])
+    missing = [f"{label} at {point}" for label in found for point in judged_points(label) if (label, point) not in printed]
     if missing:
         raise ValueError(f"no margin printed for {', '.join(missing)}")
     return worst
+
+
+def read_idle(log_text, idle, limit=IDLE_CURRENT):
+    """Check that no device of the idle cells conducts in saturation at either point.
+
+    A device missing from either point's print is an error."""
+    printed = set()
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "idle":
+            continue
+        if len(words) != 6:
+            raise ValueError(f"cannot read the idle line: {line}")
+        point, name = words[1], words[2]
+        if name not in idle or point not in POINTS:
+            raise ValueError(f"idle line of an unknown device or point: {line}")
+        current, vds, vdsat = (number(word, line) for word in words[3:])
+        if current > limit and vds > vdsat:
+            raise ValueError(f"{name} conducts {current * 1e6:.2f} uA in saturation at {point}: "
+                             "a latch left at its metastable point, or a device to judge in DEVICES")
+        printed.add((name, point))
+    missing = [f"{name} at {point}" for name in idle for point in POINTS if (name, point) not in printed]
+    if missing:
+        raise ValueError(f"no idle line printed for {', '.join(missing)}")
+
+
+def read_balance(log_text, miss=BALANCE_MISS):
+    """The photocurrent of the balance point, in uA. A bisection that left the limiter unbalanced is an error."""
+    lines = [line for line in log_text.splitlines() if line.startswith("balance ")]
+    if len(lines) != 1 or len(lines[0].split()) != 3:
+        raise ValueError("no single balance line in the log")
+    current, difference = (number(word, lines[0]) for word in lines[0].split()[1:])
+    if abs(difference) > miss:
+        raise ValueError(f"the limiter is {difference * 1e3:.1f} mV off balance at {current:.3f} uA: "
+                         "the bisection did not bracket the balance point")
+    return current
 
 
 def main(argv=None):
@@ -162,7 +335,13 @@ def main(argv=None):
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    found = find_devices(read_subcircuits(Path(netlist).read_text()))
+
+    # Find the devices and write the deck
+    cells = read_subcircuits(Path(netlist).read_text())
+    found = find_devices(cells)
+    idle = find_idle(cells)
+    print(f"headroom: {sum(len(matches) for _, matches in found.values())} devices under {len(found)} labels, "
+          f"{len(idle)} idle devices")
     deck = [
         "* Ortiva headroom, written by ortiva.headroom",
         f".include {header}",
@@ -170,9 +349,12 @@ def main(argv=None):
         f".include {root / 'netlist' / 'frontend.spice'}",
         f".include {root / 'netlist' / 'limiter.spice'}",
         f".include {root / args.rig}",
-    ] + control_lines(found)
+    ] + control_lines(found, idle)
     deck_path = run_dir / "headroom.sp"
     deck_path.write_text("\n".join(deck) + "\n")
+
+    # Run dark and at the balance point
+    print(f"headroom: running {deck_path}")
     log_path = run_dir / "headroom.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
@@ -180,13 +362,20 @@ def main(argv=None):
     if result.returncode != 0 or re.search(r"^\s*Error", log_text, re.MULTILINE):
         sys.stderr.write(log_text[-3000:])
         raise SystemExit(f"ngspice failed on {deck_path}")
+
+    # Read and report
+    balance = read_balance(log_text)
+    read_idle(log_text, idle)
     worst = read_margins(log_text, found)
-    for label, (margin, vds) in sorted(worst.items(), key=lambda item: item[1][0]):
+    print(f"headroom: limiter balanced at {balance:.3f} uA, no idle device conducts in saturation")
+    for label, (margin, vds, point) in sorted(worst.items(), key=lambda item: item[1][0]):
         count = len(found[label][1])
-        print(f"  {label:24s} {margin * 1e3:8.1f} mV above saturation, |V_DS| {vds * 1e3:7.1f} mV, {count} device(s)")
+        print(f"  {label:24s} {margin * 1e3:8.1f} mV above saturation at {point:7s}, "
+              f"least |V_DS| {vds * 1e3:7.1f} mV, {count} device(s)")
     least = min(worst.values())[0]
     print(f"margin_mv = {least * 1e3:.2f}")
     print(f"source_vsd_mv = {worst[SOURCE_DEVICE][1] * 1e3:.2f}")
+    print(f"balance_ua = {balance:.3f}")
 
 
 if __name__ == "__main__":
