@@ -25,7 +25,8 @@ INSTANCES = {
 # Judged devices: (placement, label, gate net, channel nets)
 # Extraction renumbers devices, splits them per finger and may swap drain and
 # source, so a device is found by its nets and judged by its worst finger.
-# Diodes are saturated by their connection and are not listed.
+# Diodes are saturated by their connection and are not listed, nor is the
+# threshold's MHB, which sits in triode under MHA.
 DEVICES = [
     ("bias", "bias_vb_source", "source_gate", ("vb", "vdd")),
     ("bias", "bias_pbias_sink", "nbias", ("pbias", "vss")),
@@ -38,10 +39,12 @@ DEVICES = [
     ("tia_pair", "replica_bleed", "pbias", ("ref_out", "vdd")),
     ("tia_pair", "replica_ml", "replica_gate", ("vdd", "ref_out")),
     ("threshold", "threshold_mirror", "ith", ("steer", "vss")),
-    ("threshold", "threshold_half_lsb", "nbias", ("steer", "vss")),
-    ("dac", "dac_source", "pbias", ("ref_in", "vdd")),
+    ("threshold", "threshold_half_lsb", "unit", ("steer", "half")),
+    ("dac", "dac_source", "msd", ("ref_in", "vdd")),
+    ("dac", "dac_source_feed", "unit", ("msd", "vss")),
+    ("dac", "dac_unit_source", "pbias", ("unit", "vdd")),
 ] + [
-    ("dac", f"dac_sink{bit}", "nbias", (f"sink{bit}", "vss")) for bit in range(6)
+    ("dac", f"dac_sink{bit}", "unit", (f"sink{bit}", "vss")) for bit in range(6)
 ] + [
     ("la_input", "la_follower_p", "inp", ("vss", "shiftp")),
     ("la_input", "la_follower_n", "inn", ("vss", "shiftn")),
@@ -355,12 +358,13 @@ def main(argv=None):
 
     # Run dark and at the balance point
     print(f"headroom: running {deck_path}")
-    log_path = run_dir / "headroom.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-    log_text = log_path.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error", log_text, re.MULTILINE):
-        sys.stderr.write(log_text[-3000:])
+    # Keep ngspice's notes out of the printed lines, which they would split
+    log_path, notes_path = run_dir / "headroom.log", run_dir / "headroom_notes.log"
+    with open(log_path, "w") as log, open(notes_path, "w") as notes:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, stdout=log, stderr=notes)
+    log_text, notes_text = log_path.read_text(), notes_path.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error", log_text + "\n" + notes_text, re.MULTILINE):
+        sys.stderr.write(log_text[-3000:] + notes_text[-2000:])
         raise SystemExit(f"ngspice failed on {deck_path}")
 
     # Read and report
