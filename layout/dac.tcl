@@ -309,7 +309,7 @@ if {[catch {
 
     puts "dac: drawing the PMOS row"
 
-    # Place MSD and MS as ABBA between dummies, then MPR between dummies
+    # Place MSD and MS as ABBAABBA between dummies, then MPR between dummies
     # Every PMOS dummy has its terminals on vdd.
     set y [expr {$top_edge + 6.5}]
     set ref_y [expr {$y - 3.0}]
@@ -319,9 +319,9 @@ if {[catch {
     set gate_y [expr {$y + 2.5}]
     set pbias_y [expr {$y + 3.2}]
     set tie_y [expr {$y + 3.9}]
-    set mirror_x [expr {$right_edge - 14.5}]
-    set mirror_names {dummy_left msd_a ms_a ms_b msd_b dummy_middle}
-    foreach name $mirror_names index {0 1 2 3 4 5} {
+    set mirror_x [expr {$right_edge - 27.3}]
+    set mirror_names {dummy_left msd_a ms_a ms_b msd_b msd_c ms_c ms_d msd_d dummy_middle}
+    foreach name $mirror_names index {0 1 2 3 4 5 6 7 8 9} {
         set device_x [expr {$mirror_x + 3.2 * $index}]
         place sky130_fd_pr__pfet_01v8 $name $device_x $y w 3.36 l 2 nf 1 guard 0 topc 1 botc 0
         set source_x [expr {$device_x - 1.145}]
@@ -345,7 +345,7 @@ if {[catch {
             }
         }
     }
-    set mirror_right [expr {$mirror_x + 3.2 * 5}]
+    set mirror_right [expr {$mirror_x + 3.2 * 9}]
 
     set reference_x [expr {$mirror_right + 3.0}]
     foreach name {dummy_reference_left mpr dummy_reference_right} index {0 1 2} {
@@ -371,7 +371,7 @@ if {[catch {
     rect nwell [expr {$mirror_x - 1.9}] [expr {$y - 3.05}] [expr {$reference_right + 1.3}] [expr {$y + 2.3}]
 
     # Run the row's tracks
-    track [expr {$mirror_x + 3.2 - 0.2}] [expr {$mirror_x + 3.2 * 4 + 0.2}] $gate_y
+    track [expr {$mirror_x + 3.2 - 0.2}] [expr {$mirror_x + 3.2 * 8 + 0.2}] $gate_y
     track [expr {$mirror_x - 1.345}] [expr {$vdd_bus_x + 0.2}] $tie_y
     track [expr {$mirror_x + 3.2 * 2 + 1.145 - 0.2}] [expr {$ref_bus_x + 0.2}] $ref_y
     track [expr {$mirror_x + 3.2 + 1.145 - 0.2}] [expr {$bus_x(F) + 0.2}] $msd_y

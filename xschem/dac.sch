@@ -16,7 +16,7 @@ C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=unit}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=pbias}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} 0 400 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MS W=6.72 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MS W=13.44 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l1 lab=ref_in}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=msd}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l3 lab=vdd}
@@ -174,12 +174,12 @@ C {devices/lab_pin.sym} 320 1770 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l122 lab=code5_bar}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l123 lab=sink5}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2100 0 0 {name=MSD W=6.72 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2100 0 0 {name=MSD W=13.44 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2070 0 0 {name=l200 lab=vdd}
 C {devices/lab_pin.sym} 280 2100 0 0 {name=l201 lab=msd}
 C {devices/lab_pin.sym} 320 2130 0 0 {name=l202 lab=msd}
 C {devices/lab_pin.sym} 320 2100 0 0 {name=l203 lab=vdd}
-T {MSD: diode of the MS mirror, fed by MF} 340 2140 0 0 0.2 0.2 {}
+T {MSD: diode of the MS mirror, fed by MF. Four fingers like MS, so its VSG leaves MF 100 mV above saturation at ss_cold} 340 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 2100 0 0 {name=MF W=16 L=6 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 2070 0 0 {name=l204 lab=msd}
 C {devices/lab_pin.sym} 640 2100 0 0 {name=l205 lab=unit}
