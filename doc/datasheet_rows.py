@@ -36,6 +36,8 @@ ROWS = [
     ("ortiva", "cal_tracking", "Spread of the own offset over three calibrations (own row)", EXTRACTED_CORE),
     ("ortiva", "powerup_cal_cycles", "Power-up: calibration cycles (own row)", EXTRACTED_CORE),
     ("ortiva", "powerup_decode", "Power-up: bit errors of 32 bits (own row)", EXTRACTED_CORE),
+    ("ortiva", "residual_offset_over_temperature", "Residual offset with the code held, read at the far end of the temperature range, 8 seeds a corner (own row)", EXTRACTED_CORE),
+    ("ortiva", "comparator_offset", "StrongARM input offset with the limiter as its driver, 8 seeds a corner (own row)", "schematic"),
     ("tia_pair", "transimpedance_drawn", "tia_pair alone: transimpedance", "extracted layout"),
     ("la_input", "la_input_gain", "la_input alone: gain into la_stage", "extracted layout"),
     ("la_input", "la_input_bandwidth", "la_input alone: bandwidth into la_stage", "extracted layout"),
