@@ -3,7 +3,7 @@ Ortiva optical receiver front end
 
 Ortiva recovers 250 Mb/s NRZ data from a 2 pF on-chip photodiode at 15.8 uA peak photocurrent on SKY130. It runs from one 1.71 to 1.89 V supply between -40 and 85 C and cancels its own offset each time reset is released. A shunt-feedback TIA with an active-inductor load works against a dark quarter-scale replica, so the signal is differential from the first stage. The slicing threshold current and a 6-bit bipolar offset DAC (+-16 uA in 0.5 uA steps) sum into the replica's input. A three-stage resistively loaded limiter and a CMOS buffer make the data. At reset release a successive-approximation FSM, written in SystemVerilog, reads a StrongARM comparator on the limiter output and sets the DAC in 9 clock cycles.
 
-The TIA with its replica, the first limiter stage and the DAC array are drawn in Magic, and every figure of the receiver below is simulated with those three cells extracted. The other cells (bias, threshold, the two later limiter stages, the output buffer, the comparator and the done buffer) are simulated from their schematics, with estimated loads on the wires between cells.
+The TIA with its replica, the first limiter stage and the DAC array are drawn in Magic, and every figure of the receiver below is simulated with those three cells extracted. The other cells (bias, the DAC's unit source, threshold, the two later limiter stages, the output buffer, the comparator and the done buffer) are simulated from their schematics, with estimated loads on the wires between cells.
 
 Pins
 ----
@@ -182,7 +182,7 @@ The model leaves out one path through the bias lines. At the trip point the outp
 
 The ``model`` bench runs at every corner. It balances the limiter at its trip point by bisection of the photocurrent, takes the transistor chain's response from the photocurrent to the limiter output there, simulates each block at the same operating point, fits the parameters (``ortiva/fit.py``), and applies a 0.02 uA step of light to the model at the same trip point. The model's bandwidth comes from that step response (``ortiva/step_response.py``). model_bandwidth compares the two chains, and model_chain_bandwidth holds the model's own figure, which catches a slip that moves the model and the transistors together.
 
-The figures below come from ``signoff sim signoff/ortiva.toml model --corner C`` at each corner on commit df61fe0, with tia_pair, la_input and dac extracted and the other cells from their schematics. They are newer than the table above, whose run predates the block decks' la_input load.
+The figures below come from the ``model`` bench in the run named in the table's generator line, with tia_pair, la_input and dac extracted and the other cells from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -193,26 +193,56 @@ The figures below come from ``signoff sim signoff/ortiva.toml model --corner C``
      - Model (MHz)
      - bw_error_pct (%)
    * - tt
-     - 256.00
-     - 256.00
-     - 0.00
+     - 256.49
+     - 256.71
+     - 0.09
    * - ss_cold
-     - 257.24
-     - 253.64
-     - 1.40
+     - 256.00
+     - 254.31
+     - 0.66
    * - ss_hot
-     - 236.63
-     - 235.31
-     - 0.56
+     - 237.38
+     - 236.41
+     - 0.41
    * - ff_cold
-     - 279.66
-     - 281.00
-     - 0.48
+     - 279.92
+     - 281.34
+     - 0.51
 
-The blocks' measured responses, composed by the model's equations without any fit, read the chain within 0.5 % at every corner, so the fits account for the rest. The open-loop fit is within 22 % of the TIA's measured gain between 10 MHz and 5 GHz and within 12 % below 1 GHz, and the largest errors lie near 5 GHz, where the measured phase keeps falling past the form's last pole. Because the band starts above the active inductor's zero, the fitted A_0 lies 10 to 17 % above the TIA's open-loop gain at 100 kHz, and the model's DC transimpedance, A_0 R_F / (1 + A_0), reads 0.8 to 1.3 % high. These figures were computed from the run files of the same runs by a short script that is not part of the project.
+The blocks' measured responses, composed by the model's equations without any fit, read the chain within 0.5 % at every corner, so the fits account for the rest. The open-loop fit is within 22 % of the TIA's measured gain between 10 MHz and 5 GHz and within 12 % below 1 GHz, and the largest errors lie near 5 GHz, where the measured phase keeps falling past the form's last pole. Because the band starts above the active inductor's zero, the fitted A_0 lies 10 to 17 % above the TIA's open-loop gain at 100 kHz, and the model's DC transimpedance, A_0 R_F / (1 + A_0), reads 0.8 to 1.3 % high. These figures were computed from the run files of the model runs on commit df61fe0 by a short script that is not part of the project.
 
 Design notes
 ------------
+
+Offset DAC
+~~~~~~~~~~
+
+The DAC's sinks, its reference diode MR and the feed of its PMOS source are all copies of one 0.5/6 um unit, and ``unit_source`` feeds MR with 20 uA copied from ibias, so the step and the zero at code 32 follow ibias at every corner. The table gives the step and the residual offset read with the code held at the far end of the temperature range, from the run named in the table's generator line (dac and the core extracted). The mean step is the current from code 0 to code 63 over 63, with ref_in held at 0.5 V, and the probe step is the same figure on the second DAC of the ``prbs`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Mean step, ``dac_codes``
+     - Probe step, ``prbs``
+     - Worst residual with the code held, ``cal``
+   * - tt
+     - 0.502 uA
+     - 0.502 uA
+     - 0.39 uA (read at -40 C)
+   * - ss_cold
+     - 0.490 uA
+     - 0.490 uA
+     - 0.55 uA (read at 85 C)
+   * - ss_hot
+     - 0.492 uA
+     - 0.492 uA
+     - 0.28 uA (read at -40 C)
+   * - ff_cold
+     - 0.509 uA
+     - 0.509 uA
+     - 0.65 uA (read at 85 C)
 
 Budgets
 ~~~~~~~
@@ -246,13 +276,13 @@ The design was laid out against the budgets below, each block's share of the rec
      - a DAC step settles to 0.25 LSB in 40 ns, bias lines decoupled
      - 40 nA
      - 0.2 uA
-     - 9 cycles to done at every corner
+     - 9 cycles to done at every corner, step 0.490 to 0.509 uA over the corners, residual with the code held at the far temperature 0.65 uA or less
    * - la_input
      - 0.5 mA (followers 2 x 0.1, tail 0.3)
      - gain 4 and 800 MHz or more, input common mode 0.45 to 0.8 V
      - 35 nA
      - 1 uA
-     - 3.70 and 601 MHz drawn at typical, 529 MHz at ss_hot: short of the share
+     - 3.70 and 623 MHz drawn at typical, 546 MHz at ss_hot: short of the share
    * - la_stage, two
      - 0.3 mA each
      - gain 4 and 800 MHz or more each, the limiter 36 dB or more and 400 MHz or more
@@ -270,7 +300,7 @@ The design was laid out against the budgets below, each block's share of the rec
      - resolves 1 mV in 20 ns
      -
      - under 0.1 uA
-     -
+     - input offset 4.59 mV or less over 8 seeds a corner (``strongarm_offset``, schematic), about 0.05 uA at the input
    * - bias
      - 0.2 mA
      -
@@ -280,7 +310,7 @@ The design was laid out against the budgets below, each block's share of the rec
 
 The shares add to about 4.5 mA and to some 120 nA of noise, and the offsets to about 1.3 uA sigma against the DAC's +-16 uA. The top-level targets at typical and at the worst corner were 69 and 67.5 dBohm (ff_cold), 300 and 250 MHz (ss_hot), peaking 0.5 and 1.2 dB, phase margin 60 and 50 deg, noise 120 and 160 nA, a residual within +-0.25 uA from the search and +-0.3 uA from the threshold path, 10 calibration cycles, and 4.5 mA. Headroom at ss_cold is held at 0.1 V above saturation on every saturated device, and 0.2 V on vb's PMOS source and on the followers' current sources. The CPU budgets on the extracted core are 15 minutes for ``prbs`` at a corner and 2 minutes for a ``cal`` sample.
 
-la_input misses its 800 MHz share and its own row of 625 MHz. The drawn cell loses bandwidth to the capacitance of the follower wells and current-source drains on its shift nodes, and three recorded attempts (listed in ``signoff/la_input.toml`` and in the design failures) did not recover it. The whole receiver still meets every row with it, because the TIA and not the limiter sets the chain's bandwidth.
+la_input misses its 800 MHz share and its own row of 625 MHz. The drawn cell loses bandwidth to the capacitance of the follower wells and current-source drains on its shift nodes, and seven recorded attempts (listed in ``signoff/la_input.toml`` and in the design failures) did not recover it. The whole receiver still meets every row with it, because the TIA and not the limiter sets the chain's bandwidth.
 
 Layout
 ~~~~~~

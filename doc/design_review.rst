@@ -156,12 +156,12 @@ The signed-off receiver was read by three reviewers side by side (layout and ext
      - Calibrated at 27 C and read at -40 C with the code held, the extracted core's trip point moved by +0.48 to +0.73 uA on every seed tried, and one seed read 1.013 uA. The DAC's 0.5/6 sinks mirrored a reference of another geometry and its 16 uA source mirrored pbias, so code 32 was zero and the step 0.5 uA only at typical. The same corner shift was the larger part of the spread of the offset before trim, which the README had put down to per-finger mismatch draws.
      - serious
      - The DAC is ratiometric to one 0.5/6 unit: a local reference diode MR of 40 units takes 20 uA from ``unit_source``, every sink is a copy of the unit, and MS is a PMOS mirror fed by 32 units (MF), so the step holds within 4 % over corners and 1 % over temperature. ``unit_source`` copies ibias with two series pairs of MREF's unit and returns it through a 9:10 low-Vt PMOS mirror, because a copy of the pbias unit read the step 7 % low and 3 % higher at 85 C than at -40 C. The threshold's half-LSB sink is two units in series on the same gate, and its mirror of ith is at L = 8 um. ``cal`` holds the code it found and finds the trip point again at the far end of the temperature range in the same ngspice run. The README's account of the offset before trim is corrected.
-     - The own row residual_offset_over_temperature of ``cal`` (8 seeds at the four corners), the ``prbs`` probe's dac_lsb_ua, and the DAC's own rows in ``signoff/dac.toml``
+     - The own row residual_offset_over_temperature of ``cal`` (8 seeds at the four corners, worst 0.65 uA at ff_cold in the run of the README's Results), the ``prbs`` probe's dac_lsb_ua (0.490 to 0.509 uA over the corners in the same run), and the DAC's own rows in ``signoff/dac.toml``
    * - T2
      - ``cal`` compares the limiter's outputs with an ideal comparison and holds the StrongARM idle, so the comparator's own offset was in no row.
      - serious
      - A transient bench of the StrongARM, driven by the last la_stage and loaded by the buffer, ramps its input slowly and reads the input difference between the last low and the first high decision. The input pair grew from 4/0.15 to 16/0.5 and the latch to L = 0.3 when the first run read up to 17.5 mV at ss_cold.
-     - The own row comparator_offset of ``strongarm_offset`` (8 seeds at the four corners)
+     - The own row comparator_offset of ``strongarm_offset`` (8 seeds at the four corners, worst 4.59 mV at ss_hot in the run of the README's Results)
    * - T3
      - ``powerup`` drove the FSM's outputs and the clock at 1.8 V from t = 0 while vdd ramped, and ibias and ith came from ideal sources that held their pins at 0.70 and 0.46 V with 18 mV of supply, so its rows tested a release on a settled supply.
      - serious
@@ -170,8 +170,8 @@ The signed-off receiver was read by three reviewers side by side (layout and ext
    * - T4
      - out_buffer's input pair sat 18 mV above saturation at ss_cold at the limiter's balance point, and its PMOS mirror left a slicer offset of about 0.11 uA outside the calibration loop. ``headroom`` judged only bias, tia_pair, threshold, dac and la_input, and only dark at code 63.
      - serious
-     - See the fix recorded below with the headroom bench's extension.
-     - ``headroom`` at every corner
+     - out_buffer was redesigned as an lvt pair loaded by an lvt PMOS diode on each side, which loads both sides alike and holds the tail up while the limiter clips, with 1:1 copies that pull the output node up and down. MS and MSD have four fingers each, so that MF keeps 100 mV at ss_cold. ``headroom`` now judges every saturated device of bias, unit_source, tia_pair, threshold, dac, la_input, both la_stage cells and out_buffer at code 63, dark and at the limiter's balance point, and reads every device of strongarm and done_buffer to check that none conducts in saturation at either point.
+     - ``headroom`` at every corner: 137.3 mV at ss_cold in the run of the README's Results, on la_input's follower sources at the balance point
    * - T5
      - ``model/fsm_tb.sv`` accepted in-range codes within 1 LSB and any latency up to 16 cycles, so a search that never decides the LSB failed only an out-of-range case and a one-flop synchroniser passed with 0 failures.
      - serious

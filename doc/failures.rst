@@ -61,12 +61,28 @@ la_input bandwidth short
    Cause: the first la_input reached 736 MHz, short of its 800 MHz share of the limiter.
    Fix: load resistors and pair resized; in the limiter block benches run by hand at typical it reaches 783 MHz, still under its 800 MHz share while the whole limiter reaches 572 MHz. The share is one of the design's own budgets (datasheet, section Budgets), not a row of the specification.
 
+out_buffer pair 18 mV above saturation at ss_cold
+   Cause: at the limiter's balance point the buffer's input pair sat 18 mV above saturation at ss_cold under its PMOS mirror, and the mirror's one-sided load left a slicer offset of about 0.11 uA at the input, outside the calibration loop. ``headroom`` read no limiter device, so nothing showed it.
+   Fix: an lvt PMOS diode on each side of the pair and 1:1 copies that pull the output node up and down. Every buffer device keeps 180 mV or more at every corner, and the buffer's own offset read by hand with a slow ramp of the photocurrent through the balance point is 11 nA or less (scratch decks, not part of the project).
+
+out_buffer 175 ps slower with large copies
+   Cause: a first redesign with 16/0.35 loads and an 8/0.5 fold added about 175 ps to the data latency in ``prbs``, because its output node slewed 0.1 mA into the drains of large copies.
+   Fix: loads and copies at 6/0.35, lvt.
+
+Fold copy 58 mV above saturation at ss_hot
+   Cause: with the fold at 3/0.25, MO2 carried the whole tail into a small MN1 while dark and kept 58 mV at ss_hot.
+   Fix: MN1 and MN2 at 5/0.2 in two fingers, which leaves MO2 181 mV.
+
 Benches
 -------
 
 ``.noise`` at the operating point
    Cause: the noise run's operating point stopped with "too many iterations" once the DC source was balanced.
    Fix: ``itl1=500 itl2=200`` for every simulation, and the photodiode source given ``ac 1``.
+
+Headroom lines split by ngspice's notes
+   Cause: once ``headroom`` read two operating points through a transient, ngspice's gmin-stepping notes on stderr landed inside the printed margin lines of the shared log, and the reader stopped on "cannot read the idle line".
+   Fix: ngspice's stderr goes to a file of its own.
 
 Differential measure syntax
    Cause: ``meas`` with ``vm(out,ref_out)`` is not ngspice syntax.
@@ -175,6 +191,10 @@ Copy off MREF's geometry drifted with temperature
 Slicing threshold 2 % low
    Cause: the threshold mirror MD and MM at L = 4 um copied ith 2 % low, because MM's drain (steer) sits a switch below ref_in while MD's sits at its own V_GS. With the DAC's step rise this left 0.91 uA at ff_cold and 0.75 uA at ss_cold on the residual read at the far end of the temperature range.
    Fix: MD and MM at W = 32, L = 8 um. With ``unit_source`` the worst residual at the far temperature reads 0.76 uA at ff_cold and 0.69 uA at ss_cold.
+
+MF 91 mV above saturation at ss_cold
+   Cause: MSD's V_SG at two fingers of 3.36/2 left MF, the NMOS that feeds it, 90.7 mV of margin at ss_cold once ``headroom`` judged it with ``unit_source`` in place.
+   Fix: MS and MSD at four fingers each, ABBAABBA, which lifts MF to 184 mV and also moves the zero at code 32 closer to null.
 
 StrongARM offset 17.5 mV at ss_cold
    Cause: the first run of ``strongarm_offset`` read up to 17.5 mV over its 8 seeds at ss_cold, against the 10 mV own row, from the 4/0.15 input pair and the minimum-length latch.

@@ -1,6 +1,6 @@
 # Ortiva
 
-Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ data from a 2 pF on-chip photodiode at 15.8 uA peak photocurrent, on a 1.71 to 1.89 V supply from -40 to 85 C, and it cancels its own offset at power-up. A shunt-feedback TIA with an active-inductor load works against a dark quarter-scale replica, so the signal is differential from the first stage. The slicing threshold and a 6-bit offset DAC sum into the replica's input. A three-stage limiter and a CMOS buffer make the data, and at reset release a successive-approximation FSM reads a StrongARM comparator on the limiter output and sets the DAC.
+Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ data from a 2 pF on-chip photodiode at 15.8 uA peak photocurrent, on a 1.71 to 1.89 V supply from -40 to 85 C, and it cancels its own offset at power-up. A shunt-feedback TIA with an active-inductor load works against a dark quarter-scale replica, so the signal is differential from the first stage. The slicing threshold and a 6-bit offset DAC sum into the replica's input, and both are built from one 0.5/6 current unit fed from ibias, so the trim holds over corners and temperature. A three-stage limiter and a CMOS buffer make the data, and at reset release a successive-approximation FSM reads a StrongARM comparator on the limiter output and sets the DAC.
 
 ```
                  +--------------+ out      +----------+   +----------+   +----------+   +------------+
@@ -9,46 +9,48 @@ Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ dat
                  |  replica 1/4 | ref_out       |              |              |      |
  ith --> threshold --> ref_in ->|------------->-+              |              |      v
  code[5:0] --> dac ----^        +--------------+                                   strongarm --> decision
- ibias --> bias: vb, pbias, nbias                                                      |
+ ibias --> bias: vb, pbias, nbias --> unit_source: 20 uA into the dac's unit diode     |
  clk, rst_n --> cal_fsm (SystemVerilog, d_cosim) <-------------------------------------+
                   --> code[5:0], busy, done --> cal_done
 ```
 
 ## Results
 
-The figures below come from `make test` of 2026-12-23 on commit d73b7f7, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF PASS`. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, threshold, the two la_stage cells, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. In the run's netlists the three drawn cells hold 228, 157 and 127 extracted devices. The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
+The figures below come from `make test` of 2026-12-23 on commit 9371cde, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF PASS`. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. In the run's netlists the three drawn cells hold 228, 159 and 224 extracted devices. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Transimpedance | at least 66 dBohm | 67.59 dBohm | ff_cold | extracted core | `tia` |
-| Bandwidth (2 pF photodiode) | at least 180 MHz | 303.4 MHz | ss_hot | extracted core | `tia` |
-| Peaking | at most 1.5 dB | 0.20 dB | ss_cold | extracted core | `tia` |
-| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 111.7 nA rms | ss_hot | extracted core | `noise` |
-| Phase margin, main TIA | at least 45 deg | 86.0 deg | ss_hot | extracted core | `stability` |
-| Phase margin, replica | at least 45 deg | 81.8 deg | ss_cold | extracted core | `stability` |
-| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.38 uA | ff_cold, seed 5 | extracted core | `cal` |
-| Offset before trim, 8 seeds a corner | reported | -5.00 to 5.02 uA | | extracted core | `cal` |
+| Transimpedance | at least 66 dBohm | 67.60 dBohm | ff_cold | extracted core | `tia` |
+| Bandwidth (2 pF photodiode) | at least 180 MHz | 296.3 MHz | ss_hot | extracted core | `tia` |
+| Peaking | at most 1.5 dB | 0.16 dB | ss_cold | extracted core | `tia` |
+| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 113.9 nA rms | ss_hot | extracted core | `noise` |
+| Phase margin, main TIA | at least 45 deg | 86.3 deg | ss_hot | extracted core | `stability` |
+| Phase margin, replica | at least 45 deg | 81.0 deg | ss_cold | extracted core | `stability` |
+| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.38 uA | ss_cold, seed 2 | extracted core | `cal` |
+| Offset before trim, 8 seeds a corner | reported | -2.67 to 1.99 uA | | extracted core | `cal` |
 | Calibration cycles after reset release | at most 16 | 9 | every corner | extracted core | `prbs` |
 | Calibration after a reset in operation and in calibration | at most 16 | 9 | every corner | extracted core | `prbs` |
 | Bit errors, 127-bit PRBS7 at 15.8 uA | 0 | 0 of 127 | every corner | extracted core | `prbs` |
-| Supply current while decoding | at most 10 mA | 3.09 mA | tt | extracted core | `prbs` |
-| Model chain bandwidth against the transistors' | within 10 % | 4.48 % | tt | model and extracted core | `model` |
+| Supply current while decoding | at most 10 mA | 3.25 mA | tt | extracted core | `prbs` |
+| Model chain bandwidth against the transistors' | within 10 % | 0.66 % | ss_cold | model and extracted core | `model` |
 | FSM bench around the model: failed checks | 0 | 0 | | model and RTL | `fsm` |
 | FSM outputs unknown after reset | 0 | 0 | | model and RTL | `fsm` |
 | Worst setup slack, slow and fast, 5 % derate | at least 0 | 77.68 ns | | routed FSM | `flow` |
 | Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.210 ns | | routed FSM | `flow` |
 | Routing violations | 0 | 0 | | routed FSM | `flow` |
 | Bit errors at 8 uA peak, 4 uA threshold (stretch) | 0 | 0 of 127 | tt | extracted core | `prbs_low` |
-| Model's own chain bandwidth (own row) | at least 180 MHz | 261.0 MHz | ss_hot | model | `model` |
-| Least saturation margin, code 63, threshold on (own row) | at least 100 mV | 143.9 mV | ss_cold | extracted core | `headroom` |
+| Residual offset with the code held, read at the far end of the temperature range, 8 seeds a corner (own row) | at most 1 uA | 0.65 uA | ff_cold, seed 3 | extracted core | `cal` |
+| StrongARM input offset with the limiter as its driver, 8 seeds a corner (own row) | at most 10 mV | 4.59 mV | ss_hot, seed 6 | schematic | `strongarm_offset` |
+| Model's own chain bandwidth (own row) | at least 180 MHz | 236.4 MHz | ss_hot | model | `model` |
+| Least saturation margin of every analog cell, dark and at the limiter's balance, code 63 (own row) | at least 100 mV | 137.3 mV | ss_cold | extracted core | `headroom` |
 | V_SD of vb's PMOS source (own row) | at least 200 mV | 261 mV | ss_cold | extracted core | `headroom` |
-| Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.18 uA | tt | extracted core | `prbs` |
+| Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.26 uA | ss_hot | extracted core | `prbs` |
 | Power-up: calibration cycles after the release (own row) | at most 16 | 9 | every corner | extracted core | `powerup` |
 | Power-up: bit errors of the 32-bit segment (own row) | 0 | 0 of 32 | every corner | extracted core | `powerup` |
 
-The four planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed in the FSM fails the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
+The six planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed, a search that never decides the LSB and a one-flop synchroniser each fail the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
 
-The offset before trim spreads wider than on the schematic (-1.97 to 2.48 uA). The extracted cells carry every finger as a device of its own with its own mismatch draw, which is the likely cause; it was not examined further, and the calibration still leaves at most 0.38 uA. The tightest device in `headroom` is the NMOS that feeds the pbias diode in `bias`.
+The DAC step that the `prbs` bench measures on its probe DAC in the same run reads 0.502 uA at tt, 0.490 uA at ss_cold, 0.492 uA at ss_hot and 0.509 uA at ff_cold (extracted dac), against 0.446 to 0.562 uA before the DAC was made ratiometric to its unit. The offset before trim also narrowed, from -5.00 to 5.02 uA in the previous release to -2.67 to 1.99 uA. Most of the earlier spread was the corner shift of the DAC's zero, because its sinks mirrored a reference of another geometry and code 32 nulled only at typical, and not the per-finger mismatch of the extracted cells to which this README had put it down. The tightest devices in `headroom` are la_input's follower sources at the limiter's balance point.
 
 Long records on the model, too long for CI, are in the datasheet: a calibration over 1000 drawn offsets and a PRBS15 record of a whole period with input noise sized from the `noise` bench.
 
@@ -61,14 +63,14 @@ Each drawn cell is a short Magic Tcl script in `layout/` that places the kit's d
 | Cell | Area | Devices extracted | Wiring | Own row | Worst figure | Verdict |
 |---|---|---|---|---|---|---|
 | tia_pair | 6023 um2 | 228 | 392 fF | transimpedance with the photodiode and bias cell, at least 66 dBohm | 67.60 dBohm, ff_cold | SIGNOFF PASS, with the planted deep n-well fault caught by LVS |
-| la_input | 3705 um2 | 157 | 344 fF | gain into la_stage, at least 3.2 | 3.64, ff_cold | SIGNOFF OPEN |
-| | | | | bandwidth into la_stage, at least 625 MHz | 529 MHz, ss_hot (unmet) | |
-| dac | 4807 um2 | 127 | 489 fF | least step over the 64 codes, at least 0.25 uA | 0.435 uA, ss_hot | SIGNOFF PASS |
-| | | | | worst differential nonlinearity, at most 0.5 LSB | 0.031 LSB, ss_hot | |
+| la_input | 2520 um2 | 159 | 316 fF | gain into la_stage, at least 3.2 | 3.64, ff_cold | SIGNOFF OPEN |
+| | | | | bandwidth into la_stage, at least 625 MHz | 546 MHz, ss_hot (unmet) | |
+| dac | 9788 um2 | 224 | 1053 fF | least step over the 64 codes, at least 0.25 uA | 0.475 uA, ss_hot | SIGNOFF PASS |
+| | | | | worst differential nonlinearity, at most 0.5 LSB | 0.035 LSB, ss_hot | |
 
-la_input's bandwidth row was set at 90 % of the schematic's worst corner before the layout. The drawn cell loses bandwidth to the capacitance of its follower wells and current-source drains on the shift nodes, and after three recorded attempts it stays unmet in `signoff/pending` with its best figure. The whole receiver still meets every row with the drawn la_input.
+la_input's bandwidth row was set at 90 % of the schematic's worst corner before the layout. The drawn cell loses bandwidth to the capacitance of its follower wells and current-source drains on the shift nodes, and after seven recorded attempts it stays unmet in `signoff/pending` with its best figure. A trial with the shift nodes' wiring replaced by the devices' own extracted capacitance reaches 595 MHz, so routing alone can't meet the row. The whole receiver still meets every row with the drawn la_input.
 
-The cells are matched as follows. In tia_pair the 4 replica units of M1 and MB sit symmetrically among the 16 main units of each row, ML and MLR sit in isolated p-wells over deep n-well, R_F and R_FR lie side by side between dummy strips, and the R_g strings are equal 25 um segments. The la_input pair is ABBA ABBA with dummies at both ends. The DAC's 63 units and one dummy form an 8 x 8 array inside a ring of dummies, with each bit spread about the array's centre. `tests/test_centroids.py` reads the built layouts and checks that the gate centroids of main and replica, of the pair's halves, and of every DAC bit coincide (bit 0, a single unit, with the core dummy opposite it).
+The cells are matched as follows. In tia_pair the 4 replica units of M1 and MB sit symmetrically among the 16 main units of each row, ML and MLR sit in isolated p-wells over deep n-well, R_F and R_FR lie side by side between dummy strips, and the R_g strings are equal 25 um segments. The la_input pair is ABBA ABBA with dummies at both ends, its current sources form a cross-coupled quad about the follower diode MD and MPT, and the tail's diode MTD sits at the centre of MT's row between dummy fingers. The DAC's 63 sink units, the 40 units of its reference diode MR, the 32 units of MF and one dummy form an 8 x 17 array inside a ring of dummies, with each group spread about the array's centre, and MSD and MS lie ABBAABBA between dummies in the PMOS row above it. `tests/test_centroids.py` reads the built layouts and checks that the gate centroids of main and replica, of the pair's halves and current sources, of every DAC bit with MR and MF (bit 0, a single unit, with the core dummy opposite it), and of MS with MSD coincide.
 
 ![tia_pair](doc/layout_tia_pair.png)
 
@@ -80,28 +82,29 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 with the three cells extracted (the `model` and `flow` rows on 2026-12-23, and the `fsm` row as the bench printed it in the run of the Results). The CPU budgets (datasheet, section Budgets) are 15 minutes for `prbs` at a corner and 2 minutes for a `cal` sample on the extracted core.
+CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/time` around `signoff sim` on 2026-12-23 with the three cells extracted, on commit 9371cde or the commit before it for `prbs` and `model`. The CPU budgets (datasheet, section Budgets) are 15 minutes for `prbs` at a corner and 2 minutes for a `cal` sample on the extracted core.
 
 | Bench | CPU time at tt |
 |---|---|
-| `tia` | 22 s |
-| `stability` | 28 s |
-| `headroom` | 20 s |
-| `noise` | 45 s |
-| `cal` | 68 s a sample, 8 samples a corner |
-| `prbs` | 7.7 min |
-| `prbs_low` | 3.0 min |
-| `powerup` | 3.2 min |
-| `model` (block decks, fits and the model's step run) | 65 s |
-| `fsm` (no corners) | 150 s |
-| `flow` (no corners, two threads) | 174 s |
-| `tia_pair_zt` (signoff/tia_pair.toml) | 4.7 s |
-| `la_input_ac` (signoff/la_input.toml) | 6.0 s |
-| `dac_codes` (signoff/dac.toml) | 6.2 s |
+| `tia` | 14 s |
+| `stability` | 21 s |
+| `headroom` (dark and at the limiter's balance) | 85 s |
+| `noise` | 28 s |
+| `cal` (search, then the trip point at two temperatures) | 83 s a sample, 8 samples a corner |
+| `strongarm_offset` | 29 s a sample, 8 samples a corner |
+| `prbs` | 9.3 min |
+| `prbs_low` | 2.7 min |
+| `powerup` | 2.8 min |
+| `model` (block decks, fits and the model's step run) | 60 s |
+| `fsm` (no corners) | 61 s |
+| `flow` (no corners, two threads) | 99 s |
+| `tia_pair_zt` (signoff/tia_pair.toml) | 4.0 s |
+| `la_input_ac` (signoff/la_input.toml) | 3.9 s |
+| `dac_codes` (signoff/dac.toml) | 6.7 s |
 
-The eight receiver benches ran side by side on the 8 cores, so each figure includes some slowing from the others.
+The benches ran four at a time on the 8 cores beside other work, so each figure includes some slowing from the others.
 
-`make test` took 20 minutes on 8 cores in the run of the Results, of which the receiver's `signoff run` took 17 minutes for its benches and 2 minutes for its three planted faults.
+`make test` took 22 minutes on 8 cores in the run of the Results, of which the receiver's `signoff run` took 19 minutes for its benches and 3 minutes for its five planted faults.
 
 ## Using it
 
@@ -126,7 +129,7 @@ You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with 
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf cells: `tia_pair`, `bias`, `threshold`, `dac`, `la_input`, `la_stage`, `out_buffer`, `strongarm`, `done_buffer` |
+| `xschem/` | Leaf cells: `tia_pair`, `bias`, `unit_source`, `threshold`, `dac`, `la_input`, `la_stage`, `out_buffer`, `strongarm`, `done_buffer` |
 | `netlist/` | Hand-written levels above the leaves: `frontend`, `limiter`, `ortiva`, and the d_cosim wrapper of the FSM |
 | `layout/` | Magic Tcl scripts of tia_pair, la_input and dac, and the script of the layout views |
 | `rtl/` | `cal_fsm.sv` and its co-simulation wrapper |
@@ -175,7 +178,26 @@ Past 100 um and 6 um the bandwidth gains little while the peaking grows, and the
 
 ### Bias
 
-The pbias diode is one 2 um unit at 20 uA, half the density of the 1 um unit first drawn, so that the NMOS feeding it keeps 100 mV above saturation at ss_cold. MB, MBR, the bias copy and the DAC's source are doubled in width to keep their currents. la_input's tail takes its gate from a local diode at a quarter of nbias's current density, fed from the follower mirror, so that it keeps 100 mV at ff, 85 C and 1.71 V, where nbias's overdrive is largest and the shift level lowest.
+The pbias diode is one 2 um unit at 20 uA, half the density of the 1 um unit first drawn, so that the NMOS feeding it keeps 100 mV above saturation at ss_cold. MB, MBR and the bias copy are doubled in width to keep their currents. la_input's tail takes its gate from a local diode at a quarter of nbias's current density, fed from the follower mirror, so that it keeps 100 mV at ff, 85 C and 1.71 V, where nbias's overdrive is largest and the shift level lowest.
+
+### Offset DAC and threshold
+
+The DAC is offset-binary. Its 63 sinks are copies of one 0.5/6 um unit, which mirror a local diode MR of 40 units, and MS returns the current of 32 units (MF) through a PMOS mirror, so code 32 nets to zero and each code is one unit at every corner. MR takes its 20 uA from `unit_source`. There two series pairs of MREF's 4/1 unit copy ibias at about 0.9 of its value, with an output conductance too small to matter, and a mirror of 9 to 10 low-Vt PMOS fingers of 2.5/2 returns that as 20 uA with its V_SG close to the V_SD at its output. The threshold's half-LSB sink is two units in series on the same gate, and the ith mirror is 32/8 so that the switch below MM costs little of ith.
+
+| Corner | Mean step, drawn dac (`dac_codes`) | Probe step in `prbs` | Worst residual with the code held at the far temperature (`cal`) |
+|---|---|---|---|
+| tt | 0.502 uA | 0.502 uA | 0.39 uA |
+| ss_cold | 0.490 uA | 0.490 uA | 0.55 uA |
+| ss_hot | 0.492 uA | 0.492 uA | 0.28 uA |
+| ff_cold | 0.509 uA | 0.509 uA | 0.65 uA |
+
+The figures are from the run of the Results, with dac and the rest of the core extracted as stated there. `dac_codes` holds ref_in at 0.5 V, and its mean step is the current from code 0 to code 63 over 63. `cal` calibrates at the corner's temperature, holds the code, and reads the trip point again at 85 C from the cold corners and at -40 C from the others, in the same ngspice run.
+
+The trim still moves over temperature by 0.1 to 0.5 uA, and mostly to the negative side from cold to hot. In a copy of `cal` that also read the DAC's and the threshold's currents at each trip point (run by hand at ss_cold and ff_cold on the 8 seeds, and not part of the project), the DAC gave 0.1 to 0.3 uA of that. Its zero moves because MF's drain sits at the PMOS diode and the sinks' drains at ref_in, which move apart with temperature. The rest is the offset itself, mostly a voltage through R_F, whose value rises about 5 % from -40 to 85 C. A DAC of current copies can't follow a voltage offset, so a draw far from code 32 drifts most.
+
+### Output buffer
+
+out_buffer slices the limiter's output into data. Its lvt input pair is loaded by an lvt PMOS diode on each side, so both sides see the same load and the tail stays up while the limiter clips, and 1:1 copies of the two diode currents pull the output node up and down (MO1 directly, MO2 through the NMOS mirror MN1 and MN2). Every buffer device keeps at least 180 mV above saturation at every corner in `headroom`.
 
 ### Power-up
 
@@ -187,9 +209,9 @@ The design's budgets for each block are in the datasheet (`doc/datasheet.rst`, s
 
 - `tia_pair` has two more ports, fb and ref_fb, the ends of R_F and of the replica's R_F. The front end ties them to in and ref_in.
 - `la_input` has no pbias port. Its follower sources take a low-overdrive gate voltage made inside the cell from nbias, as the design review's case m1 asks. Its tail has its own diode, as the bias notes say.
-- `la_input` reaches 802 MHz and a gain of 3.66 at typical on the schematic (`la_input_ac`, `signoff sim --schematic` of 2026-12-22) and 601 MHz and 3.70 drawn (`la_input_ac` in the same `make test`), under its budget of 800 MHz and 4. The case is listed in `signoff/pending`.
+- `la_input` reaches 802 MHz and a gain of 3.66 at typical on the schematic (`la_input_ac`, `signoff sim --schematic` of 2026-12-22) and 623 MHz and 3.70 drawn (`la_input_ac` in the `make test` of the Results), under its budget of 800 MHz and 4. The case is listed in `signoff/pending`.
 - `cal` finds its trip points by bisection of single operating points to 0.02 uA rather than by a coarse sweep and 0.05 uA steps, as first designed. Every DC point of the receiver costs a gmin-stepped solve whether swept or not, so a dozen points reach a finer figure than the 38 of the sweeps.
-- The `prbs` bench reads the calibration codes at the DAC step measured in the same run, by a second DAC with its own bias cell and supply stepped from code 0 to 63 before the first reset release. The step moves by about 12 % over the corners, and at the nominal 0.5 uA the drawn receiver's three codes at ff_cold read 1.1 uA apart although its search followed the offset.
+- The `prbs` bench reads the calibration codes at the DAC step measured in the same run, by a second DAC with its own bias cell and supply stepped from code 0 to 63 before the first reset release. The step moved by about 12 % over the corners before the DAC was made ratiometric, and at the nominal 0.5 uA the drawn receiver's three codes at ff_cold then read 1.1 uA apart although its search followed the offset. It now moves by 4 %, and the bench still reads the codes at the measured step.
 
 ## Calibration bench in `prbs`
 
