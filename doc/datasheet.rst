@@ -112,7 +112,7 @@ Every row of the specification and every own row is listed with its least, typic
 
 .. include:: datasheet_rows.rst
 
-The rows come from the run named in the table's generator line, by ``signoff run`` on ``signoff/ortiva.toml``, ``signoff/tia_pair.toml``, ``signoff/la_input.toml`` and ``signoff/dac.toml``. The noise row is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The bandwidth of la_input alone is short of its own row of 625 MHz at ss_hot and is listed as unmet; the section Budgets below explains it.
+The rows come from the run named in the table's generator line, by ``signoff run`` on ``signoff/ortiva.toml``, ``signoff/tia_pair.toml``, ``signoff/la_input.toml`` and ``signoff/dac.toml``. The noise row is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The bandwidth of la_input alone is short of its own row of 625 MHz at tt, ss_cold and ss_hot and is listed as unmet; the section Budgets below explains it.
 
 Transimpedance against frequency at the four corners, from the ``tia`` bench of the same run (extracted core):
 

@@ -270,17 +270,23 @@ def number(word, line):
     return value
 
 
+def tagged_lines(log_text, tag, length=6):
+    """Each log line that starts with tag, with its words. A tagged line of another length is an error."""
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != length:
+            raise ValueError(f"cannot read the {tag} line: {line}")
+        yield line, words
+
+
 def read_margins(log_text, found):
     """Each wanted device's worst margin, its least |V_DS| and the point of that margin, as
     (margin, vds, point) in V. A device missing from the print of a point that judges it, or printed with a
     value that is no number, is an error."""
     worst, printed = {}, set()
-    for line in log_text.splitlines():
-        words = line.split()
-        if not words or words[0] != "margin":
-            continue
-        if len(words) != 6:
-            raise ValueError(f"cannot read the margin line: {line}")
+    for line, words in tagged_lines(log_text, "margin"):
         point, label = words[1], words[2]
         if label not in found or point not in judged_points(label):
             raise ValueError(f"margin of {label} at {point}, which is not judged there")
@@ -303,12 +309,7 @@ def read_idle(log_text, idle, limit=IDLE_CURRENT):
 
     A device missing from either point's print is an error."""
     printed = set()
-    for line in log_text.splitlines():
-        words = line.split()
-        if not words or words[0] != "idle":
-            continue
-        if len(words) != 6:
-            raise ValueError(f"cannot read the idle line: {line}")
+    for line, words in tagged_lines(log_text, "idle"):
         point, name = words[1], words[2]
         if name not in idle or point not in POINTS:
             raise ValueError(f"idle line of an unknown device or point: {line}")

@@ -210,12 +210,15 @@ echo buffer $&limit_cross $&data_cross
 .end
 """
 
-CHAIN = SUPPLY + CODE_DRIVE + """\
-iphoto cathode 0 dc 0 ac 1
+FRONT_END = """\
 cphoto cathode 0 2p
 rphoto cathode pd 100
 xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
-""" + LIMITER_LOAD + """\
+"""
+
+CHAIN = SUPPLY + CODE_DRIVE + """\
+iphoto cathode 0 dc 0 ac 1
+""" + FRONT_END + LIMITER_LOAD + """\
 
 .control
 set num_threads=1
@@ -265,10 +268,7 @@ wrdata chain_ac.txt chain
 
 PICKUP = SUPPLY + CODE_DRIVE + """\
 iphoto cathode 0 dc {balance} ac 1
-cphoto cathode 0 2p
-rphoto cathode pd 100
-xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
-""" + INPUT_LOAD + """\
+""" + FRONT_END + INPUT_LOAD + """\
 
 .control
 set num_threads=1
