@@ -36,6 +36,7 @@ xdac code5 code4 code3 code2 code1 code0 ref_in unit vdd 0 dac
 * Estimated wire loads, as in the front end
 cwire_in in 0 20f
 cwire_ref_in ref_in 0 20f
+cwire_unit unit 0 10f
 cwire_out out 0 10f
 cwire_ref_out ref_out 0 10f
 

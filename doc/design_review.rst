@@ -153,7 +153,7 @@ The signed-off receiver was read by three reviewers side by side (layout and ext
      - Fix
      - Test or run that covers it
    * - T1
-     - Calibrated at 27 C and read at -40 C with the code held, the extracted core's trip point moved by +0.48 to +0.73 uA on every seed tried, and one seed read 1.013 uA. The DAC's 0.5/6 sinks mirrored a reference of another geometry and its 16 uA source mirrored pbias, so code 32 was zero and the step 0.5 uA only at typical. The same corner shift was the larger part of the spread of the offset before trim, which the README had put down to per-finger mismatch draws.
+     - Calibrated at 27 C and read at -40 C with the code held, the extracted core's trip point moved by +0.48 to +0.73 uA on every seed tried, and one seed read 1.013 uA. The DAC's 0.5/6 sinks mirrored a reference of another geometry and its 16 uA source mirrored pbias, so code 32 was zero and the step 0.5 uA only at typical (the ``prbs`` probe read 0.446 uA at ss and 0.562 uA at ff_cold). The same corner shift was the larger part of the spread of the offset before trim, which the README had put down to per-finger mismatch draws.
      - serious
      - The DAC is ratiometric to one 0.5/6 unit: a local reference diode MR of 40 units takes 20 uA from ``unit_source``, every sink is a copy of the unit, and MS is a PMOS mirror fed by 32 units (MF), so the step holds within 4 % over corners and 1 % over temperature. ``unit_source`` copies ibias with two series pairs of MREF's unit and returns it through a 9:10 low-Vt PMOS mirror, because a copy of the pbias unit read the step 7 % low and 3 % higher at 85 C than at -40 C. The threshold's half-LSB sink is two units in series on the same gate, and its mirror of ith is at L = 8 um. ``cal`` holds the code it found and finds the trip point again at the far end of the temperature range in the same ngspice run. The README's account of the offset before trim is corrected.
      - The own row residual_offset_over_temperature of ``cal`` (8 seeds at the four corners, worst 0.65 uA at ff_cold in the run of the README's Results), the ``prbs`` probe's dac_lsb_ua (0.490 to 0.509 uA over the corners in the same run), and the DAC's own rows in ``signoff/dac.toml``

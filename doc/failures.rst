@@ -177,19 +177,19 @@ Offset over temperature
 Each failure below was met while making the offset trim hold over temperature. ``cal`` figures are the worst of its 8 seeds, with tia_pair, la_input and dac extracted.
 
 DAC step 7 % low and rising with temperature
-   Cause: the first ratiometric DAC fed its 40-unit reference diode MR from MPR, a copy of the pbias unit in ``bias``. MPR's drain sits at the unit diode, so its V_SD was about 1.0 V against MPD's 1.33 V at L = 0.5, and ``dac_codes`` read a mean step of 0.445 uA at ss_cold and 0.487 uA at ff_cold, rising 3 % from -40 to 85 C at every corner. The rise turned a trimmed draw far from code 32 by up to 0.1 uA.
+   Cause: the first ratiometric DAC fed its 40-unit reference diode MR from MPR, a copy of the pbias unit in ``bias``. MPR's drain sits at the unit diode, so its V_SD was about 1.0 V against MPD's 1.33 V at L = 0.5, and ``dac_codes`` on the drawn dac (``signoff sim signoff/dac.toml dac_codes``, with ``--at temp`` for the two temperatures) read a mean step of 0.445 uA at ss_cold and 0.487 uA at ff_cold, rising 3 % from -40 to 85 C at every corner. The rise turned a trimmed draw far from code 32 by up to 0.1 uA.
    Fix: the unit current comes from ``unit_source``. Two series pairs of MREF's own unit copy ibias with an output conductance too small to matter, and a 9:10 low-Vt PMOS mirror returns their 0.9 of ibias as 20 uA with its V_SG near the V_SD of its output. The drawn DAC's mean step now reads 0.490 uA at ss_cold and 0.509 uA at ff_cold in ``signoff run signoff/dac.toml``, within 1 % over temperature.
 
 Cascoded copy of MREF out of headroom at ss_cold
-   Cause: a first ``unit_source`` trial cascoded a single MREF copy with a low-Vt NMOS on vb. At ss_cold, 1.71 V, the PMOS diode's V_SG left the cascode 50 mV of V_DS.
+   Cause: a first ``unit_source`` trial, a scratch deck on the DAC's schematic run by hand with ``signoff sim``, cascoded a single MREF copy with a low-Vt NMOS on vb. At ss_cold, 1.71 V, the PMOS diode's V_SG left the cascode 50 mV of V_DS.
    Fix: the two series pairs, which need no cascode bias.
 
 Copy off MREF's geometry drifted with temperature
-   Cause: widening the series pairs to 4.42 um, to bring their 0.9 of ibias to 1, made the copy's ratio fall 1.5 % from -40 to 85 C, because the units no longer matched MREF's.
+   Cause: in the same scratch deck, widening the series pairs to 4.42 um, to bring their 0.9 of ibias to 1, made the copy's ratio fall 1.5 % from -40 to 85 C, because the units no longer matched MREF's.
    Fix: the pairs keep MREF's 4/1 unit, and the 9:10 finger count of the PMOS mirror sets the ratio.
 
 Slicing threshold 2 % low
-   Cause: the threshold mirror MD and MM at L = 4 um copied ith 2 % low, because MM's drain (steer) sits a switch below ref_in while MD's sits at its own V_GS. With the DAC's step rise this left 0.91 uA at ff_cold and 0.75 uA at ss_cold on the residual read at the far end of the temperature range.
+   Cause: the threshold mirror MD and MM at L = 4 um copied ith 2 % low at ff_cold (read in a copy of ``cal`` that printed the threshold's current, run by hand), because MM's drain (steer) sits a switch below ref_in while MD's sits at its own V_GS. With the DAC's step rise this left 0.91 uA at ff_cold and 0.75 uA at ss_cold on the residual read at the far end of the temperature range.
    Fix: MD and MM at W = 32, L = 8 um. With ``unit_source`` the worst residual at the far temperature reads 0.76 uA at ff_cold and 0.69 uA at ss_cold.
 
 MF 91 mV above saturation at ss_cold

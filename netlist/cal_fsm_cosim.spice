@@ -3,7 +3,8 @@
 * The deck must define .param vdd, because the bridges' thresholds and output
 * high level follow it. $ROOT is replaced by the project root before the run.
 
-* Output driver: two inverters on the receiver's supply
+* Output driver: two inverters on the receiver's supply, sized as a minimum
+* standard-cell buffer (1/0.15 PMOS, 0.5/0.15 NMOS)
 .subckt fsm_driver in out vdd vss
 xfirst_p middle in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 xfirst_n middle in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1

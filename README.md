@@ -50,7 +50,7 @@ The figures below come from `make test` of 2026-12-23 on commit 9371cde, which r
 
 The six planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed, a search that never decides the LSB and a one-flop synchroniser each fail the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
 
-The DAC step that the `prbs` bench measures on its probe DAC in the same run reads 0.502 uA at tt, 0.490 uA at ss_cold, 0.492 uA at ss_hot and 0.509 uA at ff_cold (extracted dac), against 0.446 to 0.562 uA before the DAC was made ratiometric to its unit. The offset before trim also narrowed, from -5.00 to 5.02 uA in the previous release to -2.67 to 1.99 uA. Most of the earlier spread was the corner shift of the DAC's zero, because its sinks mirrored a reference of another geometry and code 32 nulled only at typical, and not the per-finger mismatch of the extracted cells to which this README had put it down. The tightest devices in `headroom` are la_input's follower sources at the limiter's balance point.
+The DAC step that the `prbs` bench measures on its probe DAC in the same run reads 0.502 uA at tt, 0.490 uA at ss_cold, 0.492 uA at ss_hot and 0.509 uA at ff_cold (extracted dac), against 0.446 uA at ss and 0.562 uA at ff_cold that the review of the landed receiver read on the same probe before the DAC was made ratiometric to its unit (design review, section Review of the landed receiver). The offset before trim also narrowed, from -5.00 to 5.02 uA in the `make test` of the previous release on commit d73b7f7 (the same three cells extracted) to -2.67 to 1.99 uA. Most of the earlier spread was the corner shift of the DAC's zero, because its sinks mirrored a reference of another geometry and code 32 nulled only at typical, and not the per-finger mismatch of the extracted cells to which this README had put it down. The tightest devices in `headroom` are la_input's follower sources at the limiter's balance point.
 
 Long records on the model, too long for CI, are in the datasheet: a calibration over 1000 drawn offsets and a PRBS15 record of a whole period with input noise sized from the `noise` bench.
 
@@ -193,7 +193,7 @@ The DAC is offset-binary. Its 63 sinks are copies of one 0.5/6 um unit, which mi
 
 The figures are from the run of the Results, with dac and the rest of the core extracted as stated there. `dac_codes` holds ref_in at 0.5 V, and its mean step is the current from code 0 to code 63 over 63. `cal` calibrates at the corner's temperature, holds the code, and reads the trip point again at 85 C from the cold corners and at -40 C from the others, in the same ngspice run.
 
-The trim still moves over temperature by 0.1 to 0.5 uA, and mostly to the negative side from cold to hot. In a copy of `cal` that also read the DAC's and the threshold's currents at each trip point (run by hand at ss_cold and ff_cold on the 8 seeds, and not part of the project), the DAC gave 0.1 to 0.3 uA of that. Its zero moves because MF's drain sits at the PMOS diode and the sinks' drains at ref_in, which move apart with temperature. The rest is the offset itself, mostly a voltage through R_F, whose value rises about 5 % from -40 to 85 C. A DAC of current copies can't follow a voltage offset, so a draw far from code 32 drifts most.
+The trim still moves over temperature by 0.1 to 0.5 uA, and mostly to the negative side from cold to hot. In a copy of `cal` that also read the DAC's and the threshold's currents at each trip point (run by hand at ss_cold and ff_cold on the 8 seeds, and not part of the project), the DAC gave 0.1 to 0.3 uA of that. Its zero moves because MF's drain sits at the PMOS diode and the sinks' drains at ref_in, which move apart with temperature. The rest is the offset itself, mostly a voltage through R_F, whose value rises with temperature. A DAC of current copies can't follow a voltage offset, so a draw far from code 32 drifts most.
 
 ### Output buffer
 
