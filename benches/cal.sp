@@ -38,7 +38,8 @@ rcode0 code0_drive code0 100
 
 * Receiver front end, limiter and comparator as its load
 xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd vss frontend
-xlimiter out ref_out limit_p limit_n data nbias vdd vss limiter
+xlimiter out ref_out limit_p limit_n data track_low track_low track_low track_low track_low track_low track_p track_n nbias vdd vss limiter
+rtrack_low track_low vss 100
 xcomparator limit_p limit_n vdd busy decision vdd vss strongarm
 cdata data vss 50f
 cdecision decision vss 5f
@@ -137,6 +138,50 @@ alter vcode2 dc = level * (floor(code/4) - 2*floor(code/8))
 alter vcode1 dc = level * (floor(code/2) - 2*floor(code/4))
 alter vcode0 dc = level * (code - 2*floor(code/2))
 print code
+
+* Find the code at which background tracking would settle: with the
+* threshold on and the photocurrent midway between the dark and 15.8 uA
+* levels, the code at which the first la_stage's outputs balance, read off
+* its outputs at three codes about the found one
+alter vbusy dc = 0
+alter iphoto dc = 7.9u
+setplot const
+let probe = 0
+let first_probe = code - 1
+if code eq 0
+  let first_probe = 0
+end
+if code eq 63
+  let first_probe = 61
+end
+let stage_diff = vector(3)
+while probe lt 3
+  setplot const
+  let probe_code = first_probe + probe
+alter vcode5 dc = level * (floor(probe_code/32) - 2*floor(probe_code/64))
+alter vcode4 dc = level * (floor(probe_code/16) - 2*floor(probe_code/32))
+alter vcode3 dc = level * (floor(probe_code/8) - 2*floor(probe_code/16))
+alter vcode2 dc = level * (floor(probe_code/4) - 2*floor(probe_code/8))
+alter vcode1 dc = level * (floor(probe_code/2) - 2*floor(probe_code/4))
+alter vcode0 dc = level * (probe_code - 2*floor(probe_code/2))
+  op
+  let diff_now = v(xlimiter.stage2_p) - v(xlimiter.stage2_n)
+  set last = $curplot
+  setplot const
+  let stage_diff[probe] = {$last}.diff_now
+  let probe = probe + 1
+end
+setplot const
+let diff_slope = (stage_diff[2] - stage_diff[0]) / 2
+let track_code = first_probe + 1 - stage_diff[1] / diff_slope
+let track_code_offset = abs(track_code - code)
+print track_code track_code_offset
+alter vcode5 dc = level * (floor(code/32) - 2*floor(code/64))
+alter vcode4 dc = level * (floor(code/16) - 2*floor(code/32))
+alter vcode3 dc = level * (floor(code/8) - 2*floor(code/16))
+alter vcode2 dc = level * (floor(code/4) - 2*floor(code/8))
+alter vcode1 dc = level * (floor(code/2) - 2*floor(code/4))
+alter vcode0 dc = level * (code - 2*floor(code/2))
 
 * Find the trip point at the found code within 4 uA of the 7.9 uA threshold,
 * first at the corner's temperature, then with the code held at the far end

@@ -29,7 +29,8 @@ vcode0 code0 0 0
 
 * Receiver front end and limiter, comparator as its load
 xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd vss frontend
-xlimiter out ref_out limit_p limit_n data nbias vdd vss limiter
+xlimiter out ref_out limit_p limit_n data track_low track_low track_low track_low track_low track_low track_p track_n nbias vdd vss limiter
+rtrack_low track_low vss 100
 xcomparator limit_p limit_n vdd busy decision vdd vss strongarm
 cdata data vss 50f
 cdecision decision vss 5f

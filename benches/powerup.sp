@@ -14,6 +14,12 @@ vsupply vdd 0 PWL(0 0 1u {vdd})
 * Reset held low through 50 Ohm until 2 us
 vreset reset_source 0 PWL(0 0 2000n 0 2001n {vdd})
 
+* Tracking off
+vtrack track_source 0 0
+
+* KLU gives the sparse solver's figures on the whole receiver in about 60 % of its time
+.option klu
+
 .control
 * Start every node at 0 V: uic skips the operating point
 save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)

@@ -12,6 +12,9 @@ vsupply vdd 0 {vdd}
 * Reset through 50 Ohm: released at 231 ns, asserted in data, and again in the middle of a calibration
 vreset reset_source 0 PWL(0 0 230n 0 231n {vdd} 2450n {vdd} 2451n 0 2630n 0 2631n {vdd} 4480n {vdd} 4481n 0 4630n 0 4631n {vdd} 5080n {vdd} 5081n 0 5230n 0 5231n {vdd})
 
+* Tracking off
+vtrack track_source 0 0
+
 * DAC probe: a second DAC with its own bias cell and supply, stepped from
 * code 0 to 63 at 100 ns into 0.5 V, so that the codes can be read at this
 * corner's LSB
@@ -24,6 +27,9 @@ rprobe_code probe_code_drive probe_code 100
 xprobe_unit probe_nbias probe_unit probe_vdd vss unit_source
 xprobe_dac probe_code probe_code probe_code probe_code probe_code probe_code probe_ref probe_unit probe_vdd vss dac
 vprobe_ref probe_ref vss 0.5
+
+* KLU gives the sparse solver's figures on the whole receiver in about 60 % of its time
+.option klu
 
 .control
 save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vsupply) i(vprobe_ref) v(xdut.xanalog.limit_p) v(xdut.xanalog.limit_n)

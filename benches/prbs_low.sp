@@ -12,6 +12,12 @@ vsupply vdd 0 {vdd}
 * Reset through 50 Ohm, released at 231 ns
 vreset reset_source 0 PWL(0 0 230n 0 231n {vdd})
 
+* Tracking off
+vtrack track_source 0 0
+
+* KLU gives the sparse solver's figures on the whole receiver in about 60 % of its time
+.option klu
+
 .control
 save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 tran 50p 2450n 0 0.5n

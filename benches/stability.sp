@@ -41,7 +41,8 @@ cwire_out out 0 10f
 cwire_ref_out ref_out 0 10f
 
 * Limiter and comparator as the load
-xlimiter out ref_out limit_p limit_n data nbias vdd 0 limiter
+xlimiter out ref_out limit_p limit_n data track_low track_low track_low track_low track_low track_low track_p track_n nbias vdd 0 limiter
+rtrack_low track_low 0 100
 xcomparator limit_p limit_n vdd busy decision vdd 0 strongarm
 cdata data 0 50f
 cdecision decision 0 5f

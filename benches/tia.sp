@@ -31,7 +31,8 @@ Rbusy 0 busy 100
 xfrontend in ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
 
 * Limiter and comparator as the load
-xlimiter out ref_out limit_p limit_n data nbias vdd 0 limiter
+xlimiter out ref_out limit_p limit_n data track_low track_low track_low track_low track_low track_low track_p track_n nbias vdd 0 limiter
+rtrack_low track_low 0 100
 xcomparator limit_p limit_n vdd busy decision vdd 0 strongarm
 cdata data 0 50f
 cdecision decision 0 5f

@@ -9,7 +9,7 @@ module cal_record_tb;
 
     logic clk = 1'b0, rst_n;
     real photo_current = 0.0, threshold_current, offset_current = 0.0;
-    logic data, cal_done, busy, cal_range;
+    logic track = 1'b0, data, cal_done, busy, cal_range;
     logic [5:0] code;
     real tia_volts, limiter_volts;
 

@@ -11,8 +11,12 @@ module ortiva_analog_model (
     input  real        photo_current,
     input  real        threshold_current,
     input  real        offset_current,
+    input  logic       chop,
+    input  logic [4:0] level,
+    input  logic       track_en,
     output logic       decision,
     output logic       data,
+    output logic       track_decision,
     output real        tia_volts,
     output real        limiter_volts
 );
@@ -33,8 +37,14 @@ module ortiva_analog_model (
     real stage_gain[3], stage_pole_hz[3], stage_clip[3];
     real buffer_delay, step;
 
+    // Tracking stage and its level DAC
+    real track_gain, track_pole_hz, track_level_intercept, track_level_step, track_level_square, track_level_cube;
+
+    // Input-referred offsets from mismatch, zero unless a run sets them
+    real stage_offset[3], track_offset;
+
     // Per-step decay of each one-pole section, and the step in ns
-    real replica_decay, stage_decay[3], step_ns;
+    real replica_decay, stage_decay[3], track_decay, step_ns;
     logic limiter_sign = 1'b0;
 
     real pi = 3.14159265358979;
@@ -44,6 +54,14 @@ module ortiva_analog_model (
         real value;
         if (!$value$plusargs({name, "=%f"}, value))
             $fatal(1, "model parameter +%s= is missing", name);
+        return value;
+    endfunction
+
+    // Read an offset from the command line, zero when it is not given
+    function automatic real offset_value(input string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value))
+            value = 0.0;
         return value;
     endfunction
 
@@ -76,17 +94,31 @@ module ortiva_analog_model (
         buffer_delay = parameter_value("buffer_delay");
         step         = parameter_value("step");
 
+        // Read the tracking stage and its level against the code
+        track_gain            = parameter_value("track_gain");
+        track_pole_hz         = parameter_value("track_pole_hz");
+        track_level_intercept = parameter_value("track_level_intercept");
+        track_level_step      = parameter_value("track_level_step");
+        track_level_square    = parameter_value("track_level_square");
+        track_level_cube      = parameter_value("track_level_cube");
+
+        // Read the mismatch offsets
+        for (int stage = 0; stage < 3; stage++)
+            stage_offset[stage] = offset_value($sformatf("stage%0d_offset", stage + 1));
+        track_offset = offset_value("track_offset");
+
         // Hold each pole's decay over one step
         step_ns = step * 1e9;
         replica_decay = $exp(-2.0 * pi * replica_pole_hz * step);
         for (int stage = 0; stage < 3; stage++)
             stage_decay[stage] = $exp(-2.0 * pi * stage_pole_hz[stage] * step);
+        track_decay = $exp(-2.0 * pi * track_pole_hz * step);
     end
 
     // State: photodiode, TIA input, amplifier pole pair, replica, stages
     real pd_volts = 0.0, in_volts = 0.0, pole_state = 0.0, pole_slope = 0.0;
     real out_volts = 0.0, replica_volts = 0.0, pickup_state = 0.0, pickup_slope = 0.0;
-    real stage_volts[3];
+    real stage_volts[3], track_volts = 0.0;
 
     // Current drawn from the replica's input
     function automatic real replica_current(input logic [5:0] trim, input logic calibrating,
@@ -113,6 +145,41 @@ module ortiva_analog_model (
     // Code at which calibration would balance the limiter exactly, as a real
     function automatic real balance_code(input real offset);
         return 32.0 + (tia_zt() * (1.0 - coupling_b0) * offset / replica_zt - dac_mid) / dac_lsb;
+    endfunction
+
+    // Input of a clipped stage that gives its output
+    function automatic real stage_input(input int stage, input real output_volts);
+        real ratio;
+        ratio = output_volts / stage_clip[stage];
+        if (ratio <= -1.0 || ratio >= 1.0)
+            $fatal(1, "stage %0d cannot reach %g V", stage + 1, output_volts);
+        return 0.5 * stage_clip[stage] / stage_gain[stage] * $ln((1.0 + ratio) / (1.0 - ratio));
+    endfunction
+
+    // TIA output against the replica that nulls the output of the given stage at DC
+    function automatic real null_volts(input int last_stage);
+        real volts;
+        volts = 0.0;
+        for (int stage = last_stage; stage >= 0; stage--)
+            volts = stage_input(stage, volts) - stage_offset[stage];
+        return volts;
+    endfunction
+
+    // Code, as a real, that nulls the given stage at DC with the threshold on
+    // and the photocurrent at the given value
+    function automatic real null_code(input int last_stage, input real threshold, input real photo,
+                                      input real offset);
+        real drawn;
+        drawn = (tia_zt() * (1.0 - coupling_b0) * (photo + offset) - null_volts(last_stage)) / replica_zt;
+        return 32.0 + (drawn - dac_mid - threshold_ratio * threshold - threshold_fixed) / dac_lsb;
+    endfunction
+
+    // Level that the tracking stage compares against, referred to its input
+    function automatic real level_volts(input logic [4:0] trim);
+        real code;
+        code = real'(trim);
+        return track_level_intercept + code * (track_level_step + code * (track_level_square
+                                                                          + code * track_level_cube));
     endfunction
 
     // One time step
@@ -155,18 +222,24 @@ module ortiva_analog_model (
         tia_volts = out_volts - replica_volts - pickup;
         target = tia_volts;
         for (int stage = 0; stage < 3; stage++) begin
-            target = stage_clip[stage] * $tanh(stage_gain[stage] * target / stage_clip[stage]);
+            target = stage_clip[stage] * $tanh(stage_gain[stage] * (target + stage_offset[stage])
+                                               / stage_clip[stage]);
             stage_volts[stage] += (target - stage_volts[stage]) * (1.0 - stage_decay[stage]);
             target = stage_volts[stage];
         end
         limiter_volts = stage_volts[2];
         limiter_sign = limiter_volts > 0.0;
+
+        // Tracking stage: first la_stage output, chopped, less the level
+        target = track_gain * ((chop ? -stage_volts[1] : stage_volts[1]) + track_offset - level_volts(level));
+        track_volts += (target - track_volts) * (1.0 - track_decay);
     endtask
 
     initial begin
         for (int stage = 0; stage < 3; stage++)
             stage_volts[stage] = 0.0;
         decision = 1'b0;
+        track_decision = 1'b0;
         data = 1'b0;
         tia_volts = 0.0;
         limiter_volts = 0.0;
@@ -186,6 +259,11 @@ module ortiva_analog_model (
         if (busy)
             decision <= limiter_volts > 0.0;
 
+    // Tracking comparator: evaluates in the low phase while tracking, holds otherwise
+    always @(negedge clk)
+        if (track_en)
+            track_decision <= track_volts > 0.0;
+
 endmodule
 
 // Whole receiver: the analog model with the calibration FSM in the loop
@@ -195,6 +273,7 @@ module ortiva_model (
     input  real        photo_current,
     input  real        threshold_current,
     input  real        offset_current,
+    input  logic       track,
     output logic       data,
     output logic       cal_done,
     output logic [5:0] code,
@@ -204,7 +283,8 @@ module ortiva_model (
     output real        limiter_volts
 );
 
-    logic decision;
+    logic decision, track_decision, chop, track_en;
+    logic [4:0] level;
 
     ortiva_analog_model analog (
         .clk               (clk),
@@ -213,20 +293,30 @@ module ortiva_model (
         .photo_current     (photo_current),
         .threshold_current (threshold_current),
         .offset_current    (offset_current),
+        .chop              (chop),
+        .level             (level),
+        .track_en          (track_en),
         .decision          (decision),
         .data              (data),
+        .track_decision    (track_decision),
         .tia_volts         (tia_volts),
         .limiter_volts     (limiter_volts)
     );
 
     cal_fsm fsm (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .decision  (decision),
-        .code      (code),
-        .busy      (busy),
-        .done      (cal_done),
-        .cal_range (cal_range)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .decision       (decision),
+        .track          (track),
+        .data           (data),
+        .track_decision (track_decision),
+        .code           (code),
+        .busy           (busy),
+        .done           (cal_done),
+        .cal_range      (cal_range),
+        .chop           (chop),
+        .level          (level),
+        .track_en       (track_en)
     );
 
 endmodule

@@ -36,6 +36,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run-dir", help="work folder when SIGNOFF_DIR is unset")
     parser.add_argument("--rtl", default=str(ROOT / "rtl" / "cal_fsm.sv"), help="FSM source")
+    parser.add_argument("--parameters", default=str(PARAMETERS), help="model parameter file")
     arguments = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_DIR"):
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -52,11 +53,12 @@ def main(argv=None):
         if not shutil.which(tool):
             raise SystemExit(f"{tool} is not installed")
     sources = [Path(arguments.rtl).resolve()] + SOURCES
-    for path in sources + [PARAMETERS]:
+    parameter_path = Path(arguments.parameters).resolve()
+    for path in sources + [parameter_path]:
         if not path.is_file():
             raise SystemExit(f"{path} is missing")
     try:
-        parameters = read_parameters(PARAMETERS)
+        parameters = read_parameters(parameter_path)
     except WaveError as error:
         raise SystemExit(f"fsm: {error}")
 

@@ -19,6 +19,7 @@ INSTANCES = {
     "stage2": ("la_stage", "xlimiter.xstage2"),
     "stage3": ("la_stage", "xlimiter.xstage3"),
     "out_buffer": ("out_buffer", "xlimiter.xbuffer"),
+    "track_stage": ("track_stage", "xlimiter.xtrack"),
     "strongarm": ("strongarm", "xcomparator"),
     "done_buffer": ("done_buffer", "xdone"),
 }
@@ -74,16 +75,22 @@ DEVICES = [
     ("out_buffer", "buffer_fold_source", "right", ("fold", "vdd")),
     ("out_buffer", "buffer_pull_up", "left", ("single", "vdd")),
     ("out_buffer", "buffer_pull_down", "fold", ("single", "vss")),
+    ("track_stage", "track_pair_p", "gatep", ("outn", "sourcep")),
+    ("track_stage", "track_pair_n", "gaten", ("outp", "sourcen")),
+] + [
+    # The level switches steer a sink's current and are not judged
+    ("track_stage", f"track_level_sink{bit}", "nbias", (f"sink{bit}", "vss")) for bit in range(5)
 ]
 
 POINTS = ("dark", "balance")
 
-# Dark, the limiter clips, so the pairs of la_stage and out_buffer are switched
+# Dark, the limiter clips, so the pairs of la_stage, out_buffer and track_stage are switched
 # and the buffer's output sits at a rail. These devices are judged at the
 # balance point only. The buffer's inverters are logic and are never judged.
 BALANCE_ONLY = {
     "stage2_pair_p", "stage2_pair_n", "stage3_pair_p", "stage3_pair_n",
     "buffer_pair_p", "buffer_pair_n", "buffer_pull_up", "buffer_pull_down",
+    "track_pair_p", "track_pair_n",
 }
 
 # The StrongARM idles with evaluate held low by busy, and done_buffer's

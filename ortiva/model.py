@@ -70,13 +70,6 @@ cwire_stage1_p stage1_p 0 7f
 cwire_stage1_n stage1_n 0 7f
 """
 
-LIMITER_LOAD = """\
-xlimiter out ref_out limit_p limit_n data nbias vdd 0 limiter
-xcomparator limit_p limit_n vdd busy decision vdd 0 strongarm
-cdata data 0 50f
-cdecision decision 0 5f
-"""
-
 TIA_OPEN = SUPPLY_AND_BIAS + CODE_DRIVE + """\
 xtia in ref_in out ref_out fb ref_fb vb pbias vdd 0 tia_pair
 ibalance in 0 {balance}
@@ -163,6 +156,51 @@ echo drawn threshold_half $&i(vhold)
 .end
 """
 
+LEVEL_DRIVE = """\
+vchop chop_drive 0 0
+rchop chop_drive chop 100
+vlevel4 level4_drive 0 {vdd}
+rlevel4 level4_drive level4 100
+vlevel3 level3_drive 0 0
+rlevel3 level3_drive level3 100
+vlevel2 level2_drive 0 0
+rlevel2 level2_drive level2 100
+vlevel1 level1_drive 0 0
+rlevel1 level1_drive level1 100
+vlevel0 level0_drive 0 0
+rlevel0 level0_drive level0 100
+"""
+
+# Tracking comparator enabled, as while tracking, or idle, as with track low
+TRACK_ENABLED = """\
+vtrack_en track_en_drive 0 {vdd}
+rtrack_en track_en_drive track_en 100
+"""
+
+TRACK_IDLE = """\
+vtrack_en track_en_drive 0 0
+rtrack_en track_en_drive track_en 100
+"""
+
+# Tracking stage on the first la_stage's outputs, with its own comparator, as in the receiver
+TRACK_LOAD = """\
+xtrack stage2_p stage2_n chop level4 level3 level2 level1 level0 track_p track_n nbias vdd 0 track_stage
+cwire_track_p track_p 0 5f
+cwire_track_n track_n 0 5f
+xtrack_comparator track_p track_n vdd track_en track_decision vdd 0 strongarm
+ctrack_decision track_decision 0 5f
+"""
+
+# The whole limiter as the front end's load, with track low: chop low, level 16
+LIMITER_LOAD = LEVEL_DRIVE + TRACK_IDLE + """\
+xlimiter out ref_out limit_p limit_n data chop level4 level3 level2 level1 level0 track_p track_n nbias vdd 0 limiter
+xcomparator limit_p limit_n vdd busy decision vdd 0 strongarm
+xtrack_comparator track_p track_n vdd track_en track_decision vdd 0 strongarm
+cdata data 0 50f
+cdecision decision 0 5f
+ctrack_decision track_decision 0 5f
+"""
+
 LIMITER = SUPPLY_AND_BIAS + """\
 vbusy busy 0 0
 vcommon common 0 {common}
@@ -175,13 +213,14 @@ xstage3 stage2_p stage2_n limit_p limit_n nbias vdd 0 la_stage
 xbuffer limit_p limit_n data nbias vdd 0 out_buffer
 cwire_stage1_p stage1_p 0 7f
 cwire_stage1_n stage1_n 0 7f
-cwire_stage2_p stage2_p 0 7f
-cwire_stage2_n stage2_n 0 7f
+cwire_stage2_p stage2_p 0 10f
+cwire_stage2_n stage2_n 0 10f
 cwire_out_p limit_p 0 5f
 cwire_out_n limit_n 0 5f
 xcomparator limit_p limit_n vdd busy decision vdd 0 strongarm
 cdata data 0 50f
 cdecision decision 0 5f
+""" + LEVEL_DRIVE + TRACK_IDLE + TRACK_LOAD + """\
 
 .control
 set num_threads=1
@@ -206,6 +245,69 @@ let limit = v(limit_p) - v(limit_n)
 meas tran limit_cross when limit=0 rise=1
 meas tran data_cross when v(data)={half} rise=1
 echo buffer $&limit_cross $&data_cross
+.endc
+.end
+"""
+
+# Level codes of the tracking stage, every one balanced with chop low and a few with chop high
+LEVEL_CODES = range(32)
+CHOP_CODES = (0, 8, 16, 24, 31)
+
+
+def level_points(vdd):
+    """ngspice lines that balance the stage at every level code and chop state."""
+    lines = []
+    for chop, codes in ((0, LEVEL_CODES), (1, CHOP_CODES)):
+        lines.append(f"alter vchop dc = {vdd if chop else 0}")
+        lines.append(f"alter vservo_sign dc = {-1 if chop else 1}")
+        for code in codes:
+            for bit in range(5):
+                lines.append(f"alter vlevel{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+            lines.append("op")
+            lines.append(f"echo level {chop} {code} $&v(difference) $&v(track_p) $&v(track_n)")
+    return "\n".join(lines)
+
+
+TRACK_INPUT = """\
+* Input about the common mode of a balanced la_stage output
+xcommon common common common common_n nbias vdd 0 la_stage
+eplus drive_p common difference 0 0.5
+eminus drive_n common difference 0 -0.5
+rdrive_p drive_p stage2_p 100
+rdrive_n drive_n stage2_n 100
+"""
+
+# The input that balances the outputs comes from a servo of gain 1e4, bounded to
+# 1 V, because a DC sweep for each code costs a gmin step at every point.
+TRACK_LEVELS = SUPPLY_AND_BIAS + LEVEL_DRIVE + TRACK_ENABLED + TRACK_INPUT + TRACK_LOAD + """\
+vservo_sign servo_sign 0 1
+bservo difference 0 V = tanh(1e4 * v(servo_sign) * (v(track_n) - v(track_p)))
+
+.control
+set num_threads=1
+op
+echo common $&v(common)
+
+* Balance the stage at every level code, chop low then high
+{points}
+.endc
+.end
+"""
+
+TRACK_AC = SUPPLY_AND_BIAS + LEVEL_DRIVE + TRACK_ENABLED + TRACK_INPUT + TRACK_LOAD + """\
+vdifference difference 0 dc {balance} ac 1
+
+.control
+set num_threads=1
+op
+echo balanced $&v(track_p) $&v(track_n)
+
+* Small-signal response at level 16 with the outputs balanced
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1meg 20g
+let track = (v(track_p) - v(track_n)) / (v(stage2_p) - v(stage2_n))
+wrdata track_ac.txt track
 .endc
 .end
 """
@@ -296,13 +398,17 @@ def run_deck(run_dir, name, body, includes):
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text("\n".join(deck))
     log_path = run_dir / f"{name}.log"
+    notes_path = run_dir / f"{name}.notes"
     print(f"model: running {name}", flush=True)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=1800)
+
+    # Keep ngspice's notes apart, because a note on stderr can land inside an echoed line
+    with open(log_path, "w") as log, open(notes_path, "w") as notes:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, stdout=log, stderr=notes,
+                                timeout=1800)
     text = log_path.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
-        sys.stderr.write(text[-3000:])
+    everything = text + notes_path.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error", everything, re.MULTILINE):
+        sys.stderr.write(everything[-3000:])
         raise SystemExit(f"ngspice failed on {deck_path}")
     return text
 
@@ -392,6 +498,67 @@ def fit_limiter(run_dir, log):
     return parameters
 
 
+def level_crossings(log):
+    """Input that balances the tracking stage at each chop state and level code,
+    from the servo's echo lines, refused where the outputs still differ."""
+    crossings = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] != ["level"]:
+            continue
+        try:
+            chop, code = int(words[1]), int(words[2])
+            difference, plus, minus = map(float, words[3:])
+        except ValueError:
+            raise WaveError(f"unreadable level line '{line}'") from None
+        if abs(plus - minus) > 1e-3:
+            raise WaveError(f"the tracking stage stays {1e3 * (plus - minus):.2f} mV off balance"
+                            f" at code {code}, chop {chop}")
+        crossings[chop, code] = difference
+    missing = [(chop, code) for chop, codes in ((0, LEVEL_CODES), (1, CHOP_CODES)) for code in codes
+               if (chop, code) not in crossings]
+    if missing:
+        raise WaveError(f"no balance at {len(missing)} level points, the first chop {missing[0][0]}"
+                        f" code {missing[0][1]}")
+    return crossings
+
+
+def fit_levels(log):
+    """The tracking stage's level against the code.
+
+    The level at each code is the input at which the outputs cross with chop
+    low. With chop high the crossing must mirror it, within a tenth of a level
+    step, because the chopper turns the input over ahead of the stage."""
+    common = echoed(log, "common", 1)[0]
+    if not 0.2 < common < 1.7:
+        raise WaveError(f"the input common mode sits at {common:.3f} V")
+    crossings = level_crossings(log)
+    levels = [crossings[0, code] for code in LEVEL_CODES]
+    mirror = [(crossings[0, code] + crossings[1, code]) / 2 for code in CHOP_CODES]
+    if max(map(abs, mirror)) > 0.1 * (levels[-1] - levels[0]) / 31:
+        raise WaveError("the chopper does not turn the input over: chop high crosses at"
+                        f" {', '.join(f'{1e3 * crossings[1, code]:.1f}' for code in CHOP_CODES)} mV")
+    curve = fit.level_curve(list(LEVEL_CODES), levels)
+    parameters = {
+        "track_level_intercept": curve["intercept"],
+        "track_level_step": curve["step"],
+        "track_level_square": curve["square"],
+        "track_level_cube": curve["cube"],
+    }
+    figures = {"level_fit_error": curve["fit_error"], "levels": levels, "chop_mirror": max(mirror, key=abs)}
+    return parameters, figures
+
+
+def fit_track_response(run_dir, log):
+    """Gain and pole of the tracking stage at level 16, balanced."""
+    plus, minus = echoed(log, "balanced", 2)
+    if abs(plus - minus) > 1e-3:
+        raise WaveError(f"the tracking stage's outputs differ by {1e3 * (plus - minus):.2f} mV at its crossing")
+    waves = read_wrdata(run_dir / "track_ac.txt", columns=["track"], min_rows=20)
+    stage = fit.first_order(waves.scale, waves["track"])
+    return {"track_gain": stage["gain"], "track_pole_hz": stage["pole_hz"]}
+
+
 def chain_bandwidth(path):
     waves = read_wrdata(path, columns=["chain"], min_rows=20)
     return response_figures(waves.scale, waves["chain"], reference=1e6)["bw_mhz"]
@@ -473,6 +640,11 @@ def main(argv=None):
         limiter_log = run_deck(run_dir, "limiter",
                                LIMITER.format(vdd=supply, common=(out + ref_out) / 2, half=supply / 2),
                                blocks + levels)
+        levels_log = run_deck(run_dir, "track_levels", TRACK_LEVELS.format(vdd=supply, points=level_points(supply)),
+                              blocks)
+        levels, level_figures = fit_levels(levels_log)
+        track_ac_log = run_deck(run_dir, "track_ac",
+                                TRACK_AC.format(vdd=supply, balance=level_figures["levels"][16]), blocks)
 
         # Fit each block
         parameters = {"pd_capacitance": PD_CAPACITANCE, "pd_resistance": PD_RESISTANCE}
@@ -483,6 +655,8 @@ def main(argv=None):
         parameters.update(coupling)
         parameters.update(fit_currents(currents_log))
         parameters.update(fit_limiter(run_dir, limiter_log))
+        parameters.update(fit_track_response(run_dir, track_ac_log))
+        parameters.update(levels)
         parameters["step"] = MODEL_STEP
         (run_dir / "model_params.txt").write_text(
             "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
@@ -490,6 +664,10 @@ def main(argv=None):
             print(f"  {name:18s} {value:.6g}")
         print(f"  fit errors: open loop {100 * errors[0]:.1f} %, input capacitance {100 * errors[1]:.1f} %, "
               f"coupling {coupling_error:.4f} of the main output")
+        levels = level_figures["levels"]
+        print(f"  tracking level: {1e3 * levels[0]:.2f} to {1e3 * levels[-1]:.2f} mV, {1e3 * levels[16]:.2f} mV"
+              f" at code 16, fit within {1e3 * level_figures['level_fit_error']:.2f} mV, chop high mirrors it"
+              f" within {1e3 * abs(level_figures['chop_mirror']):.3f} mV")
 
         # Compare the chain bandwidths
         transistors = chain_bandwidth(run_dir / "chain_ac.txt")

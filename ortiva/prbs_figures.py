@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from ortiva.bits import count_errors, threshold_from
+from ortiva.bits import count_errors, threshold_crossings, threshold_from
 from ortiva.cal import calibration_cycles
 from ortiva.schedule import BIT_PERIOD, schedule
 from ortiva.waves import WaveError, read_wrdata
@@ -15,6 +15,9 @@ from ortiva.waves import WaveError, read_wrdata
 LSB = 0.5e-6
 MID_CODE = 32
 RESIDUAL_LIMIT = 1e-6     # the specification's residual offset after calibration
+
+# Rising edges of a dark gap on which the tracked code may still step once
+GAP_SETTLE_EDGES = 5
 
 NAMES = ("clk", "rst_n", "data", "cal_done", "code5", "code4", "code3", "code2", "code1", "code0")
 
@@ -97,6 +100,51 @@ class Run:
         if np.any(self.vectors["cal_done"][window] > self.threshold):
             raise WaveError(f"done is high between release {release} and the reset that should cut it")
 
+    def codes_at_edges(self, start, stop):
+        """Times of the rising clock edges in [start, stop) and the code read a quarter period after each."""
+        times, directions = threshold_crossings(self.time, self.vectors["clk"], self.threshold)
+        rising = times[directions > 0]
+        if len(rising) < 2:
+            raise WaveError("fewer than two rising clock edges in the run")
+        period = float(np.median(np.diff(rising)))
+        edges = rising[(rising >= start) & (rising < stop) & (rising + period / 4 <= self.time[-1])]
+        if len(edges) == 0:
+            raise WaveError(f"no rising clock edge between {start * 1e9:g} and {stop * 1e9:g} ns")
+        code = np.zeros(len(edges), dtype=int)
+        for bit in range(6):
+            level = np.interp(edges + period / 4, self.time, self.vectors[f"code{bit}"])
+            code += (level > self.threshold).astype(int) << bit
+        return edges, code, period
+
+    def tracking(self, start_code):
+        """Figures of the tracking run: the code's move against the offset step, and the gap.
+
+        The final code is read at the last clock edge of the run. In the gap a
+        used one from just before it can still pair with the first used zero
+        inside it. That zero is taken at the gap's first or second falling
+        edge, as chop allows, and acts 2.5 cycles later, after the class's
+        synchroniser, so the code may step once up to the gap's fifth rising
+        edge and never after it.
+        """
+        segment = self.plan.segments[0]
+        gap_start = segment.start + len(segment.bits) * BIT_PERIOD
+        (first_time, first), (_, second) = self.plan.offsets[0], self.plan.offsets[1]
+        expected = start_code + (second - first) / self.lsb
+        edges, codes, period = self.codes_at_edges(segment.start, self.time[-1])
+        final = int(codes[-1])
+        gap = codes[edges > gap_start]
+        if len(gap) < GAP_SETTLE_EDGES + 2:
+            raise WaveError(f"the gap holds {len(gap)} clock edges, at least {GAP_SETTLE_EDGES + 2} needed")
+        stream = codes[edges <= gap_start]
+        return {
+            "final": final,
+            "expected": expected,
+            "error": abs(final - expected),
+            "gap_changes": int(np.count_nonzero(np.diff(gap))),
+            "gap_late_changes": int(np.count_nonzero(np.diff(gap[GAP_SETTLE_EDGES - 1:]))),
+            "stream_changes": int(np.count_nonzero(np.diff(stream))),
+        }
+
     def decode(self, index):
         segment = self.plan.segments[index]
         return count_errors(self.time, self.vectors["data"], BIT_PERIOD, segment.start, segment.bits,
@@ -133,9 +181,9 @@ def report(name, path, threshold, out=None, err=None, lsb_path=None):
     err = err or sys.stderr
     try:
         lsb = LSB
-        if name == "prbs":
+        if name in ("prbs", "track"):
             if lsb_path is None:
-                raise WaveError("the prbs codes need the DAC step (--dac-lsb)")
+                raise WaveError(f"the {name} codes need the DAC step (--dac-lsb)")
             lsb = read_lsb(lsb_path)
             print(f"reading codes at a DAC step of {lsb * 1e6:.4g} uA", file=err)
         run = Run(name, path, threshold, lsb)
@@ -162,6 +210,19 @@ def report(name, path, threshold, out=None, err=None, lsb_path=None):
         if figures is not None:
             print(f"cal_cycles = {figures['cycles']}", file=out)
             print(f"code = {figures['code']}", file=out)
+    if name == "track":
+        figures = attempt("track_code_error", lambda: run.calibration(1))
+        if figures is not None:
+            print(f"cal_cycles = {figures['cycles']}", file=out)
+            print(f"code = {figures['code']}", file=out)
+            tracked = attempt("track_code_error", lambda: run.tracking(figures["code"]))
+            if tracked is not None:
+                print(f"final_code = {tracked['final']}", file=out)
+                print(f"expected_code = {tracked['expected']:.3f}", file=out)
+                print(f"track_code_error = {tracked['error']:.3f}", file=out)
+                print(f"code_steps = {tracked['stream_changes']}", file=out)
+                print(f"gap_code_changes = {tracked['gap_changes']}", file=out)
+                print(f"gap_late_code_changes = {tracked['gap_late_changes']}", file=out)
     if name != "prbs":
         return 0
 
@@ -207,10 +268,10 @@ def report(name, path, threshold, out=None, err=None, lsb_path=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ortiva.prbs_figures",
                                      description="Figures of a whole-receiver PRBS run.")
-    parser.add_argument("name", choices=["prbs", "prbs_low", "powerup"], help="bench and schedule")
+    parser.add_argument("name", choices=["prbs", "prbs_low", "powerup", "track"], help="bench and schedule")
     parser.add_argument("file", help="wrdata file (looked up in $SIGNOFF_DIR if not found here)")
     parser.add_argument("--threshold", type=float, help="logic threshold in V (default: SIGNOFF_VDD/2)")
-    parser.add_argument("--dac-lsb", help="file with the deck's dac_lsb_ua line (prbs only)")
+    parser.add_argument("--dac-lsb", help="file with the deck's dac_lsb_ua line (prbs and track)")
     arguments = parser.parse_args(argv)
     try:
         threshold = threshold_from(arguments)

@@ -9,6 +9,11 @@ from ortiva.prbs import BIT_PERIOD, EDGE_TIME, edge_corners, prbs7
 RESPONSIVITY = 0.8        # A/W
 CLOCK_PERIOD = 100e-9
 
+# Tracking bench: stream start, bits and the dark gap after them
+TRACK_START = 1300e-9
+TRACK_BITS = 2500
+TRACK_GAP = 1000e-9
+
 
 @dataclass
 class Segment:
@@ -44,6 +49,12 @@ def schedule(name):
             end=6900e-9)
     if name == "powerup":
         return Schedule(segments=[Segment(3900e-9, sequence[:32], 15.8e-6)], releases=[2000e-9], offsets=[(0.0, 3.3e-6)], end=4100e-9)
+    if name == "track":
+        # Dark offset up by 1.0 uA (2 LSB) once the calibration is done, then
+        # 10 us of PRBS7 and a 1 us dark gap
+        return Schedule(segments=[Segment(TRACK_START, prbs7(TRACK_BITS), 15.8e-6)], releases=[231e-9],
+                        offsets=[(0.0, 3.3e-6), (1200e-9, 4.3e-6)],
+                        end=TRACK_START + TRACK_BITS * BIT_PERIOD + TRACK_GAP)
     if name == "prbs_low":
         return Schedule(segments=[Segment(1900e-9, sequence, 8e-6)], releases=[231e-9], offsets=[(0.0, 3.3e-6)], end=2450e-9)
     raise ValueError(f"no schedule named {name!r}")
@@ -64,7 +75,7 @@ def light_points(plan):
 
 
 def offset_points(plan):
-    """PWL corners of the dark offset current, each step taking 1 ns inside a reset."""
+    """PWL corners of the dark offset current, each step taking 1 ns."""
     points = []
     for start, current in plan.offsets:
         if points:
@@ -81,7 +92,7 @@ def pwl(points):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the light source of a PRBS bench.")
-    parser.add_argument("name", help="bench name (prbs or prbs_low)")
+    parser.add_argument("name", help="bench name (prbs, prbs_low, powerup or track)")
     parser.add_argument("output", help="SPICE file to write")
     arguments = parser.parse_args(argv)
     plan = schedule(arguments.name)

@@ -3,19 +3,25 @@
 `timescale 1ns / 1ps
 
 module cal_fsm_cosim (
-    input  logic [2:0] inputs,
-    output logic [8:0] outputs
+    input  logic [5:0]  inputs,
+    output logic [15:0] outputs
 );
 
     // Map the vectors MSB first
     cal_fsm fsm (
-        .clk       (inputs[2]),
-        .rst_n     (inputs[1]),
-        .decision  (inputs[0]),
-        .code      (outputs[8:3]),
-        .busy      (outputs[2]),
-        .done      (outputs[1]),
-        .cal_range (outputs[0])
+        .clk            (inputs[5]),
+        .rst_n          (inputs[4]),
+        .decision       (inputs[3]),
+        .track          (inputs[2]),
+        .data           (inputs[1]),
+        .track_decision (inputs[0]),
+        .code           (outputs[15:10]),
+        .busy           (outputs[9]),
+        .done           (outputs[8]),
+        .cal_range      (outputs[7]),
+        .chop           (outputs[6]),
+        .level          (outputs[5:1]),
+        .track_en       (outputs[0])
     );
 
 endmodule

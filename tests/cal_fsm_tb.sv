@@ -12,10 +12,16 @@ module cal_fsm_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       decision = 1'b0;
+    logic       track = 1'b0;
+    logic       data = 1'b0;
+    logic       track_decision = 1'b0;
     logic [5:0] code;
     logic       busy;
     logic       done;
     logic       cal_range;
+    logic       chop;
+    logic [4:0] level;
+    logic       track_en;
 
     // Offset of the comparator model in quarter-microamps (one LSB is two)
     int offset_quarter_ua = 0;
@@ -24,13 +30,19 @@ module cal_fsm_tb;
     int unknown_outputs = 0;
 
     cal_fsm dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .decision  (decision),
-        .code      (code),
-        .busy      (busy),
-        .done      (done),
-        .cal_range (cal_range)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .decision       (decision),
+        .track          (track),
+        .data           (data),
+        .track_decision (track_decision),
+        .code           (code),
+        .busy           (busy),
+        .done           (done),
+        .cal_range      (cal_range),
+        .chop           (chop),
+        .level          (level),
+        .track_en       (track_en)
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -41,12 +53,13 @@ module cal_fsm_tb;
 
     // Flag unknown outputs
     // Use an XOR reduction because $isunknown on a concatenation reports 1 in Icarus 13.
-    always @(code or busy or done or cal_range or posedge clk or negedge clk) begin
+    always @(code or busy or done or cal_range or chop or level or track_en
+             or posedge clk or negedge clk) begin
         #0;
-        if (checking && ((^{code, busy, done, cal_range}) === 1'bx)) begin
+        if (checking && ((^{code, busy, done, cal_range, chop, level, track_en}) === 1'bx)) begin
             unknown_outputs++;
-            $display("FAIL unknown output at %0t: code=%b busy=%b done=%b cal_range=%b",
-                     $time, code, busy, done, cal_range);
+            $display("FAIL unknown output at %0t: code=%b busy=%b done=%b cal_range=%b chop=%b level=%b track_en=%b",
+                     $time, code, busy, done, cal_range, chop, level, track_en);
         end
     end
 
@@ -68,6 +81,13 @@ module cal_fsm_tb;
         $display("FAIL %s", message);
     endtask
 
+    // Check that the tracking outputs rest
+    task automatic check_idle(input string label);
+        if (chop !== 1'b0 || level !== 5'd16 || track_en !== 1'b0)
+            fail($sformatf("%s: chop=%b level=%0d track_en=%b, expected 0, 16 and 0",
+                           label, chop, level, track_en));
+    endtask
+
     // Assert reset between clock edges and check the reset state
     task automatic apply_reset(input string label);
         @(posedge clk);
@@ -77,6 +97,7 @@ module cal_fsm_tb;
         if (code !== 6'd32 || busy !== 1'b1 || done !== 1'b0 || cal_range !== 1'b0)
             fail($sformatf("%s: reset state code=%0d busy=%b done=%b cal_range=%b",
                            label, code, busy, done, cal_range));
+        check_idle({label, " reset"});
         #30;
     endtask
 
@@ -98,6 +119,7 @@ module cal_fsm_tb;
             if (code !== 6'(expected))
                 fail($sformatf("%s: code %0d after edge %0d, expected %0d",
                                label, code, cycles, expected));
+            check_idle($sformatf("%s edge %0d", label, cycles));
         end
 
         if (done !== 1'b1)
@@ -110,18 +132,54 @@ module cal_fsm_tb;
             fail($sformatf("%s: busy=%b cal_range=%b, expected 0 and %b",
                            label, busy, cal_range, expected_range));
 
-        // Hold the result while the comparator keeps toggling
+        // Hold the result with track low while the comparators and data toggle
         repeat (6) begin
             offset_quarter_ua = -offset_quarter_ua + 1;
+            data = ~data;
+            track_decision = data ^ decision;
             @(posedge clk);
             #1;
             if (code !== 6'(expected_code) || busy !== 1'b0 || done !== 1'b1
                     || cal_range !== expected_range)
                 fail($sformatf("%s: result moved after done (code=%0d busy=%b done=%b)",
                                label, code, busy, done));
+            check_idle({label, " after done"});
         end
         $display("case %s offset_ua=%0.2f code=%0d cal_range=%b cycles=%0d",
                  label, offset / 4.0, code, cal_range, cycles);
+    endtask
+
+    // Raise track after done and lower it again, with ones below the level
+    // The table gives track_en, chop and level after each rising edge. Track rises
+    // before edge 1 and falls before edge 13, and each passes two synchronising flops.
+    task automatic track_start_stop(input string label, input int held_code,
+                                    input logic held_range);
+        logic       expected_enable [1:16] = '{0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0};
+        logic       expected_chop   [1:16] = '{0, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 0};
+        int         expected_level  [1:16] = '{16, 16, 16, 16, 16, 15, 15, 14, 14, 13, 13, 12, 12, 11, 16, 16};
+
+        data = 1'b1;
+        track_decision = 1'b0;
+        @(negedge clk);
+        #10 track = 1'b1;
+        for (int edge_index = 1; edge_index <= 16; edge_index++) begin
+            @(posedge clk);
+            #1;
+            if (track_en !== expected_enable[edge_index] || chop !== expected_chop[edge_index]
+                    || level !== 5'(expected_level[edge_index]))
+                fail($sformatf("%s: edge %0d track_en=%b chop=%b level=%0d, expected %b, %b and %0d",
+                               label, edge_index, track_en, chop, level, expected_enable[edge_index],
+                               expected_chop[edge_index], expected_level[edge_index]));
+            if (code !== 6'(held_code) || busy !== 1'b0 || done !== 1'b1 || cal_range !== held_range)
+                fail($sformatf("%s: edge %0d code=%0d busy=%b done=%b cal_range=%b while tracking ones",
+                               label, edge_index, code, busy, done, cal_range));
+            if (edge_index == 12) begin
+                @(negedge clk);
+                #10 track = 1'b0;
+            end
+        end
+        data = 1'b0;
+        $display("case %s code=%0d held, level down to %0d and back", label, code, expected_level[14]);
     endtask
 
     initial begin
@@ -138,6 +196,7 @@ module cal_fsm_tb;
         run_calibration("zero", 0, 31, 1'b0);
         apply_reset("after done");
         run_calibration("plus_3u25", 13, 38, 1'b0);
+        track_start_stop("track_start_stop", 38, 1'b0);
         apply_reset("after done");
         run_calibration("minus_1u75", -7, 28, 1'b0);
         apply_reset("after done");

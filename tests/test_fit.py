@@ -186,3 +186,99 @@ def test_block_decks_load_la_input_alone(name):
     for later in ("la_stage", "limiter", "out_buffer", "strongarm"):
         assert later not in cells
     assert "8.2e-06" in deck
+
+
+LEVEL_TERMS = (-3e-4, 0.0167, -2.6e-5, 1.4e-6)
+
+
+def level_log(terms=LEVEL_TERMS, mirror=-1.0, skip=None):
+    from ortiva.model import CHOP_CODES, LEVEL_CODES
+    lines = ["noise", "common 1.386"]
+    for chop, codes in ((0, LEVEL_CODES), (1, CHOP_CODES)):
+        for code in codes:
+            if (chop, code) == skip:
+                continue
+            level = sum(term * code**power for power, term in enumerate(terms))
+            lines.append(f"level {chop} {code} {level * (mirror if chop else 1):.9e} 1.3401 1.3402")
+    return "\n".join(lines) + "\n"
+
+
+def test_level_curve_recovered():
+    codes = np.arange(32)
+    volts = sum(term * codes**power for power, term in enumerate(LEVEL_TERMS))
+    curve = fit.level_curve(codes, volts)
+    for name, term in zip(("intercept", "step", "square", "cube"), LEVEL_TERMS):
+        assert curve[name] == pytest.approx(term, rel=1e-6, abs=1e-12)
+    assert curve["fit_error"] < 1e-9
+
+
+def test_level_curve_refuses_bad_levels():
+    codes = np.arange(32)
+    volts = 0.0167 * codes
+    with pytest.raises(WaveError):
+        fit.level_curve(codes, volts[::-1])
+    garbled = volts.copy()
+    garbled[5] = np.nan
+    with pytest.raises(WaveError):
+        fit.level_curve(codes, garbled)
+    with pytest.raises(WaveError):
+        fit.level_curve(codes[:4], volts[:4])
+
+
+def test_level_fit_from_the_servo_log():
+    from ortiva.model import fit_levels
+    parameters, figures = fit_levels(level_log())
+    assert parameters["track_level_step"] == pytest.approx(0.0167, rel=1e-4)
+    assert parameters["track_level_cube"] == pytest.approx(1.4e-6, rel=1e-3)
+    assert figures["levels"][16] == pytest.approx(-3e-4 + 0.0167 * 16 - 2.6e-5 * 256 + 1.4e-6 * 4096, rel=1e-6)
+
+
+def test_level_fit_refuses_a_chopper_that_does_not_turn_over():
+    from ortiva.model import fit_levels
+    with pytest.raises(WaveError):
+        fit_levels(level_log(mirror=1.0))
+
+
+def test_level_fit_refuses_missing_or_unbalanced_points():
+    from ortiva.model import fit_levels
+    with pytest.raises(WaveError):
+        fit_levels(level_log(skip=(0, 7)))
+    with pytest.raises(WaveError):
+        fit_levels(level_log().replace("1.3401 1.3402", "1.3401 1.3502", 1))
+    with pytest.raises(WaveError):
+        fit_levels(level_log().replace("level 0 3 ", "level 0 3 x", 1))
+
+
+def test_tracking_stage_response(tmp_path):
+    from ortiva.model import fit_track_response
+    frequency = np.logspace(6, np.log10(2e10), 200)
+    response = 0.934 / (1 + 1j * frequency / 613e6)
+    (tmp_path / "track_ac.txt").write_text("frequency track track\n" + "".join(
+        f"{f:.9e} {h.real:.9e} {h.imag:.9e}\n" for f, h in zip(frequency, response)))
+    found = fit_track_response(tmp_path, "balanced 1.3401 1.3402\n")
+    assert found["track_gain"] == pytest.approx(0.934, rel=0.01)
+    assert found["track_pole_hz"] == pytest.approx(613e6, rel=0.01)
+    with pytest.raises(WaveError):
+        fit_track_response(tmp_path, "balanced 1.3401 1.3601\n")
+    (tmp_path / "track_ac.txt").write_text("frequency track track\n" + "".join(
+        f"{f:.9e} {-h.real:.9e} {-h.imag:.9e}\n" for f, h in zip(frequency, response)))
+    with pytest.raises(WaveError):
+        fit_track_response(tmp_path, "balanced 1.3401 1.3402\n")
+
+
+def test_limiter_load_matches_the_limiter_ports():
+    from ortiva import model
+    header = [line for line in (ROOT / "netlist" / "limiter.spice").read_text().splitlines()
+              if line.startswith(".subckt limiter")]
+    assert len(header) == 1
+    ports = len(header[0].split()) - 2
+    instance = [line for line in model.CHAIN.splitlines() if line.startswith("xlimiter")]
+    assert len(instance) == 1 and len(instance[0].split()) - 2 == ports
+
+
+def test_tracking_decks_load_the_stage_with_its_comparator():
+    from ortiva import model
+    for deck in (model.TRACK_LEVELS.format(vdd=1.8, points=model.level_points(1.8)),
+                 model.TRACK_AC.format(vdd=1.8, balance=0.27)):
+        cells = [line.split()[-1] for line in deck.splitlines() if line.startswith("x")]
+        assert cells.count("track_stage") == 1 and cells.count("strongarm") == 1

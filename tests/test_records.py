@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from ortiva.eye import vertical_eye
-from ortiva.records import prbs15, read_parameters, read_prbs_record
+from ortiva.records import (CLOCK_PERIOD, last_move, prbs15, read_parameters, read_prbs_record,
+                            read_sample_figures, read_track_results, settled_error, stage_offsets,
+                            time_per_step)
 from ortiva.waves import WaveError
 
 PERIOD = 4e-9
@@ -95,3 +97,120 @@ def test_prbs_record_reader(tmp_path):
     truncated.write_text("\n".join(lines[:5]) + "\n")
     with pytest.raises(WaveError):
         read_prbs_record(truncated)
+
+
+def approach(start, ideal, every, cycles=400):
+    """Codes that step towards the ideal every `every` cycles, then dither about it."""
+    codes = [start]
+    direction = 1 if ideal > start else -1
+    for cycle in range(1, cycles):
+        code = codes[-1]
+        if cycle % every == 0:
+            code += direction if abs(code - ideal) > 1 else (1 if code < ideal else -1)
+        codes.append(code)
+    return np.array(codes, dtype=float)
+
+
+@pytest.mark.parametrize("start, ideal", [(31, 35.6), (40, 35.4)])
+def test_time_per_step_in_both_directions(start, ideal):
+    codes = approach(start, ideal, 43)
+    seconds, steps = time_per_step(codes, np.full(len(codes), ideal))
+    assert steps == 4
+    assert seconds == pytest.approx(43 * CLOCK_PERIOD)
+
+
+def test_time_per_step_leaves_out_the_dither():
+    codes = approach(31, 35.6, 260, cycles=3000)
+    seconds, steps = time_per_step(codes, np.full(len(codes), 35.6))
+    assert steps == 4 and seconds == pytest.approx(26e-6)
+
+
+def test_time_per_step_needs_a_driven_step():
+    codes = np.array([35.0] * 50 + [36.0] * 50)
+    with pytest.raises(WaveError):
+        time_per_step(codes, np.full(100, 35.6))
+    with pytest.raises(WaveError):
+        time_per_step(codes, np.full(99, 35.6))
+
+
+def test_settled_error_and_last_move():
+    codes = np.array([31.0] * 10 + [33.0] * 10 + [34.0] * 5)
+    ideal = np.full(25, 33.4)
+    assert settled_error(codes, ideal, 5) == pytest.approx(0.6)
+    assert settled_error(codes, ideal, 15) == pytest.approx(0.6)
+    assert settled_error(codes, ideal, 16) == pytest.approx(2.4)
+    with pytest.raises(WaveError):
+        settled_error(codes, ideal, 26)
+    assert last_move(codes) == 20
+    assert last_move(np.full(8, 33.0)) == -1
+    with pytest.raises(WaveError):
+        last_move([33.0])
+
+
+def track_results(tmp_path, rows, first="calibrated code 31 cal_range 0"):
+    path = tmp_path / "results.txt"
+    header = "cycle phase code cal_range level count offset_ua ideal tracker_ideal"
+    path.write_text("\n".join([first, header] + rows) + "\n")
+    return path
+
+
+def test_track_results_reader(tmp_path):
+    rows = [f"{cycle} 1 {31 + cycle // 3} 0 16 0 2.00000 35.6190 35.5800" for cycle in range(9)]
+    calibrated, columns = read_track_results(track_results(tmp_path, rows))
+    assert calibrated == 31
+    assert list(columns["code"]) == [31, 31, 31, 32, 32, 32, 33, 33, 33]
+    assert columns["ideal"][0] == pytest.approx(35.619)
+    with pytest.raises(WaveError):
+        read_track_results(track_results(tmp_path, rows[:4] + rows[5:]))
+    with pytest.raises(WaveError):
+        read_track_results(track_results(tmp_path, rows[:4] + ["4 1 32 0 16 O 2.0 35.6 35.5"] + rows[5:]))
+    with pytest.raises(WaveError):
+        read_track_results(track_results(tmp_path, rows, first="calibrated code 31"))
+    with pytest.raises(WaveError):
+        read_track_results(tmp_path / "missing.txt")
+
+
+def sample_logs(folder, values):
+    for sample, figures in enumerate(values, start=1):
+        run = folder / f"tt_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("Note: noise\n" + "".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_sample_figures_in_sample_order(tmp_path):
+    values = [{"input_crossing_mv": float(sample), "track_low_mv": 266.0 - sample} for sample in range(1, 11)]
+    sample_logs(tmp_path, values)
+    found = read_sample_figures(tmp_path, ["input_crossing_mv", "track_low_mv"])
+    assert [figures["input_crossing_mv"] for figures in found] == list(range(1, 11))
+    with pytest.raises(WaveError):
+        read_sample_figures(tmp_path, ["stage2_crossing_mv"])
+    with pytest.raises(WaveError):
+        read_sample_figures(tmp_path / "none", ["input_crossing_mv"])
+
+
+def test_sample_figures_refuse_garbled_lines(tmp_path):
+    sample_logs(tmp_path, [{"input_crossing_mv": "1.2e-O3"}])
+    with pytest.raises(WaveError):
+        read_sample_figures(tmp_path, ["input_crossing_mv"])
+    repeated = tmp_path / "repeated"
+    sample_logs(repeated, [{"input_crossing_mv": 1.0}])
+    log = repeated / "tt_sample_1" / "run.log"
+    log.write_text(log.read_text() * 2)
+    with pytest.raises(WaveError):
+        read_sample_figures(repeated, ["input_crossing_mv"])
+
+
+def test_stage_offsets_signs():
+    parameters = {"track_level_intercept": 0.0, "track_level_step": 0.016, "track_level_square": 0.0,
+                  "track_level_cube": 0.0}
+    stage = {"input_crossing_mv": 2.0, "stage2_crossing_mv": -3.0, "stage3_crossing_mv": 0.5,
+             "track_low_mv": 250.0}
+    comparator = {"track_crossing_mv": 250.0, "track_trip_mv": 200.0}
+    offsets = stage_offsets(parameters, [stage], [comparator])[0]
+    assert offsets["stage1_offset"] == pytest.approx(-2e-3)
+    assert offsets["stage2_offset"] == pytest.approx(3e-3)
+    assert offsets["stage3_offset"] == pytest.approx(-0.5e-3)
+    assert offsets["track_stage_offset"] == pytest.approx(0.256 - 0.250)
+    assert offsets["track_offset"] == pytest.approx(0.256 - 0.200)
+    with pytest.raises(WaveError):
+        stage_offsets(parameters, [stage, stage], [comparator])

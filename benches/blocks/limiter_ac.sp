@@ -18,7 +18,8 @@ Rsrc_n src_n inn 300
 Csrc_p inp 0 100f
 Csrc_n inn 0 100f
 
-xlimiter inp inn outp outn data nbias vdd 0 limiter
+xlimiter inp inn outp outn data track_low track_low track_low track_low track_low track_low track_p track_n nbias vdd 0 limiter
+rtrack_low track_low 0 100
 
 * Comparator input and its route as the load of stage 3
 xcomparator outp outn vdd 0 decision vdd 0 strongarm

@@ -36,7 +36,12 @@ vdone done_drive 0 {vdd}
 rdone done_drive done 100
 
 xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
-xlimiter out ref_out limit_p limit_n data nbias vdd 0 limiter
+xlimiter out ref_out limit_p limit_n data track_low track_high track_low track_low track_low track_low track_p track_n nbias vdd 0 limiter
+
+* Tracking off as the logic leaves it: chop low, level 16, through 100 Ohm
+rtrack_low track_low 0 100
+vtrack_high track_high_drive 0 {vdd}
+rtrack_high track_high_drive track_high 100
 xcomparator limit_p limit_n clk busy decision vdd 0 strongarm
 xdone done cal_done vdd 0 done_buffer
 

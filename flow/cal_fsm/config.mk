@@ -8,8 +8,8 @@ export SDC_FILE      = $(abspath $(dir $(DESIGN_CONFIG))constraint.sdc)
 export SYNTH_HDL_FRONTEND = slang
 
 # Floorplan
-export DIE_AREA  = 0 0 70 70
-export CORE_AREA = 10 10 60 60
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 10 10 90 90
 export PLACE_DENSITY = 0.5
 
 # Repair at both corners
