@@ -17,7 +17,7 @@ vreset reset_source 0 PWL(0 0 2000n 0 2001n {vdd})
 * Tracking off
 vtrack track_source 0 0
 
-* KLU gives the sparse solver's figures on the whole receiver in about 60 % of its time
+* KLU left every figure of prbs at tt unchanged in about 60 % of the sparse solver's time; not yet compared on this deck
 .option klu
 
 .control

@@ -26,7 +26,7 @@ xprobe_unit probe_nbias probe_unit probe_vdd vss unit_source
 xprobe_dac probe_code probe_code probe_code probe_code probe_code probe_code probe_ref probe_unit probe_vdd vss dac
 vprobe_ref probe_ref vss 0.5
 
-* KLU gives the sparse solver's figures on the whole receiver in about 60 % of its time
+* KLU left every figure of prbs at tt unchanged in about 60 % of the sparse solver's time; not yet compared on this deck
 .option klu
 
 .control
