@@ -15,6 +15,7 @@ build: netlists stimuli build/rtl/cal_fsm.vvp layout
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/records.mk
 
 # Netlist each leaf schematic as a subcircuit
 netlists: $(NETLISTS)

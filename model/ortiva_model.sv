@@ -38,7 +38,7 @@ module ortiva_analog_model (
     real buffer_delay, step;
 
     // Tracking stage and its level DAC
-    real track_gain, track_pole_hz, track_level_intercept, track_level_step, track_level_square, track_level_cube;
+    real track_gain, track_pole_hz, track_level[32];
 
     // Input-referred offsets from mismatch, zero unless a run sets them
     real stage_offset[3], track_offset;
@@ -97,10 +97,8 @@ module ortiva_analog_model (
         // Read the tracking stage and its level against the code
         track_gain            = parameter_value("track_gain");
         track_pole_hz         = parameter_value("track_pole_hz");
-        track_level_intercept = parameter_value("track_level_intercept");
-        track_level_step      = parameter_value("track_level_step");
-        track_level_square    = parameter_value("track_level_square");
-        track_level_cube      = parameter_value("track_level_cube");
+        for (int code = 0; code < 32; code++)
+            track_level[code] = parameter_value($sformatf("track_level_%02d", code));
 
         // Read the mismatch offsets
         for (int stage = 0; stage < 3; stage++)
@@ -174,12 +172,10 @@ module ortiva_analog_model (
         return 32.0 + (drawn - dac_mid - threshold_ratio * threshold - threshold_fixed) / dac_lsb;
     endfunction
 
-    // Level that the tracking stage compares against, referred to its input
+    // Level that the tracking stage compares against, referred to its input: the
+    // balance found at each code, or the servo's bound where the stage never crosses
     function automatic real level_volts(input logic [4:0] trim);
-        real code;
-        code = real'(trim);
-        return track_level_intercept + code * (track_level_step + code * (track_level_square
-                                                                          + code * track_level_cube));
+        return track_level[trim];
     endfunction
 
     // One time step

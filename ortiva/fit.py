@@ -117,26 +117,3 @@ def first_order(frequency, response, reference=1e6):
     if abs(phase) > np.pi / 2:
         raise WaveError("the stage inverts: expected a non-inverting stage")
     return {"gain": 10 ** (figures["zt_dbohm"] / 20), "pole_hz": figures["bw_mhz"] * 1e6}
-
-
-def level_curve(codes, volts):
-    """The tracking stage's level against its code as a cubic in the code.
-
-    The degenerated pair compresses as the level current grows, so the level
-    steps widen towards the top code and a straight line misses by a tenth of
-    a step. Return intercept, step, square and cube in volts and the largest
-    error of the fit."""
-    codes = np.asarray(codes, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if codes.ndim != 1 or codes.shape != volts.shape:
-        raise WaveError("codes and levels differ in shape")
-    if not np.all(np.isfinite(volts)):
-        raise WaveError("the levels hold nan or inf")
-    if len(np.unique(codes)) < 6:
-        raise WaveError(f"{len(np.unique(codes))} distinct codes, at least 6 needed")
-    cube, square, step, intercept = np.polyfit(codes, volts, 3)
-    error = np.abs(np.polyval([cube, square, step, intercept], codes) - volts).max()
-    if np.any(np.diff(volts[np.argsort(codes)]) <= 0):
-        raise WaveError("the level does not rise at every code")
-    return {"intercept": float(intercept), "step": float(step), "square": float(square), "cube": float(cube),
-            "fit_error": float(error)}

@@ -253,6 +253,10 @@ echo buffer $&limit_cross $&data_cross
 LEVEL_CODES = range(32)
 CHOP_CODES = (0, 8, 16, 24, 31)
 
+# The level at which tracking starts, as in rtl/cal_fsm.sv, and the servo's bound in volts
+LEVEL_START = 16
+SERVO_BOUND = 0.999
+
 
 def level_points(vdd):
     """ngspice lines that balance the stage at every level code and chop state."""
@@ -500,7 +504,9 @@ def fit_limiter(run_dir, log):
 
 def level_crossings(log):
     """Input that balances the tracking stage at each chop state and level code,
-    from the servo's echo lines, refused where the outputs still differ."""
+    from the servo's echo lines. A point whose outputs still differ with the servo
+    at its bound lies beyond the stage's reach and is returned as None; any other
+    point that stays off balance is refused."""
     crossings = {}
     for line in log.splitlines():
         words = line.split()
@@ -511,10 +517,13 @@ def level_crossings(log):
             difference, plus, minus = map(float, words[3:])
         except ValueError:
             raise WaveError(f"unreadable level line '{line}'") from None
-        if abs(plus - minus) > 1e-3:
+        if abs(plus - minus) <= 1e-3:
+            crossings[chop, code] = difference
+        elif abs(difference) >= SERVO_BOUND:
+            crossings[chop, code] = None
+        else:
             raise WaveError(f"the tracking stage stays {1e3 * (plus - minus):.2f} mV off balance"
-                            f" at code {code}, chop {chop}")
-        crossings[chop, code] = difference
+                            f" at code {code}, chop {chop}, with the servo inside its bound")
     missing = [(chop, code) for chop, codes in ((0, LEVEL_CODES), (1, CHOP_CODES)) for code in codes
                if (chop, code) not in crossings]
     if missing:
@@ -524,28 +533,41 @@ def level_crossings(log):
 
 
 def fit_levels(log):
-    """The tracking stage's level against the code.
+    """The tracking stage's level at every code, as a table.
 
     The level at each code is the input at which the outputs cross with chop
-    low. With chop high the crossing must mirror it, within a tenth of a level
-    step, because the chopper turns the input over ahead of the stage."""
+    low. The degenerated pair compresses as the level current grows, and at the
+    slow corners the top codes ask for more current than the pair can steer, so
+    the outputs never cross there: those codes must be the top ones, take the
+    servo's bound as their level (a comparator that never reads above), and at
+    least the start code must balance. With chop high the crossing must mirror
+    chop low's, within a tenth of a level step, because the chopper turns the
+    input over ahead of the stage."""
     common = echoed(log, "common", 1)[0]
     if not 0.2 < common < 1.7:
         raise WaveError(f"the input common mode sits at {common:.3f} V")
     crossings = level_crossings(log)
-    levels = [crossings[0, code] for code in LEVEL_CODES]
-    mirror = [(crossings[0, code] + crossings[1, code]) / 2 for code in CHOP_CODES]
-    if max(map(abs, mirror)) > 0.1 * (levels[-1] - levels[0]) / 31:
+    reached = [code for code in LEVEL_CODES if crossings[0, code] is not None]
+    top = max(reached, default=-1)
+    if reached != list(range(top + 1)) or top < LEVEL_START:
+        raise WaveError(f"the tracking stage balances at codes {reached}: they must run from 0 to at least"
+                        f" {LEVEL_START} with none missing")
+    levels = [crossings[0, code] for code in range(top + 1)]
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise WaveError("the level does not rise at every code")
+    step = (levels[-1] - levels[0]) / top
+    mirror = []
+    for code in CHOP_CODES:
+        if (code <= top) != (crossings[1, code] is not None):
+            raise WaveError(f"at code {code} chop high {'fails to balance' if code <= top else 'balances'}"
+                            " where chop low does not")
+        if code <= top:
+            mirror.append((crossings[0, code] + crossings[1, code]) / 2)
+    if max(map(abs, mirror)) > 0.1 * step:
         raise WaveError("the chopper does not turn the input over: chop high crosses at"
-                        f" {', '.join(f'{1e3 * crossings[1, code]:.1f}' for code in CHOP_CODES)} mV")
-    curve = fit.level_curve(list(LEVEL_CODES), levels)
-    parameters = {
-        "track_level_intercept": curve["intercept"],
-        "track_level_step": curve["step"],
-        "track_level_square": curve["square"],
-        "track_level_cube": curve["cube"],
-    }
-    figures = {"level_fit_error": curve["fit_error"], "levels": levels, "chop_mirror": max(mirror, key=abs)}
+                        f" {', '.join(f'{1e3 * crossings[1, code]:.1f}' for code in CHOP_CODES if code <= top)} mV")
+    parameters = {f"track_level_{code:02d}": levels[code] if code <= top else SERVO_BOUND for code in LEVEL_CODES}
+    figures = {"levels": levels, "top": top, "chop_mirror": max(mirror, key=abs)}
     return parameters, figures
 
 
@@ -665,8 +687,9 @@ def main(argv=None):
         print(f"  fit errors: open loop {100 * errors[0]:.1f} %, input capacitance {100 * errors[1]:.1f} %, "
               f"coupling {coupling_error:.4f} of the main output")
         levels = level_figures["levels"]
-        print(f"  tracking level: {1e3 * levels[0]:.2f} to {1e3 * levels[-1]:.2f} mV, {1e3 * levels[16]:.2f} mV"
-              f" at code 16, fit within {1e3 * level_figures['level_fit_error']:.2f} mV, chop high mirrors it"
+        print(f"  tracking level: {1e3 * levels[0]:.2f} to {1e3 * levels[-1]:.2f} mV at codes 0 to"
+              f" {level_figures['top']}{' (the codes above lie beyond the stage)' if level_figures['top'] < 31 else ''},"
+              f" {1e3 * levels[16]:.2f} mV at code 16, chop high mirrors it"
               f" within {1e3 * abs(level_figures['chop_mirror']):.3f} mV")
 
         # Compare the chain bandwidths

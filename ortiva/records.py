@@ -268,9 +268,13 @@ def read_sample_figures(folder, names):
 
 
 def level_at(parameters, code):
-    """The model's level voltage of the tracking stage at a code."""
-    return sum(parameters[f"track_level_{name}"] * code ** power
-               for power, name in enumerate(("intercept", "step", "square", "cube")))
+    """The model's level voltage of the tracking stage at a code, interpolated
+    between the table's codes for a mean code."""
+    if not 0 <= code <= 31:
+        raise WaveError(f"level code {code} lies outside 0 to 31")
+    below = min(int(code), 30)
+    low, high = (parameters[f"track_level_{index:02d}"] for index in (below, below + 1))
+    return low + (high - low) * (code - below)
 
 
 def stage_offsets(parameters, stages, comparators):

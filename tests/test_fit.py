@@ -191,7 +191,8 @@ def test_block_decks_load_la_input_alone(name):
 LEVEL_TERMS = (-3e-4, 0.0167, -2.6e-5, 1.4e-6)
 
 
-def level_log(terms=LEVEL_TERMS, mirror=-1.0, skip=None):
+def level_log(terms=LEVEL_TERMS, mirror=-1.0, skip=None, beyond=32):
+    """A servo log of the level points; codes from `beyond` up stay off balance at the bound."""
     from ortiva.model import CHOP_CODES, LEVEL_CODES
     lines = ["noise", "common 1.386"]
     for chop, codes in ((0, LEVEL_CODES), (1, CHOP_CODES)):
@@ -199,38 +200,50 @@ def level_log(terms=LEVEL_TERMS, mirror=-1.0, skip=None):
             if (chop, code) == skip:
                 continue
             level = sum(term * code**power for power, term in enumerate(terms))
-            lines.append(f"level {chop} {code} {level * (mirror if chop else 1):.9e} 1.3401 1.3402")
+            if code >= beyond:
+                lines.append(f"level {chop} {code} {-1 if chop else 1} 1.0104 1.0452")
+            else:
+                lines.append(f"level {chop} {code} {level * (mirror if chop else 1):.9e} 1.3401 1.3402")
     return "\n".join(lines) + "\n"
 
 
-def test_level_curve_recovered():
-    codes = np.arange(32)
-    volts = sum(term * codes**power for power, term in enumerate(LEVEL_TERMS))
-    curve = fit.level_curve(codes, volts)
-    for name, term in zip(("intercept", "step", "square", "cube"), LEVEL_TERMS):
-        assert curve[name] == pytest.approx(term, rel=1e-6, abs=1e-12)
-    assert curve["fit_error"] < 1e-9
-
-
-def test_level_curve_refuses_bad_levels():
-    codes = np.arange(32)
-    volts = 0.0167 * codes
-    with pytest.raises(WaveError):
-        fit.level_curve(codes, volts[::-1])
-    garbled = volts.copy()
-    garbled[5] = np.nan
-    with pytest.raises(WaveError):
-        fit.level_curve(codes, garbled)
-    with pytest.raises(WaveError):
-        fit.level_curve(codes[:4], volts[:4])
-
-
-def test_level_fit_from_the_servo_log():
+def test_level_table_from_the_servo_log():
     from ortiva.model import fit_levels
     parameters, figures = fit_levels(level_log())
-    assert parameters["track_level_step"] == pytest.approx(0.0167, rel=1e-4)
-    assert parameters["track_level_cube"] == pytest.approx(1.4e-6, rel=1e-3)
-    assert figures["levels"][16] == pytest.approx(-3e-4 + 0.0167 * 16 - 2.6e-5 * 256 + 1.4e-6 * 4096, rel=1e-6)
+    for code in (0, 16, 31):
+        level = sum(term * code**power for power, term in enumerate(LEVEL_TERMS))
+        assert parameters[f"track_level_{code:02d}"] == pytest.approx(level, rel=1e-6, abs=1e-12)
+    assert figures["top"] == 31
+    assert len([name for name in parameters if name.startswith("track_level_")]) == 32
+
+
+def test_level_table_marks_codes_beyond_the_stage():
+    from ortiva.model import SERVO_BOUND, fit_levels
+    parameters, figures = fit_levels(level_log(beyond=30))
+    assert figures["top"] == 29
+    assert parameters["track_level_30"] == SERVO_BOUND
+    assert parameters["track_level_31"] == SERVO_BOUND
+    assert parameters["track_level_29"] < SERVO_BOUND
+
+
+def test_level_table_refuses_a_stage_that_cannot_reach_the_start_code():
+    from ortiva.model import fit_levels
+    with pytest.raises(WaveError):
+        fit_levels(level_log(beyond=12))
+
+
+def test_level_table_refuses_a_gap_below_the_top():
+    import re
+    from ortiva.model import fit_levels
+    log = re.sub(r"^level 0 7 .*$", "level 0 7 1 1.0104 1.0452", level_log(), count=1, flags=re.MULTILINE)
+    with pytest.raises(WaveError):
+        fit_levels(log)
+
+
+def test_level_table_refuses_a_falling_level():
+    from ortiva.model import fit_levels
+    with pytest.raises(WaveError):
+        fit_levels(level_log(terms=(0.5, -0.01)))
 
 
 def test_level_fit_refuses_a_chopper_that_does_not_turn_over():

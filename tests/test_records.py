@@ -201,8 +201,7 @@ def test_sample_figures_refuse_garbled_lines(tmp_path):
 
 
 def test_stage_offsets_signs():
-    parameters = {"track_level_intercept": 0.0, "track_level_step": 0.016, "track_level_square": 0.0,
-                  "track_level_cube": 0.0}
+    parameters = {f"track_level_{code:02d}": 0.016 * code for code in range(32)}
     stage = {"input_crossing_mv": 2.0, "stage2_crossing_mv": -3.0, "stage3_crossing_mv": 0.5,
              "track_low_mv": 250.0}
     comparator = {"track_crossing_mv": 250.0, "track_trip_mv": 200.0}
