@@ -104,3 +104,52 @@ def test_calibration_cut_by_reset_passes():
 def test_calibration_that_finishes_before_the_reset_fails():
     with pytest.raises(WaveError, match="done is high"):
         interruption_run(done_rises_at=5000e-9).interrupted(3)
+
+
+def tracking_run(steps, end=12.3e-6):
+    # A track run on a 10 MHz clock whose code starts at 38 and takes the
+    # given (time, code) steps; the gap starts at 11.3 us
+    from ortiva.prbs_figures import Run
+    import numpy as np
+    run = Run.__new__(Run)
+    run.plan = schedule("track")
+    run.lsb = 0.5e-6
+    run.threshold = 0.9
+    run.time = np.arange(0.0, end, 1e-9)
+    clk = np.where((run.time % 100e-9) >= 50e-9, 1.8, 0.0)
+    code = np.full(len(run.time), 38)
+    for when, value in steps:
+        code[run.time >= when] = value
+    run.vectors = {"clk": clk}
+    for bit in range(6):
+        run.vectors[f"code{bit}"] = np.where((code >> bit) & 1, 1.8, 0.0)
+    return run
+
+
+def test_tracking_that_follows_the_step_two_lsb():
+    figures = tracking_run([(5.02e-6, 39), (9.02e-6, 40)]).tracking(38)
+    assert figures["final"] == 40
+    assert figures["expected"] == pytest.approx(40.0)
+    assert figures["error"] == pytest.approx(0.0)
+    assert figures["stream_changes"] == 2
+    assert figures["gap_changes"] == 0
+    assert figures["gap_late_changes"] == 0
+
+
+def test_tracking_the_wrong_way_reads_the_whole_miss():
+    figures = tracking_run([(5.02e-6, 37), (9.02e-6, 36)]).tracking(38)
+    assert figures["error"] == pytest.approx(4.0)
+
+
+def test_a_step_early_in_the_gap_is_counted_apart_from_a_late_one():
+    # The gap's rising edges fall at 11.35, 11.45 us and on; a step read after
+    # the third edge is early, one after the eighth is late
+    early = tracking_run([(11.58e-6, 39)]).tracking(38)
+    assert early["gap_changes"] == 1 and early["gap_late_changes"] == 0
+    late = tracking_run([(12.08e-6, 39)]).tracking(38)
+    assert late["gap_changes"] == 1 and late["gap_late_changes"] == 1
+
+
+def test_tracking_run_without_its_gap_fails():
+    with pytest.raises(WaveError, match="the gap holds"):
+        tracking_run([], end=11.5e-6).tracking(38)
