@@ -32,10 +32,11 @@ vprobe_ref probe_ref vss 0.5
 * CPU budget: 15 minutes a corner. At the configuration's reltol of 1e-4 this deck
 * took 22 CPU-minutes at tt. Over the first 3.3 us (calibration and the first 2 us of
 * tracking) reltol 1e-3 gave the same codes, levels and data bits at every read in
-* 194 against 287 CPU-seconds, so this deck runs at 1e-3
-.option reltol=1e-3
+* 194 against 287 CPU-seconds, so this deck runs at 1e-3, set in the control block
+* ahead of the transient
 
 .control
+option reltol=1e-3
 save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.level4) v(xdut.level3) v(xdut.level2) v(xdut.level1) v(xdut.level0) i(vsupply) i(vprobe_ref)
 tran 50p 12300n 0 0.5n
 

@@ -202,3 +202,35 @@ The signed-off receiver was read by three reviewers side by side (layout and ext
      - minor
      - Removed.
      - The tree
+
+Review of the modes plan
+------------------------
+
+The plan's sections on background tracking and the second photodiode range were reviewed before any design work by one reviewer who had only the specification and the plan, working by reading and hand calculation. The plan carries every fix below, and no limit was eased. The rows below are those that the tracking mode (the pin ``track``) answers; B1, B2 and the second range's part of B4 come with the second range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B3
+     - The power-up search nulls the offset at the last stage's output, but a tracker at la_input's output would null it there, so the first la_stage's own offset (2 to 4 mV sigma) would move the code by 0.2 to 0.37 uA sigma.
+     - serious
+     - ``track_stage`` taps the first la_stage's outputs (``netlist/limiter.spice``), so only the last la_stage and the buffer stay outside the loop.
+     - The own row tracking_mismatch of ``cal`` at tt over its 8 seeds: with the threshold on and the photocurrent at the threshold, the code at which the first la_stage's outputs balance lies within 1 LSB of the code that the search found (0.11 to 0.61 LSB in a run at tt while the mode was built; the figures of the release run are in the datasheet).
+   * - B4
+     - At the plan's budgets new mismatch transients would have added 190 to 220 CPU-minutes.
+     - serious
+     - The tracking mismatch case is judged at DC inside ``cal``'s ngspice run for each seed, never as a transient, and the new transient ``track`` stated its budget of 15 CPU-minutes a corner before its rows were written.
+     - ``cal``; the README's run-time table and the whole run under ``/usr/bin/time``. ``track`` misses its budget (about 22 CPU-minutes at tt at reltol 1e-4), as the README records.
+   * - B5
+     - A one used just before a dark gap pairs with the first used zero inside it, so the code may step within the gap's first cycles; and a pair takes 5.3 cycles at a density of 1/2, so a code step takes about 4.3 us.
+     - moderate
+     - The gap rows allow one step early in the gap and none after it; ``track`` holds its dark-current step for 10 us of data.
+     - ``track`` rows track_gap_once and track_gap_settled at every corner, and the tracking sequences of the ``fsm`` bench (dark input and steady light). The pytest cases of ``ortiva/prbs_figures.py`` check the gap's reading on made-up codes.
+
+Two corrections to B5 came out of building it. First, the gap row counts from the gap's fifth rising edge, not its third: the zero that completes the last pair is taken at the gap's first or second falling edge, as chop allows, and passes the class's two synchronising flip-flops before it is used, so the step it causes can show up to the fifth rising edge of the gap (``GAP_SETTLE_EDGES`` in ``ortiva/prbs_figures.py``). Second, 4.3 us a step is the time once L has settled and every pair is decisive. The model with the tt fit reads 5 to 7 cycles a pair and the first pair about 14 cycles after tracking starts, so two steps take 8.8 to 10.3 us, and the transistor runs are about 1 us slower still. The bench's 10 us of data therefore holds one step at every corner and not the two that its dark-current step asks for, and track_code_move stays unmet (Design failures, section Background tracking).

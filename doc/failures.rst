@@ -250,3 +250,36 @@ Unsettled step record passed the bandwidth reader
 Datasheet include directive refused
    Cause: the datasheet used Sphinx's ``literalinclude`` for the record summaries, which plain docutils does not know.
    Fix: ``include`` with ``:literal:``.
+
+Background tracking
+-------------------
+
+Each failure below was met while building the tracking mode (``track_stage``, the tracker in ``cal_fsm``, the ``track`` bench). Figures are from the schematic at tt unless another corner is named.
+
+MOS tails of track_stage out of saturation
+   Cause: the first track_stage had an NMOS current source under each side of its degenerated pair. With the largest level current one tail carries most of the pair's current through RS, and its drain fell to 131.5 mV of margin at tt in ``headroom``, and less at ss_cold.
+   Fix: resistor tails RT1 and RT2 (13 kOhm), which need no saturation. ``headroom`` then reads 137.3 mV at ss_cold, set by the same device as before tracking (la_input's follower source), and 283.7 mV at tt.
+
+Kit models refused in scratch decks
+   Cause: hand-run trial decks that included the kit's combined models stopped on fatal errors about device bins, because ngspice's default compatibility mode does not take the kit's binned parameter sets as the sign-off tool's ``.spiceinit`` does.
+   Fix: the trial folders carry a ``.spiceinit`` with ``set ngbehavior=hsa``, as the sign-off tool writes for its own runs.
+
+Diagnostic run without its FSM image
+   Cause: a copy of a ``track`` run folder was run by hand without the co-simulation image that the sign-off tool copies into each run folder (``cosimNNNN``), and ngspice stopped at the d_cosim model.
+   Fix: copy the whole run folder, image included, and its ``.spiceinit``.
+
+Level DAC beyond the pair at the slow corners
+   Cause: with the level sinks at L = 13 um the stage balanced every code at tt but not codes 30 and 31 at ss_cold, where the resistor tails carry less current and the largest level current asks for more than the pair can steer. The model bench fitted a cubic through all 32 codes and stopped at ss_cold and ss_hot (CI run of commit ffb718a: model_bandwidth and model_chain_bandwidth gave no value there).
+   Fix: the level is fitted as a table of the balanced codes; the top codes that never balance must be contiguous, lie above the start code 16, and take the servo's 1 V bound, so that the model's comparator never reads above there, as the stage's does not.
+
+Tracking comparator tripping 60 mV low
+   Cause: ``track_comparator_offset`` read the tracking comparator's trip 60 mV below the stage's static crossing at level 16. The level's steering switches load outp and nothing loads outn, so the StrongARM's kickback moves the two outputs apart; 5 fF more on outn alone moved the trip to 11 mV. Chopping cancels the shift, but it raised the level at which L settles, to code 25 or 26 of 31 at tt, and cost the first code step the cycles that L takes to climb from 16.
+   Fix: five off switches of twice MON's width on outn; the trip then lies 2 mV below the crossing at the old sizes and 10 mV below with the new level sinks.
+
+Two code steps not made within the bench's 10 us
+   Cause: the first ``track`` runs followed the +1.0 uA step by one code only. At tt with the first level sinks (L = 16 um) the step came at about 8.4 us after the release, 7 us into the data, and the final code read 39 against 39.99 (0.992 LSB, met). With L = 13 um the CI run of commit ffb718a read 0.964 to 1.04 LSB over the four corners, two corners over 1 LSB: again one step each. The model with the fitted tt parameters and no noise shows why: with every pair decisive, pairs complete every 5 to 7 cycles at a density of 1/2, the first about 14 cycles after tracking starts, so two steps take 88 to 103 cycles (8.8 to 10.3 us), and more the farther L must climb from 16, against the 10 us of data in the bench. The row reads one step as 1.0 LSB plus or minus the measured DAC step's departure from 0.5 uA.
+   Fix (third attempt): the kickback balance above and level sinks at L = 9 um, so that the level at tt settles near the start code. Its result is in the datasheet, section Background tracking.
+
+Tracking bench over its CPU budget
+   Cause: ``track`` took 22 CPU-minutes at tt at the configuration's reltol of 1e-4, against its budget of 15 minutes a corner. Tracking itself costs little: the first 3.3 us took 303 CPU-seconds with track high and 285 with it low.
+   Fix: the deck sets reltol to 1e-3, which gave the same codes, levels and data bits over the first 3.3 us in 194 against 287 CPU-seconds; the whole run at both tolerances is compared in the datasheet.

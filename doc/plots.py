@@ -175,6 +175,50 @@ def plot_calibration(runs, out):
     finish(figure, source_note(folder, "prbs/tt/prbs_tran.txt"), out / "plot_calibration.png")
 
 
+def plot_tracking(runs, out):
+    """The tracked code and level against time in the track bench at every corner."""
+    figure, axes = plt.subplots(2, 1, figsize=SIZE, sharex=True, layout="constrained",
+                                gridspec_kw={"height_ratios": [1.6, 1]})
+    folders = []
+    for index, corner in enumerate(CORNERS):
+        folder = run_folder(runs, "track", corner)
+        folders.append(folder)
+        waves = read_wrdata(folder / "prbs_tran.txt")
+        time = waves.scale
+
+        def bus(prefix, width):
+            value = np.zeros(len(time), dtype=int)
+            for bit in range(width - 1, -1, -1):
+                value = 2 * value + (waves[f"v(xdut.{prefix}{bit})"] > 0.9)
+            return value
+
+        # Read both buses 40 ns after each rising clock edge, when their bits have settled
+        code, level = bus("code", 6), bus("level", 5)
+        clock_times, clock_directions = threshold_crossings(time, waves["v(clk)"], 0.9)
+        reads = clock_times[clock_directions > 0] + 40e-9
+        reads = reads[reads < time[-1]]
+        indices = np.searchsorted(time, reads)
+        done_times, done_directions = threshold_crossings(time, waves["v(cal_done)"], 0.9)
+        done = float(done_times[done_directions > 0][0])
+        start = int(code[np.searchsorted(time, done + 50e-9)])
+        after = reads >= done
+        axes[0].step(reads[after] * 1e6, code[indices][after] - start, where="post", color=f"C{index}",
+                     label=corner)
+        axes[1].step(reads[after] * 1e6, level[indices][after], where="post", color=f"C{index}", linewidth=0.6)
+    axes[0].axvspan(1.2, 11.3, color="0.92", zorder=0)
+    axes[0].axhline(2.0, color="k", linestyle=":", linewidth=0.8)
+    axes[0].text(1.3, 2.1, "+1.0 uA dark step = 2 LSB", fontsize=7)
+    axes[0].set_ylabel("code - power-up code")
+    axes[0].set_ylim(-0.5, 3)
+    axes[0].legend(fontsize=7, loc="lower right")
+    axes[1].set_ylabel("level L")
+    axes[1].set_xlabel("time (us); PRBS7 from 1.3 to 11.3 us, then dark")
+    for row in axes:
+        row.grid(True, linewidth=0.3)
+    axes[0].set_title("Tracked code after the +1.0 uA dark step (track bench)", fontsize=9)
+    finish(figure, source_note(folders[0], "track/CORNER/prbs_tran.txt"), out / "plot_tracking.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/ortiva/spec", help="sign-off spec folder")
@@ -191,6 +235,7 @@ def main(argv=None):
         plot_transimpedance(runs, out)
         plot_eye(runs, arguments.eye_corner, out)
         plot_calibration(runs, out)
+        plot_tracking(runs, out)
     except WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

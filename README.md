@@ -3,15 +3,16 @@
 Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ data from a 2 pF on-chip photodiode at 15.8 uA peak photocurrent, on a 1.71 to 1.89 V supply from -40 to 85 C, and it cancels its own offset at power-up. A shunt-feedback TIA with an active-inductor load works against a dark quarter-scale replica, so the signal is differential from the first stage. The slicing threshold and a 6-bit offset DAC sum into the replica's input, and both are built from one 0.5/6 current unit fed from ibias, so the trim holds over corners and temperature. A three-stage limiter and a CMOS buffer make the data, and at reset release a successive-approximation FSM reads a StrongARM comparator on the limiter output and sets the DAC.
 
 ```
-                 +--------------+ out      +----------+   +----------+   +----------+   +------------+
- pd (2 pF) ----->| tia_pair     |--------->| la_input |-->| la_stage |-->| la_stage |-->| out_buffer |--> data
-                 |  main TIA    |          +----------+   +----------+   +----------+   +------------+
-                 |  replica 1/4 | ref_out       |              |              |      |
- ith --> threshold --> ref_in ->|------------->-+              |              |      v
- code[5:0] --> dac ----^        +--------------+                                   strongarm --> decision
- ibias --> bias: vb, pbias, nbias --> unit_source: 20 uA into the dac's unit diode     |
- clk, rst_n --> cal_fsm (SystemVerilog, d_cosim) <-------------------------------------+
-                  --> code[5:0], busy, done --> cal_done
+                 +--------------+ out      +----------+   +----------+      +----------+   +------------+
+ pd (2 pF) ----->| tia_pair     |--------->| la_input |-->| la_stage |--+-->| la_stage |-->| out_buffer |--> data
+                 |  main TIA    |          +----------+   +----------+  |   +----------+   +------------+
+                 |  replica 1/4 | ref_out       |                       |        |
+ ith --> threshold --> ref_in ->|------------->-+                       |        v
+ code[5:0] --> dac ----^        +--------------+                        |    strongarm --> decision
+ ibias --> bias: vb, pbias, nbias --> unit_source: 20 uA into the dac   v
+ chop, level[4:0] ---------------------------------------------> track_stage --> strongarm --> track_decision
+ clk, rst_n, track, decision, data, track_decision --> cal_fsm (SystemVerilog, d_cosim)
+                  --> code[5:0], busy, done --> cal_done; chop, level[4:0], track_en
 ```
 
 ## Results
@@ -129,7 +130,7 @@ You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with 
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf cells: `tia_pair`, `bias`, `unit_source`, `threshold`, `dac`, `la_input`, `la_stage`, `out_buffer`, `strongarm`, `done_buffer` |
+| `xschem/` | Leaf cells: `tia_pair`, `bias`, `unit_source`, `threshold`, `dac`, `la_input`, `la_stage`, `track_stage`, `out_buffer`, `strongarm`, `done_buffer` |
 | `netlist/` | Hand-written levels above the leaves: `frontend`, `limiter`, `ortiva`, and the d_cosim wrapper of the FSM |
 | `layout/` | Magic Tcl scripts of tia_pair, la_input and dac, and the script of the layout views |
 | `rtl/` | `cal_fsm.sv` and its co-simulation wrapper |
@@ -151,11 +152,12 @@ You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with 
 | ibias | in | Bias current, 20 uA |
 | clk | in | 10 MHz calibration clock |
 | rst_n | in | Active-low reset; its release starts a calibration |
+| track | in | Background tracking: high, the offset code keeps following the offset while the receiver decodes; low, the code holds after calibration |
 | data | out | Recovered data |
 | cal_done | out | High once calibration has finished |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
-The FSM's own ports (decision, code[5:0], busy, done, cal_range) are brought out on the analog part, `ortiva_analog`.
+The FSM's own ports (decision, code[5:0], busy, done, cal_range, and for tracking chop, level[4:0], track_en and track_decision) are brought out on the analog part, `ortiva_analog`.
 
 ## Design notes
 
