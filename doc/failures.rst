@@ -278,7 +278,11 @@ Tracking comparator tripping 60 mV low
 
 Two code steps not made within the bench's 10 us
    Cause: the first ``track`` runs followed the +1.0 uA step by one code only. At tt with the first level sinks (L = 16 um) the step came at about 8.4 us after the release, 7 us into the data, and the final code read 39 against 39.99 (0.992 LSB, met). With L = 13 um the CI run of commit ffb718a read 0.964 to 1.04 LSB over the four corners, two corners over 1 LSB: again one step each. The model with the fitted tt parameters and no noise shows why: with every pair decisive, pairs complete every 5 to 7 cycles at a density of 1/2, the first about 14 cycles after tracking starts, so two steps take 88 to 103 cycles (8.8 to 10.3 us), and more the farther L must climb from 16, against the 10 us of data in the bench. The row reads one step as 1.0 LSB plus or minus the measured DAC step's departure from 0.5 uA.
-   Fix (third attempt): the kickback balance above and level sinks at L = 9 um, so that the level at tt settles near the start code. Its result is in the datasheet, section Background tracking.
+   Third attempt: the kickback balance above and level sinks at L = 9 um, so that the level at tt settled near the start code (runs of ``signoff sim signoff/ortiva.toml track`` on commit a6985fd). Every corner still made one step, at 7.65 us (tt), 11.05 us (ss_cold), 7.35 us (ss_hot) and 9.55 us (ff_cold), and the figure read 0.964 to 1.04 LSB as before. The row stays unmet in ``signoff/pending``, because the logic and the bench, not the stage, set the time of two steps.
+
+Level dithering across the major carry
+   Cause: with the level sinks at L = 9 um the tracked level sat at 13 to 15 and crossed 15/16 again and again, so every such step switched all five sinks between outp and vdd. The first 3.3 us of ``track`` at tt took 339 CPU-seconds against 164 to 194 before, and each corner about 25 CPU-minutes.
+   Fix: the sinks went back to L = 13 um, with the kickback balance kept, so that the level settles at about 23 at tt, away from the major carry.
 
 Tracking bench over its CPU budget
    Cause: ``track`` took 22 CPU-minutes at tt at the configuration's reltol of 1e-4, against its budget of 15 minutes a corner. Tracking itself costs little: the first 3.3 us took 303 CPU-seconds with track high and 285 with it low.

@@ -126,12 +126,12 @@ C {devices/lab_pin.sym} 580 1270 0 0 {name=l76 lab=vdd}
 C {devices/lab_pin.sym} 540 1300 0 0 {name=l77 lab=level0b}
 C {devices/lab_pin.sym} 580 1330 0 0 {name=l78 lab=sink0}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=MS0 W=4 L=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=MS0 W=4 L=13 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1570 0 0 {name=l80 lab=sink0}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l81 lab=nbias}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l83 lab=vss}
-T {MS0 to MS4: units of two 2/9 fingers, 1 to 16 units, so that the eye level at tt, about 0.47 V, falls near the start code 16 (about 29 mV a code). The top codes lie beyond the pair at the slow corners, where the level's table stops} 340 1640 0 0 0.2 0.2 {}
+T {MS0 to MS4: units of two 2/13 fingers, 1 to 16 units, about 20 mV of chopped input a code at tt. With the eye level at tt, about 0.47 V, near code 23, L dithers away from the major carry at 15/16: at 2/9 the level sat there, every step switched all five sinks, and the track bench took twice the CPU time. The top codes lie beyond the pair at the slow corners, where the level's table stops} 340 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 1000 0 0 {name=MI1_P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1030 0 0 {name=l84 lab=level1b}
 C {devices/lab_pin.sym} 800 1000 0 0 {name=l85 lab=level1}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1100 1270 0 0 {name=l96 lab=vdd}
 C {devices/lab_pin.sym} 1060 1300 0 0 {name=l97 lab=level1b}
 C {devices/lab_pin.sym} 1100 1330 0 0 {name=l98 lab=sink1}
 C {devices/lab_pin.sym} 1100 1300 0 0 {name=l99 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1600 0 0 {name=MS1 W=8 L=9 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1600 0 0 {name=MS1 W=8 L=13 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1570 0 0 {name=l100 lab=sink1}
 C {devices/lab_pin.sym} 800 1600 0 0 {name=l101 lab=nbias}
 C {devices/lab_pin.sym} 840 1630 0 0 {name=l102 lab=vss}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 1620 1270 0 0 {name=l116 lab=vdd}
 C {devices/lab_pin.sym} 1580 1300 0 0 {name=l117 lab=level2b}
 C {devices/lab_pin.sym} 1620 1330 0 0 {name=l118 lab=sink2}
 C {devices/lab_pin.sym} 1620 1300 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 1600 0 0 {name=MS2 W=16 L=9 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1600 0 0 {name=MS2 W=16 L=13 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1570 0 0 {name=l120 lab=sink2}
 C {devices/lab_pin.sym} 1320 1600 0 0 {name=l121 lab=nbias}
 C {devices/lab_pin.sym} 1360 1630 0 0 {name=l122 lab=vss}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 2140 1270 0 0 {name=l136 lab=vdd}
 C {devices/lab_pin.sym} 2100 1300 0 0 {name=l137 lab=level3b}
 C {devices/lab_pin.sym} 2140 1330 0 0 {name=l138 lab=sink3}
 C {devices/lab_pin.sym} 2140 1300 0 0 {name=l139 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 1600 0 0 {name=MS3 W=32 L=9 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 1600 0 0 {name=MS3 W=32 L=13 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 1570 0 0 {name=l140 lab=sink3}
 C {devices/lab_pin.sym} 1840 1600 0 0 {name=l141 lab=nbias}
 C {devices/lab_pin.sym} 1880 1630 0 0 {name=l142 lab=vss}
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 2660 1270 0 0 {name=l156 lab=vdd}
 C {devices/lab_pin.sym} 2620 1300 0 0 {name=l157 lab=level4b}
 C {devices/lab_pin.sym} 2660 1330 0 0 {name=l158 lab=sink4}
 C {devices/lab_pin.sym} 2660 1300 0 0 {name=l159 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 1600 0 0 {name=MS4 W=64 L=9 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 1600 0 0 {name=MS4 W=64 L=13 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1570 0 0 {name=l160 lab=sink4}
 C {devices/lab_pin.sym} 2360 1600 0 0 {name=l161 lab=nbias}
 C {devices/lab_pin.sym} 2400 1630 0 0 {name=l162 lab=vss}
@@ -257,4 +257,4 @@ C {devices/lab_pin.sym} 1360 1870 0 0 {name=l180 lab=outn}
 C {devices/lab_pin.sym} 1320 1900 0 0 {name=l181 lab=vss}
 C {devices/lab_pin.sym} 1360 1930 0 0 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 1360 1900 0 0 {name=l183 lab=vss}
-T {MDUM0 to MDUM4: off switches on outn, twice MON's width, that give outn the load that MON's drains and the sinks behind them give outp, so that the tracking comparator's kickback moves both alike (its trip at level 16 moved from 60 mV below the stage's crossing to 2 mV)} 340 1940 0 0 0.2 0.2 {}
+T {MDUM0 to MDUM4: off switches on outn, twice MON's width, that give outn the load that MON's drains and the sinks behind them give outp, so that the tracking comparator's kickback moves both alike (its trip at level 16 moved from 60 mV below the stage's crossing to 2 mV in track_comparator_offset at tt)} 340 1940 0 0 0.2 0.2 {}
