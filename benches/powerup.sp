@@ -20,7 +20,13 @@ vtrack track_source 0 0
 * KLU left every figure of prbs at tt unchanged in about 60 % of the sparse solver's time; not yet compared on this deck
 .option klu
 
+* CPU: the whole run's budget (150 CPU-minutes) asked for a looser reltol. At tt reltol 1e-3 against
+* the configuration's 1e-4 gave the same errors, cycles and code, the eye 3.883 against 3.882 ns
+* and the latency 1.486 against 1.482 ns, in 80 CPU-seconds run alone; so this deck runs at 1e-3,
+* set in the control block
+
 .control
+option reltol=1e-3
 * Start every node at 0 V: uic skips the operating point
 save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 tran 50p 4100n 0 0.5n uic

@@ -31,7 +31,13 @@ vprobe_ref probe_ref vss 0.5
 * KLU left every figure of prbs at tt unchanged in about 60 % of the sparse solver's time; not yet compared on this deck
 .option klu
 
+* CPU: the whole run's budget (150 CPU-minutes) asked for a looser reltol. At tt reltol 1e-3 against
+* the configuration's 1e-4 gave the same errors, codes, cycles and DAC step, the supply current
+* within 5 ppm, the eye 3.980 against 3.982 ns and the latency 1.417 against 1.409 ns, in
+* 226 CPU-seconds run alone; so this deck runs at 1e-3, set in the control block
+
 .control
+option reltol=1e-3
 save v(clk) v(rst_n) v(data) v(cal_done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vsupply) i(vprobe_ref) v(xdut.xanalog.limit_p) v(xdut.xanalog.limit_n)
 tran 50p 6900n 0 0.5n
 

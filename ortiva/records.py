@@ -430,6 +430,11 @@ def track_record(arguments, folder):
                                                      "track_low_mv"])
     comparators = read_sample_figures(arguments.comparator_offsets, ["track_crossing_mv", "track_trip_mv"])
     offsets = stage_offsets(parameters, stages, comparators)
+    measured = len(offsets)
+    if arguments.seeds is not None:
+        if not 1 <= arguments.seeds <= measured:
+            raise WaveError(f"--seeds {arguments.seeds} is outside 1 to the {measured} seeds measured")
+        offsets = offsets[:arguments.seeds]
     noise = read_figures(arguments.noise, "noise")
     if arguments.corner not in noise:
         raise WaveError(f"{arguments.noise}: no noise figure at {arguments.corner}")
@@ -461,7 +466,7 @@ def track_record(arguments, folder):
     lines = [
         "Tracking record on the model, written by python3 -m ortiva.records track",
         f"parameters: {arguments.parameters}",
-        f"offsets: {len(offsets)} seeds of block mismatch at tt from {arguments.offsets} and"
+        f"offsets: the first {len(offsets)} of {measured} seeds of block mismatch at tt from {arguments.offsets} and"
         f" {arguments.comparator_offsets} (schematic, la_input extracted)",
         f"light: random bits at {PEAK * 1e6:g} uA peak, threshold {THRESHOLD * 1e6:g} uA, 200 ps edges,"
         f" {TRACK_BIT_NS} ns a bit (100 ppm slow, so the samples slide across the bits), clock 10 MHz",
@@ -532,6 +537,7 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=1000, help="offsets of the calibration record")
     parser.add_argument("--bits", type=int, default=PRBS15_PERIOD + 1, help="bits of the PRBS record")
     parser.add_argument("--seed", type=int, default=2027)
+    parser.add_argument("--seeds", type=int, default=None, help="mismatch seeds of the track record, the first N (default all)")
     parser.add_argument("--step", type=float, default=None, help="model step in s")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)

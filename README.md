@@ -120,7 +120,9 @@ You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with 
 | `make crossings` | Runs the short benches at the crossings (outside CI) |
 | `make inductor-sweep` | Sweeps the active inductor's R_g and C_x with the `tia` bench |
 | `make model-params` | Copies the model's parameters fitted by the last whole sign-off run into `model/params/` |
+| `make model-params-sim` | Fits the model at each corner with the model bench alone and writes `model/params/` |
 | `make record-cal`, `make record-prbs` | Run the long records on the model (outside CI) into `doc/records/` |
+| `make record-track-inputs`, `make record-track` | Run the block mismatch and noise inputs of the tracking record, then the record on the model (outside CI) |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's output |
 | `signoff sim signoff/ortiva.toml BENCH --corner tt` | Runs one bench at one corner while designing |
 
