@@ -221,12 +221,12 @@ The plan's sections on background tracking and the second photodiode range were 
      - The power-up search nulls the offset at the last stage's output, but a tracker at la_input's output would null it there, so the first la_stage's own offset (2 to 4 mV sigma) would move the code by 0.2 to 0.37 uA sigma.
      - serious
      - ``track_stage`` taps the first la_stage's outputs (``netlist/limiter.spice``), so only the last la_stage and the buffer stay outside the loop.
-     - The own row tracking_mismatch of ``cal`` at tt over its 8 seeds: with the threshold on and the photocurrent at the threshold, the code at which the first la_stage's outputs balance lies within 1 LSB of the code that the search found (0.11 to 0.61 LSB in a run at tt while the mode was built; the figures of the release run are in the datasheet).
+     - The own row tracking_mismatch of ``cal`` at tt over its 8 seeds: with the threshold on and the photocurrent at the threshold, the code at which the first la_stage's outputs balance lies within 1 LSB of the code that the search found (0.11 to 0.61 LSB over the 8 seeds in the clean-clone run of commit ac7a901).
    * - B4
      - At the plan's budgets new mismatch transients would have added 190 to 220 CPU-minutes.
      - serious
      - The tracking mismatch case is judged at DC inside ``cal``'s ngspice run for each seed, never as a transient, and the new transient ``track`` stated its budget of 15 CPU-minutes a corner before its rows were written.
-     - ``cal``; the README's run-time table and the whole run under ``/usr/bin/time``. ``track`` misses its budget (about 22 CPU-minutes at tt at reltol 1e-4), as the README records.
+     - ``cal``; the README's run-time table and the whole run under ``/usr/bin/time``. ``track`` misses its budget: 18.8 minutes a corner at reltol 1e-3 in the clean-clone run of commit ac7a901, and that whole run took 166.9 CPU-minutes against 150 (README, section Run time; ``signoff/pending``).
    * - B5
      - A one used just before a dark gap pairs with the first used zero inside it, so the code may step within the gap's first cycles; and a pair takes 5.3 cycles at a density of 1/2, so a code step takes about 4.3 us.
      - moderate

@@ -282,8 +282,8 @@ Two code steps not made within the bench's 10 us
 
 Level dithering across the major carry
    Cause: with the level sinks at L = 9 um the tracked level sat at 13 to 15 and crossed 15/16 again and again, so every such step switched all five sinks between outp and vdd. The first 3.3 us of ``track`` at tt took 339 CPU-seconds against 164 to 194 before, and each corner about 25 CPU-minutes.
-   Fix: the sinks went back to L = 13 um, with the kickback balance kept, so that the level settles at about 23 at tt, away from the major carry.
+   Fix: the sinks went back to L = 13 um, with the kickback balance kept, so that the level settles at a mean of 19 to 24 over the corners (clean-clone run of commit ac7a901), away from the major carry.
 
 Tracking bench over its CPU budget
    Cause: ``track`` took 22 CPU-minutes at tt at the configuration's reltol of 1e-4, against its budget of 15 minutes a corner. Tracking itself costs little: the first 3.3 us took 303 CPU-seconds with track high and 285 with it low.
-   Fix: the deck sets reltol to 1e-3, which gave the same codes, levels and data bits over the first 3.3 us in 194 against 287 CPU-seconds; the whole run at both tolerances is compared in the datasheet.
+   Fix, in part: the deck sets reltol to 1e-3, which gave the same codes, levels and data bits over the first 3.3 us in 194 against 287 CPU-seconds, and ``prbs`` and ``powerup`` followed after a comparison at tt (their decks give the figures). The bench still took 18.8 minutes a corner in the clean-clone run of commit ac7a901, and the whole run 166.9 CPU-minutes against 150, which stands in ``signoff/pending``. The whole 12.3 us of ``track`` was not run at both tolerances.

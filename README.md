@@ -17,39 +17,44 @@ Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ dat
 
 ## Results
 
-The figures below come from `make test` of 2026-12-23 on commit 9371cde, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF PASS`. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. In the run's netlists the three drawn cells hold 228, 159 and 224 extracted devices. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
+The figures below come from `make test` of 2026-12-23, run by `.ci/run` on a clean clone of commit ac7a901, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF OPEN`: every row of the specification is met, and the one row missed is the tracking mode's own track_code_move, which stands in `signoff/pending` after three recorded attempts. With `track` low every row met before stays met. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, track_stage, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. In the run's netlists the three drawn cells hold 228, 159 and 224 extracted devices. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
 | Transimpedance | at least 66 dBohm | 67.60 dBohm | ff_cold | extracted core | `tia` |
-| Bandwidth (2 pF photodiode) | at least 180 MHz | 296.3 MHz | ss_hot | extracted core | `tia` |
-| Peaking | at most 1.5 dB | 0.16 dB | ss_cold | extracted core | `tia` |
+| Bandwidth (2 pF photodiode) | at least 180 MHz | 296.5 MHz | ss_hot | extracted core | `tia` |
+| Peaking | at most 1.5 dB | 0.15 dB | ss_hot | extracted core | `tia` |
 | Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 113.9 nA rms | ss_hot | extracted core | `noise` |
-| Phase margin, main TIA | at least 45 deg | 86.3 deg | ss_hot | extracted core | `stability` |
-| Phase margin, replica | at least 45 deg | 81.0 deg | ss_cold | extracted core | `stability` |
+| Phase margin, main TIA | at least 45 deg | 86.2 deg | ss_hot | extracted core | `stability` |
+| Phase margin, replica | at least 45 deg | 81.2 deg | ss_cold | extracted core | `stability` |
 | Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.38 uA | ss_cold, seed 2 | extracted core | `cal` |
 | Offset before trim, 8 seeds a corner | reported | -2.67 to 1.99 uA | | extracted core | `cal` |
 | Calibration cycles after reset release | at most 16 | 9 | every corner | extracted core | `prbs` |
 | Calibration after a reset in operation and in calibration | at most 16 | 9 | every corner | extracted core | `prbs` |
 | Bit errors, 127-bit PRBS7 at 15.8 uA | 0 | 0 of 127 | every corner | extracted core | `prbs` |
-| Supply current while decoding | at most 10 mA | 3.25 mA | tt | extracted core | `prbs` |
-| Model chain bandwidth against the transistors' | within 10 % | 0.66 % | ss_cold | model and extracted core | `model` |
+| Supply current while decoding | at most 10 mA | 3.39 mA | tt | extracted core | `prbs` |
+| Model chain bandwidth against the transistors' | within 10 % | 0.64 % | ff_cold | model and extracted core | `model` |
 | FSM bench around the model: failed checks | 0 | 0 | | model and RTL | `fsm` |
 | FSM outputs unknown after reset | 0 | 0 | | model and RTL | `fsm` |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 | 77.68 ns | | routed FSM | `flow` |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 30.04 ns | | routed FSM | `flow` |
 | Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.210 ns | | routed FSM | `flow` |
 | Routing violations | 0 | 0 | | routed FSM | `flow` |
 | Bit errors at 8 uA peak, 4 uA threshold (stretch) | 0 | 0 of 127 | tt | extracted core | `prbs_low` |
 | Residual offset with the code held, read at the far end of the temperature range, 8 seeds a corner (own row) | at most 1 uA | 0.65 uA | ff_cold, seed 3 | extracted core | `cal` |
 | StrongARM input offset with the limiter as its driver, 8 seeds a corner (own row) | at most 10 mV | 4.59 mV | ss_hot, seed 6 | schematic | `strongarm_offset` |
-| Model's own chain bandwidth (own row) | at least 180 MHz | 236.4 MHz | ss_hot | model | `model` |
+| Model's own chain bandwidth (own row) | at least 180 MHz | 232.0 MHz | ss_hot | model | `model` |
 | Least saturation margin of every analog cell, dark and at the limiter's balance, code 63 (own row) | at least 100 mV | 137.3 mV | ss_cold | extracted core | `headroom` |
 | V_SD of vb's PMOS source (own row) | at least 200 mV | 261 mV | ss_cold | extracted core | `headroom` |
 | Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.26 uA | ss_hot | extracted core | `prbs` |
 | Power-up: calibration cycles after the release (own row) | at most 16 | 9 | every corner | extracted core | `powerup` |
 | Power-up: bit errors of the 32-bit segment (own row) | 0 | 0 of 32 | every corner | extracted core | `powerup` |
+| Tracking: bit errors while the code follows a +1.0 uA dark step, 2500 bits (own row) | 0 | 0 of 2500 | every corner | extracted core | `track` |
+| Tracking: final code against the power-up code plus the step (own row) | at most 1 LSB | 1.04 LSB, unmet (listed in `signoff/pending`) | ss_cold | extracted core | `track` |
+| Tracking: code steps in the dark gap, and after its fifth rising edge (own rows) | at most 1, and 0 | 0 and 0 | every corner | extracted core | `track` |
+| Tracking: supply current (own row) | at most 3.6 mA | 3.38 mA | tt | extracted core | `track` |
+| Tracking: balance code of the first la_stage against the power-up code, 8 seeds (own row) | at most 1 LSB | 0.61 LSB | tt, seed 6 | extracted core | `cal` |
 
-The six planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed, a search that never decides the LSB and a one-flop synchroniser each fail the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
+The seven planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed, a search that never decides the LSB, a one-flop synchroniser and the tracker's code step reversed each fail the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
 
 The DAC step that the `prbs` bench measures on its probe DAC in the same run reads 0.502 uA at tt, 0.490 uA at ss_cold, 0.492 uA at ss_hot and 0.509 uA at ff_cold (extracted dac), against 0.446 uA at ss and 0.562 uA at ff_cold that the review of the landed receiver read on the same probe before the DAC was made ratiometric to its unit (design review, section Review of the landed receiver). The offset before trim also narrowed, from -5.00 to 5.02 uA in the `make test` of the previous release on commit d73b7f7 (the same three cells extracted) to -2.67 to 1.99 uA. Most of the earlier spread was the corner shift of the DAC's zero, because its sinks mirrored a reference of another geometry and code 32 nulled only at typical, and not the per-finger mismatch of the extracted cells to which this README had put it down. The tightest devices in `headroom` are la_input's follower sources at the limiter's balance point.
 
@@ -83,29 +88,25 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-CPU time of each bench at typical, one ngspice thread, measured with `/usr/bin/time` around `signoff sim` on 2026-12-23 with the three cells extracted, on commit 9371cde or the commit before it for `prbs` and `model`. The CPU budgets (datasheet, section Budgets) are 15 minutes for `prbs` at a corner and 2 minutes for a `cal` sample on the extracted core.
+The whole `.ci/run` on a clean clone of commit ac7a901 took 9906 s of user and 108 s of system CPU time, 166.9 CPU-minutes in all, and 32.8 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-23. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The run before it, on commit 8f8c6db with `prbs` and `powerup` still at reltol 1e-4, took 177.7 CPU-minutes; part of that run shared the machine with other work.
 
-| Bench | CPU time at tt |
-|---|---|
-| `tia` | 14 s |
-| `stability` | 21 s |
-| `headroom` (dark and at the limiter's balance) | 85 s |
-| `noise` | 28 s |
-| `cal` (search, then the trip point at two temperatures) | 83 s a sample, 8 samples a corner |
-| `strongarm_offset` | 29 s a sample, 8 samples a corner |
-| `prbs` | 9.3 min |
-| `prbs_low` | 2.7 min |
-| `powerup` | 2.8 min |
-| `model` (block decks, fits and the model's step run) | 60 s |
-| `fsm` (no corners) | 61 s |
-| `flow` (no corners, two threads) | 99 s |
-| `tia_pair_zt` (signoff/tia_pair.toml) | 4.0 s |
-| `la_input_ac` (signoff/la_input.toml) | 3.9 s |
-| `dac_codes` (signoff/dac.toml) | 6.7 s |
+Each bench's share in that run, read as the wall time of each of its simulations (from its deck's start to its log's last write), with eight running at a time on the 8 cores, so each figure includes some slowing from the others:
 
-The benches ran four at a time on the 8 cores beside other work, so each figure includes some slowing from the others.
+| Bench | Runs | Each | Total |
+|---|---|---|---|
+| `track` (12.3 us simulated, reltol 1e-3) | 4 corners | 18.8 min | 75.2 min |
+| `cal` (search, the trip at two temperatures, the tracking case at DC) | 32 samples | 59 s | 31.6 min |
+| `prbs` (6.9 us simulated, reltol 1e-3) | 4 corners | 234 s | 15.6 min |
+| `strongarm_offset` | 32 samples | 24 s | 12.6 min |
+| `powerup` (reltol 1e-3) | 4 corners | 75 s | 5.0 min |
+| `model` | 4 corners | 48 s | 3.2 min |
+| `fsm` | once | 154 s | 2.6 min |
+| `headroom` | 4 corners | 32 s | 2.2 min |
+| `flow` | once | 119 s | 2.0 min |
+| `prbs_low` | once | 111 s | 1.9 min |
+| `noise`, `stability`, `tia` | 4 corners each | 5 to 18 s | 2.0 min |
 
-`make test` took 22 minutes on 8 cores in the run of the Results, of which the receiver's `signoff run` took 19 minutes for its benches and 3 minutes for its five planted faults.
+The rest of the run is the builds, the drawn cells' own configurations, the unit tests and the planted faults (the receiver's six faults took 188 s of wall time). `track` alone is nearly half of the run: it costs about 92 s a simulated microsecond against 34 s for `prbs` at the same tolerance. Tracking itself is not the cause in the first 3.3 us (303 against 285 CPU-seconds with `track` high and low at reltol 1e-4), and where the rest goes has not been measured. The levers left are in the plan's section CPU budget; they were not taken in this issue.
 
 ## Using it
 
