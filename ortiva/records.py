@@ -373,10 +373,11 @@ RAMP_SCHEDULE = ("calibrate -2e-6\nrun 300 data 0.5 -2e-6 -2e-6\nrun 2000 data 0
                  "run 300 data 0.5 2e-6 2e-6\n")
 
 # Cycles at the end of a data phase over which the code must lie within 1 LSB of
-# the ideal, and cycles of a dark or light phase in which the last pair may still
+# the ideal (250, so that the 300-cycle phases, which log 299 or 300 cycles, leave
+# the loop its first 50 cycles to settle), and cycles of a dark or light phase in which the last pair may still
 # complete: a one waiting before the gap pairs with the first used zero, sampled
 # in the gap's first or second cycle and used three rising edges later
-SETTLE_WINDOW = 300
+SETTLE_WINDOW = 250
 GAP_GRACE = 4
 
 
