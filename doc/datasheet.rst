@@ -142,6 +142,11 @@ A PRBS15 record of one whole period or more (``make record-prbs``), in segments 
 .. include:: records/prbs_record.txt
    :literal:
 
+Tracking on the model (``python3 -m ortiva.records track ... --seeds 2 --workers 8``, the command of ``make record-track`` with only the first two of the eight mismatch seeds, for the time left in the session), with the model fitted at tt by ``make model-params-sim`` on commit 8f8c6db, each stage's offset from ``make record-track-inputs`` (block mismatch at tt, schematic with la_input extracted) and white input noise sized from the ``noise`` bench at tt. It fails five of its verdicts, shown as written: with the noise a code step takes about 15.6 us at a density of 1/2 and 48 to 71 us at 1/8 and 7/8, against the plan's 4.3 and 26 us, the settled code lies up to 1.15 LSB from the ideal in four runs, and steady light moved the code at its fifth cycle, one cycle after the record's grace of four, which the same synchroniser latency explains as in the ``track`` bench's gap row (design review, section Review of the modes plan):
+
+.. include:: records/track_record.txt
+   :literal:
+
 Receiver model
 --------------
 
