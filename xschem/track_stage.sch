@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 320 1570 0 0 {name=l80 lab=sink0}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l81 lab=nbias}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l83 lab=vss}
-T {MS0 to MS4: units of two 2/13 fingers, 1 to 16 units, about 20 mV of chopped input a code at tt. With the eye level at tt, about 0.47 V, near code 23, L dithers away from the major carry at 15/16: at 2/9 the level sat there, every step switched all five sinks, and the track bench took twice the CPU time. The top codes lie beyond the pair at the slow corners, where the level's table stops} 340 1640 0 0 0.2 0.2 {}
+T {MS0 to MS4: units of two 2/13 fingers, 1 to 16 units, about 20 mV of chopped input a code at tt. L settles at a mean of 19 to 24 over the corners (track bench, clean-clone run of ac7a901), away from the major carry at 15/16: at 2/9 the level sat there, every step switched all five sinks, and the track bench took twice the CPU time. The top codes lie beyond the pair at the slow corners, where the level's table stops} 340 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 1000 0 0 {name=MI1_P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1030 0 0 {name=l84 lab=level1b}
 C {devices/lab_pin.sym} 800 1000 0 0 {name=l85 lab=level1}
