@@ -23,6 +23,8 @@ vth_sense ith_node ith 0
 * Logic levels that the calibration logic would drive, through 100 Ohm
 vbusy busy_drive 0 {vdd}
 rbusy busy_drive busy 100
+vrange range_drive 0 0
+rrange range_drive range 100
 vcode5 code5_drive 0 {vdd}
 rcode5 code5_drive code5 100
 vcode4 code4_drive 0 0
@@ -37,7 +39,7 @@ vcode0 code0_drive 0 0
 rcode0 code0_drive code0 100
 
 * Receiver front end, limiter and comparator as its load
-xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd vss frontend
+xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 range out ref_out nbias vdd vss frontend
 xlimiter out ref_out limit_p limit_n data track_low track_low track_low track_low track_low track_low track_p track_n nbias vdd vss limiter
 rtrack_low track_low vss 100
 xcomparator limit_p limit_n vdd busy decision vdd vss strongarm

@@ -20,6 +20,7 @@ rth_shunt vdd ith 100meg
 
 * Threshold on, DAC at code 32
 vbusy busy 0 0
+vrange range 0 0
 vcode5 code5 0 {vdd}
 vcode4 code4 0 0
 vcode3 code3 0 0
@@ -28,7 +29,7 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 
 * Receiver front end and limiter, comparator as its load
-xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd vss frontend
+xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 range out ref_out nbias vdd vss frontend
 xlimiter out ref_out limit_p limit_n data track_low track_low track_low track_low track_low track_low track_p track_n nbias vdd vss limiter
 rtrack_low track_low vss 100
 xcomparator limit_p limit_n vdd busy decision vdd vss strongarm

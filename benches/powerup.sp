@@ -17,6 +17,9 @@ vreset reset_source 0 PWL(0 0 2000n 0 2001n {vdd})
 * Tracking off
 vtrack track_source 0 0
 
+* First range
+vrange range_source 0 0
+
 * KLU left every figure of prbs at tt unchanged in about 60 % of the sparse solver's time; not yet compared on this deck
 .option klu
 

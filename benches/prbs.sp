@@ -15,6 +15,9 @@ vreset reset_source 0 PWL(0 0 230n 0 231n {vdd} 2450n {vdd} 2451n 0 2630n 0 2631
 * Tracking off
 vtrack track_source 0 0
 
+* First range
+vrange range_source 0 0
+
 * DAC probe: a second DAC with its own bias cell and supply, stepped from
 * code 0 to 63 at 100 ns into 0.5 V, so that the codes can be read at this
 * corner's LSB

@@ -15,6 +15,9 @@ vreset reset_source 0 PWL(0 0 230n 0 231n {vdd})
 * Tracking off
 vtrack track_source 0 0
 
+* First range
+vrange range_source 0 0
+
 * KLU left every figure of prbs at tt unchanged in about 60 % of the sparse solver's time; not yet compared on this deck
 .option klu
 

@@ -26,8 +26,9 @@ Rcode2 0 code2 100
 Rcode1 0 code1 100
 Rcode0 0 code0 100
 Rbusy 0 busy 100
+Rrange 0 range 100
 
-xtia in ref_in out ref_out fb ref_fb vb pbias vdd 0 tia_pair
+xtia in ref_in out ref_out fb ref_fb vb pbias range vdd 0 tia_pair
 xbias ibias vb pbias nbias vdd 0 bias
 xthreshold ith busy ref_in unit vdd 0 threshold
 xunit nbias unit vdd 0 unit_source

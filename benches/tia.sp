@@ -27,8 +27,9 @@ Rcode2 0 code2 100
 Rcode1 0 code1 100
 Rcode0 0 code0 100
 Rbusy 0 busy 100
+Rrange 0 range 100
 
-xfrontend in ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
+xfrontend in ith ibias busy code5 code4 code3 code2 code1 code0 range out ref_out nbias vdd 0 frontend
 
 * Limiter and comparator as the load
 xlimiter out ref_out limit_p limit_n data track_low track_low track_low track_low track_low track_low track_p track_n nbias vdd 0 limiter

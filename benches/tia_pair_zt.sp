@@ -14,8 +14,11 @@ Ipd pd 0 dc 0 ac 1
 Cpd pd 0 2p
 Rpd pd in 100
 
+* Range pin low
+Rrange 0 range 100
+
 * Loops closed here as at the level above; ref_in rests on its own feedback
-xdut in ref_in out ref_out in ref_in vb pbias vdd 0 tia_pair
+xdut in ref_in out ref_out in ref_in vb pbias range vdd 0 tia_pair
 
 * la_input as the load, with the wire estimates of the level above
 xload out ref_out load_p load_n nbias vdd 0 la_input

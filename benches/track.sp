@@ -13,6 +13,9 @@ vsupply vdd 0 {vdd}
 vreset reset_source 0 PWL(0 0 230n 0 231n {vdd})
 vtrack track_source 0 {vdd}
 
+* First range
+vrange range_source 0 0
+
 * DAC probe: a second DAC with its own bias cell and supply, stepped from
 * code 0 to 63 at 100 ns into 0.5 V, so that the codes can be read at this
 * corner's LSB

@@ -12,18 +12,19 @@ xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=
 xsecond_n out middle vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
 .ends fsm_driver
 
-.subckt cal_fsm_cosim clk rst_n decision track data track_decision code5 code4 code3 code2 code1 code0
+.subckt cal_fsm_cosim clk rst_n decision track data track_decision range code5 code4 code3 code2 code1 code0
 + busy done cal_range chop level4 level3 level2 level1 level0 track_en vdd vss
 
 * Input bridges
-ainputs [%vd(clk vss) %vd(rst_n vss) %vd(decision vss) %vd(track vss) %vd(data vss) %vd(track_decision vss)]
-+ [clk_digital rst_n_digital decision_digital track_digital data_digital track_decision_digital] input_bridge
+ainputs [%vd(clk vss) %vd(rst_n vss) %vd(decision vss) %vd(track vss) %vd(data vss) %vd(track_decision vss)
++ %vd(range vss)]
++ [clk_digital rst_n_digital decision_digital track_digital data_digital track_decision_digital range_digital] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=100p fall_delay=100p
 
 * Icarus image
 * Both vectors are MSB first: the first node of each list is bit [N-1].
-afsm [clk_digital rst_n_digital decision_digital track_digital data_digital track_decision_digital]
+afsm [clk_digital rst_n_digital decision_digital track_digital data_digital track_decision_digital range_digital]
 + [code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital
 + busy_digital done_digital cal_range_digital chop_digital level4_digital level3_digital level2_digital level1_digital level0_digital track_en_digital] fsm_image
 .model fsm_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"]

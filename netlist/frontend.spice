@@ -1,9 +1,9 @@
 * Ortiva front end
 
-.subckt frontend in ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd vss
+.subckt frontend in ith ibias busy code5 code4 code3 code2 code1 code0 range out ref_out nbias vdd vss
 
 * TIA and replica, feedback closed by net name
-xtia in ref_in out ref_out in ref_in vb pbias vdd vss tia_pair
+xtia in ref_in out ref_out in ref_in vb pbias range vdd vss tia_pair
 
 * Bias, threshold and offset DAC
 xbias ibias vb pbias nbias vdd vss bias

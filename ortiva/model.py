@@ -58,6 +58,8 @@ vcode0 code0_drive 0 0
 rcode0 code0_drive code0 100
 vbusy busy_drive 0 0
 rbusy busy_drive busy 100
+vrange range_drive 0 0
+rrange range_drive range 100
 """
 
 # Block decks load the front end with la_input alone. The buffer's tail pulls
@@ -71,7 +73,7 @@ cwire_stage1_n stage1_n 0 7f
 """
 
 TIA_OPEN = SUPPLY_AND_BIAS + CODE_DRIVE + """\
-xtia in ref_in out ref_out fb ref_fb vb pbias vdd 0 tia_pair
+xtia in ref_in out ref_out fb ref_fb vb pbias range vdd 0 tia_pair
 ibalance in 0 {balance}
 xthreshold ith busy ref_in unit vdd 0 threshold
 xunit nbias unit vdd 0 unit_source
@@ -319,7 +321,7 @@ wrdata track_ac.txt track
 FRONT_END = """\
 cphoto cathode 0 2p
 rphoto cathode pd 100
-xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
+xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 range out ref_out nbias vdd 0 frontend
 """
 
 CHAIN = SUPPLY + CODE_DRIVE + """\

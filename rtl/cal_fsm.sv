@@ -9,6 +9,7 @@ module cal_fsm (
     input  logic       track,
     input  logic       data,
     input  logic       track_decision,
+    input  logic       range,
     output logic [5:0] code,
     output logic       busy,
     output logic       done,

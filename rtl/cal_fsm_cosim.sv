@@ -3,18 +3,19 @@
 `timescale 1ns / 1ps
 
 module cal_fsm_cosim (
-    input  logic [5:0]  inputs,
+    input  logic [6:0]  inputs,
     output logic [15:0] outputs
 );
 
     // Map the vectors MSB first
     cal_fsm fsm (
-        .clk            (inputs[5]),
-        .rst_n          (inputs[4]),
-        .decision       (inputs[3]),
-        .track          (inputs[2]),
-        .data           (inputs[1]),
-        .track_decision (inputs[0]),
+        .clk            (inputs[6]),
+        .rst_n          (inputs[5]),
+        .decision       (inputs[4]),
+        .track          (inputs[3]),
+        .data           (inputs[2]),
+        .track_decision (inputs[1]),
+        .range          (inputs[0]),
         .code           (outputs[15:10]),
         .busy           (outputs[9]),
         .done           (outputs[8]),

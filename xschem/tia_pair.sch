@@ -13,6 +13,7 @@ C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=fb}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=ref_fb}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=vb}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=pbias}
+C {devices/iopin.sym} 0 300 0 0 {name=p11 lab=range}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M1 W=160 L=0.2 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -65,11 +66,11 @@ C {devices/lab_pin.sym} 1000 300 0 0 {name=l30 lab=replica_gate}
 C {devices/lab_pin.sym} 1040 330 0 0 {name=l31 lab=ref_out}
 C {devices/lab_pin.sym} 1040 300 0 0 {name=l32 lab=ref_out}
 T {MLR: quarter of ML} 1060 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 300 0 0 {name=RFR W=1.41 L=13.25 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1380 270 0 0 {name=l33 lab=ref_out}
+C {sky130_fd_pr/res_high_po.sym} 1380 300 0 0 {name=RFR W=1.41 L=12.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 270 0 0 {name=l33 lab=replica_top}
 C {devices/lab_pin.sym} 1380 330 0 0 {name=l34 lab=ref_fb}
 C {devices/lab_pin.sym} 1360 300 0 0 {name=l35 lab=vss}
-T {RFR: RF plus 3/gm1 so that both transimpedances match} 1420 340 0 0 0.2 0.2 {}
+T {RFR: equal to RF} 1420 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1740 300 0 0 {name=RGR1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1740 270 0 0 {name=l36 lab=vb}
 C {devices/lab_pin.sym} 1740 330 0 0 {name=l37 lab=replica_gate_1}
@@ -104,3 +105,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 600 0 0 {name=CD4 W=15.75 L=15.75 MF=1 mo
 C {devices/lab_pin.sym} 1980 570 0 0 {name=l56 lab=ref_in}
 C {devices/lab_pin.sym} 1980 630 0 0 {name=l57 lab=vss}
 T {CD1 to CD4: 2 pF photodiode dummy as four equal MIM units, since the kit draws none over 30 um a side} 1420 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=RF2 W=1.41 L=12.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 870 0 0 {name=l58 lab=out}
+C {devices/lab_pin.sym} 300 930 0 0 {name=l59 lab=main_switch}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l60 lab=vss}
+T {RF2: equal to RF, across it in the second range} 340 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 900 0 0 {name=MS W=40 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 870 0 0 {name=l61 lab=main_switch}
+C {devices/lab_pin.sym} 640 900 0 0 {name=l62 lab=range}
+C {devices/lab_pin.sym} 680 930 0 0 {name=l63 lab=fb}
+C {devices/lab_pin.sym} 680 900 0 0 {name=l64 lab=vss}
+T {MS: at the gate end, 0.62 V; 48 Ohm at ss_cold and 68 Ohm at ss_hot, 2 % of RF} 700 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 900 0 0 {name=RSR W=5.73 L=0.96 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 870 0 0 {name=l65 lab=ref_out}
+C {devices/lab_pin.sym} 1020 930 0 0 {name=l66 lab=replica_top}
+C {devices/lab_pin.sym} 1000 900 0 0 {name=l67 lab=vss}
+T {RSR: 3/gm1, 127 Ohm, outside the switch so that both ranges match} 1060 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1380 900 0 0 {name=RFR2 W=1.41 L=12.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 870 0 0 {name=l68 lab=replica_top}
+C {devices/lab_pin.sym} 1380 930 0 0 {name=l69 lab=replica_switch}
+C {devices/lab_pin.sym} 1360 900 0 0 {name=l70 lab=vss}
+T {RFR2: equal to RF2} 1420 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 900 0 0 {name=MSR W=40 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1760 870 0 0 {name=l71 lab=replica_switch}
+C {devices/lab_pin.sym} 1720 900 0 0 {name=l72 lab=range}
+C {devices/lab_pin.sym} 1760 930 0 0 {name=l73 lab=ref_fb}
+C {devices/lab_pin.sym} 1760 900 0 0 {name=l74 lab=vss}
+T {MSR: equal to MS} 1780 940 0 0 0.2 0.2 {}

@@ -23,8 +23,9 @@ Rcode2 fall code2 100
 Rcode1 fall code1 100
 Rcode0 fall code0 100
 Rbusy 0 busy 100
+Rrange 0 range 100
 
-xfrontend in ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
+xfrontend in ith ibias busy code5 code4 code3 code2 code1 code0 range out ref_out nbias vdd 0 frontend
 
 * Stand-in for the la_input load, to be replaced by la_input
 Cload_out out 0 40f

@@ -30,12 +30,14 @@ vcode0 code0_drive 0 {vdd}
 rcode0 code0_drive code0 100
 vbusy busy_drive 0 0
 rbusy busy_drive busy 100
+vrange range_drive 0 0
+rrange range_drive range 100
 vclk clk_drive 0 {vdd}
 rclk clk_drive clk 100
 vdone done_drive 0 {vdd}
 rdone done_drive done 100
 
-xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 out ref_out nbias vdd 0 frontend
+xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 range out ref_out nbias vdd 0 frontend
 xlimiter out ref_out limit_p limit_n data track_low track_high track_low track_low track_low track_low track_p track_n nbias vdd 0 limiter
 
 * Tracking off as the logic leaves it: chop low, level 16, through 100 Ohm

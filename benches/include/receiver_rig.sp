@@ -22,8 +22,9 @@ vclock clock_source 0 PULSE(0 {vdd} {clock_start} 1n 1n 49n 100n)
 rclock clock_source clk 50
 rreset reset_source rst_n 50
 rtrack track_source track 50
+rrange range_source range 50
 
 * Receiver
-xdut pd ith ibias clk rst_n track data cal_done vdd vss ortiva
+xdut pd ith ibias clk rst_n track range data cal_done vdd vss ortiva
 cdata data vss 50f
 cdone cal_done vss 50f
