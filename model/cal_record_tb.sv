@@ -17,6 +17,8 @@ module cal_record_tb;
     int offsets_file, results_file, count, cycles;
     real untrimmed, residual;
 
+    logic range = 1'b0;
+
     ortiva_model dut (.*);
 
     always #(PERIOD_NS / 2) clk = ~clk;

@@ -21,6 +21,8 @@ module prbs_record_tb;
     logic [14:0] lfsr = 15'h7fff;
     logic sent, previous;
 
+    logic range = 1'b0;
+
     ortiva_model dut (.*);
 
     always #(PERIOD_NS / 2) clk = ~clk;

@@ -12,6 +12,8 @@ module step_tb;
     real step_current, settle_ns, record_ns, sample_ns, balance, step_start;
     int file;
 
+    logic range = 1'b0;
+
     ortiva_model dut (.*);
 
     initial begin

@@ -20,6 +20,8 @@ module track_record_tb;
     real offset_from, offset_to, calibration_offset;
     logic sent, previous = 1'b0;
 
+    logic range = 1'b0;
+
     ortiva_model dut (.*);
 
     always #(PERIOD_NS / 2) clk = ~clk;
