@@ -21,6 +21,7 @@ rth_shunt vdd ith 100meg
 * Threshold on, DAC at code 32
 vbusy busy 0 0
 vrange range 0 0
+.csparam level={vdd}
 vcode5 code5 0 {vdd}
 vcode4 code4 0 0
 vcode3 code3 0 0
@@ -41,60 +42,80 @@ cdecision decision vss 5f
 * point falls back to gmin stepping: go there at once
 option noopiter
 
-* Balance the limiter with the photocurrent, by bisection to 5 nA; values
-* that outlive an analysis are kept in the const plot
+* Run the first range, then the second: 4 pF photodiode, half R_F, 15.8 uA
+* threshold. Values that outlive an analysis are kept in the const plot.
 setplot const
-let low = 0
-let high = 16u
-alter iphoto dc = low
-op
-let side = v(limit_p) gt v(limit_n)
-set last = $curplot
-setplot const
-let low_side = {$last}.side
-alter iphoto dc = high
-op
-let side = v(limit_p) gt v(limit_n)
-set last = $curplot
-setplot const
-let crossed = {$last}.side ne low_side
-if crossed eq 0
-  echo "noise: the limiter does not cross between 0 and 16 uA; no balance, no figure"
-  let high = low
-end
-while high - low gt 5n
+let pass = 0
+while pass lt 2
   setplot const
-  let middle = (low + high) / 2
-  alter iphoto dc = middle
+  let high = 16u
+  if pass eq 1
+    alter cphoto 4p
+    alter ith_source dc = 15.8u
+    alter vrange dc = level
+    let high = 32u
+  end
+
+  * Balance the limiter with the photocurrent, by bisection to 5 nA
+  setplot const
+  let low = 0
+  alter iphoto dc = low
   op
   let side = v(limit_p) gt v(limit_n)
   set last = $curplot
   setplot const
-  let this_side = {$last}.side
-  if this_side eq low_side
-    let low = middle
-  else
-    let high = middle
+  let low_side = {$last}.side
+  alter iphoto dc = high
+  op
+  let side = v(limit_p) gt v(limit_n)
+  set last = $curplot
+  setplot const
+  let crossed = {$last}.side ne low_side
+  if crossed eq 0
+    echo "noise: the limiter does not cross between 0 and the top current; no balance, no figure"
+    let high = low
   end
-end
-setplot const
-let balance = (low + high) / 2
-print balance
-alter iphoto dc = balance
-op
-let offset_mv = (v(limit_p) - v(limit_n)) * 1e3
-print offset_mv
+  while high - low gt 5n
+    setplot const
+    let middle = (low + high) / 2
+    alter iphoto dc = middle
+    op
+    let side = v(limit_p) gt v(limit_n)
+    set last = $curplot
+    setplot const
+    let this_side = {$last}.side
+    if this_side eq low_side
+      let low = middle
+    else
+      let high = middle
+    end
+  end
+  setplot const
+  let balance = (low + high) / 2
+  print balance
+  alter iphoto dc = balance
+  op
+  let offset_mv = (v(limit_p) - v(limit_n)) * 1e3
+  print offset_mv
 
-* Integrate the input-referred noise to 180 MHz, only about a balance found
-setplot const
-if crossed
-  noise v(limit_p, limit_n) iphoto dec 20 10k 180meg 1
-  * The integrated plot is the current one after the analysis
-  let irn_na = inoise_total * 1e9
-  print irn_na
+  * Integrate the input-referred noise to 180 MHz, only about a balance found
+  setplot const
+  if crossed
+    noise v(limit_p, limit_n) iphoto dec 20 10k 180meg 1
+    * The integrated plot is the current one after the analysis
+    if pass eq 0
+      let irn_na = inoise_total * 1e9
+      print irn_na
 
-  * Keep every device's share for ortiva.noise_parts
-  print all > noise_parts.txt
+      * Keep every device's share for ortiva.noise_parts
+      print all > noise_parts.txt
+    else
+      let range2_irn_na = inoise_total * 1e9
+      print range2_irn_na
+    end
+  end
+  setplot const
+  let pass = pass + 1
 end
 .endc
 .end
