@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tia_pair bias unit_source threshold dac la_input la_stage track_stage out_buffer strongarm done_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := build/stimuli/prbs_light.sp build/stimuli/prbs_low_light.sp build/stimuli/powerup_light.sp build/stimuli/track_light.sp
+STIMULI := build/stimuli/prbs_light.sp build/stimuli/prbs_low_light.sp build/stimuli/powerup_light.sp build/stimuli/track_light.sp build/stimuli/range_switch_light.sp
 PYTHON ?= python3
 CONFIG := signoff/ortiva.toml
 

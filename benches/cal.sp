@@ -253,5 +253,85 @@ while pass lt 2
   end
   let pass = pass + 1
 end
+* Second range: search and trip again in the same run, at the corner's
+* temperature, with half R_F and the 15.8 uA threshold
+setplot const
+option temp=$&corner_temperature
+alter ith_source dc = 15.8u
+alter vrange dc = level
+alter iphoto dc = 0
+alter vbusy dc = level
+let code = 0
+let bit = 5
+while bit >= 0
+  setplot const
+  let trial = code + 2^bit
+  alter vcode5 dc = level * (floor(trial/32) - 2*floor(trial/64))
+  alter vcode4 dc = level * (floor(trial/16) - 2*floor(trial/32))
+  alter vcode3 dc = level * (floor(trial/8) - 2*floor(trial/16))
+  alter vcode2 dc = level * (floor(trial/4) - 2*floor(trial/8))
+  alter vcode1 dc = level * (floor(trial/2) - 2*floor(trial/4))
+  alter vcode0 dc = level * (trial - 2*floor(trial/2))
+  op
+  let keep = v(limit_p) gt v(limit_n)
+  set last = $curplot
+  setplot const
+  let code = code + {$last}.keep * 2^bit
+  let bit = bit - 1
+end
+setplot const
+alter vcode5 dc = level * (floor(code/32) - 2*floor(code/64))
+alter vcode4 dc = level * (floor(code/16) - 2*floor(code/32))
+alter vcode3 dc = level * (floor(code/8) - 2*floor(code/16))
+alter vcode2 dc = level * (floor(code/4) - 2*floor(code/8))
+alter vcode1 dc = level * (floor(code/2) - 2*floor(code/4))
+alter vcode0 dc = level * (code - 2*floor(code/2))
+let range2_code = code
+print range2_code
+
+* Trip point at the found code within 4 uA of the 15.8 uA threshold
+alter vbusy dc = 0
+setplot const
+let low = 11.8u
+let high = 19.8u
+alter iphoto dc = low
+op
+let side = v(limit_p) gt v(limit_n)
+set last = $curplot
+setplot const
+let low_side = {$last}.side
+alter iphoto dc = high
+op
+let side = v(limit_p) gt v(limit_n)
+set last = $curplot
+setplot const
+let crossed = {$last}.side ne low_side
+while high - low gt 0.02u
+  setplot const
+  let middle = (low + high) / 2
+  alter iphoto dc = middle
+  op
+  let side = v(limit_p) gt v(limit_n)
+  set last = $curplot
+  setplot const
+  let this_side = {$last}.side
+  if this_side eq low_side
+    let low = middle
+  else
+    let high = middle
+  end
+end
+setplot const
+let trip_range2 = (low + high) / 2
+alter iphoto dc = trip_range2
+op
+let ith_now = i(vth_sense)
+set last = $curplot
+setplot const
+let ith_range2 = {$last}.ith_now
+if crossed
+  let range2_residual_ua = abs(trip_range2 - ith_range2) * 1e6
+  print range2_residual_ua
+end
 .endc
 .end

@@ -7,7 +7,7 @@ import numpy as np
 
 from ortiva.bits import count_errors, threshold_crossings, threshold_from
 from ortiva.cal import calibration_cycles
-from ortiva.schedule import BIT_PERIOD, schedule
+from ortiva.schedule import BIT_PERIOD, RANGE_SWITCH, schedule
 from ortiva.waves import WaveError, read_wrdata
 
 # Offset that a code cancels: (code - 32) LSB, plus the half-LSB sink of the
@@ -145,6 +145,29 @@ class Run:
             "stream_changes": int(np.count_nonzero(np.diff(stream))),
         }
 
+    def range_change(self):
+        """Cycles until done falls after the range pin rises, and code steps until rst_n falls.
+
+        done must be high when the range changes and stay low from its fall
+        until the reset that follows, and the code must be read at every
+        rising clock edge in between.
+        """
+        reset_times, reset_directions = threshold_crossings(self.time, self.vectors["rst_n"], self.threshold)
+        falls = reset_times[(reset_directions < 0) & (reset_times > RANGE_SWITCH)]
+        if len(falls) == 0:
+            raise WaveError("rst_n never falls after the range change")
+        if np.interp(RANGE_SWITCH, self.time, self.vectors["cal_done"]) < self.threshold:
+            raise WaveError(f"done is low when the range changes at {RANGE_SWITCH * 1e9:g} ns")
+        edges, codes, period = self.codes_at_edges(RANGE_SWITCH, falls[0])
+        done = np.interp(edges + period / 4, self.time, self.vectors["cal_done"]) > self.threshold
+        if np.all(done):
+            raise WaveError("done stays high from the range change to the reset")
+        drop = int(np.argmin(done))
+        if np.any(done[drop:]):
+            raise WaveError("done rises again before the reset")
+        return {"drop_cycles": drop + 1, "code_changes": int(np.count_nonzero(np.diff(codes))),
+                "first_code": int(codes[0])}
+
     def decode(self, index):
         segment = self.plan.segments[index]
         return count_errors(self.time, self.vectors["data"], BIT_PERIOD, segment.start, segment.bits,
@@ -165,6 +188,33 @@ def judge_codes(readings):
         listed = ", ".join(f"release {release}: {value * 1e6:.2f} uA" for release, value in readings.items())
         raise WaveError(f"the codes imply own offsets {spread * 1e6:.2f} uA apart ({listed})")
     return spread
+
+
+def report_range_switch(run, attempt, out, err):
+    """Figures of the range-switch run: the change while decoding, then the second range."""
+    first = attempt("first calibration", lambda: run.calibration(1))
+    if first is not None:
+        print(f"first_cal_cycles = {first['cycles']}", file=out)
+        print(f"first_code = {first['code']}", file=out)
+    held = attempt("done_drop_cycles", run.range_change)
+    if held is not None:
+        print(f"done_drop_cycles = {held['drop_cycles']}", file=out)
+        if first is None:
+            print("held_code_changes not printed: no first code to hold", file=err)
+        else:
+            moved = int(held["first_code"] != first["code"])
+            print(f"held_code_changes = {held['code_changes'] + moved}", file=out)
+    second = attempt("range2_cal_cycles", lambda: run.calibration(2))
+    if second is not None:
+        print(f"range2_cal_cycles = {second['cycles']}", file=out)
+        print(f"range2_code = {second['code']}", file=out)
+    decoded = attempt("errors", lambda: run.decode(1))
+    if decoded is not None:
+        print(f"errors = {decoded['errors']}", file=out)
+        print(f"bits = {decoded['bits']}", file=out)
+        print(f"latency_ns = {decoded['latency_ns']:.4g}", file=out)
+        print(f"eye_width_ns = {decoded['eye_width_ns']:.4g}", file=out)
+    return 0
 
 
 def report(name, path, threshold, out=None, err=None, lsb_path=None):
@@ -197,6 +247,9 @@ def report(name, path, threshold, out=None, err=None, lsb_path=None):
         except WaveError as error:
             print(f"{label} not printed: {error}", file=err)
             return None
+
+    if name == "range_switch":
+        return report_range_switch(run, attempt, out, err)
 
     # Decode of the first segment
     decoded = attempt("errors", lambda: run.decode(0))
@@ -268,7 +321,7 @@ def report(name, path, threshold, out=None, err=None, lsb_path=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ortiva.prbs_figures",
                                      description="Figures of a whole-receiver PRBS run.")
-    parser.add_argument("name", choices=["prbs", "prbs_low", "powerup", "track"], help="bench and schedule")
+    parser.add_argument("name", choices=["prbs", "prbs_low", "powerup", "track", "range_switch"], help="bench and schedule")
     parser.add_argument("file", help="wrdata file (looked up in $SIGNOFF_DIR if not found here)")
     parser.add_argument("--threshold", type=float, help="logic threshold in V (default: SIGNOFF_VDD/2)")
     parser.add_argument("--dac-lsb", help="file with the deck's dac_lsb_ua line (prbs and track)")

@@ -14,6 +14,11 @@ TRACK_START = 1300e-9
 TRACK_BITS = 2500
 TRACK_GAP = 1000e-9
 
+# Range-switch bench: the 4 pF photodiode's signal, and the time at which the
+# range pin rises while the first segment is decoded
+RANGE2_PEAK = 31.6e-6
+RANGE_SWITCH = 2000e-9
+
 
 @dataclass
 class Segment:
@@ -55,6 +60,11 @@ def schedule(name):
         return Schedule(segments=[Segment(TRACK_START, prbs7(TRACK_BITS), 15.8e-6)], releases=[231e-9],
                         offsets=[(0.0, 3.3e-6), (1200e-9, 4.3e-6)],
                         end=TRACK_START + TRACK_BITS * BIT_PERIOD + TRACK_GAP)
+    if name == "range_switch":
+        # Decoding in the first range, range high at 2 us, dark from 2.16 us,
+        # rst_n pulsed from 2.45 to 2.63 us, then the second range's PRBS7
+        return Schedule(segments=[Segment(1900e-9, sequence[:64], RANGE2_PEAK), Segment(4300e-9, sequence, RANGE2_PEAK)],
+                        releases=[231e-9, 2631e-9], offsets=[(0.0, 3.3e-6)], end=4850e-9)
     if name == "prbs_low":
         return Schedule(segments=[Segment(1900e-9, sequence, 8e-6)], releases=[231e-9], offsets=[(0.0, 3.3e-6)], end=2450e-9)
     raise ValueError(f"no schedule named {name!r}")
@@ -92,7 +102,7 @@ def pwl(points):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the light source of a PRBS bench.")
-    parser.add_argument("name", help="bench name (prbs, prbs_low, powerup or track)")
+    parser.add_argument("name", help="bench name (prbs, prbs_low, powerup, track or range_switch)")
     parser.add_argument("output", help="SPICE file to write")
     arguments = parser.parse_args(argv)
     plan = schedule(arguments.name)
