@@ -153,3 +153,50 @@ def test_a_step_early_in_the_gap_is_counted_apart_from_a_late_one():
 def test_tracking_run_without_its_gap_fails():
     with pytest.raises(WaveError, match="the gap holds"):
         tracking_run([], end=11.5e-6).tracking(38)
+
+
+def range_run(done_falls_at=2.25e-6, done_rises_again_at=None, code_steps=(), done_at_switch=True):
+    # A range-switch run on a 10 MHz clock, code 31 from the first calibration,
+    # range high at 2 us and rst_n falling at 2.45 us
+    from ortiva.prbs_figures import Run
+    import numpy as np
+    run = Run.__new__(Run)
+    run.plan = schedule("range_switch")
+    run.threshold = 0.9
+    run.time = np.arange(1.5e-6, 2.6e-6, 1e-9)
+    clk = np.where((run.time % 100e-9) >= 50e-9, 1.8, 0.0)
+    rst_n = np.where(run.time < 2.45e-6, 1.8, 0.0)
+    done = np.where(run.time < done_falls_at, 1.8 if done_at_switch else 0.0, 0.0)
+    if done_rises_again_at is not None:
+        done[run.time >= done_rises_again_at] = 1.8
+    code = np.full(len(run.time), 31)
+    for when, value in code_steps:
+        code[run.time >= when] = value
+    run.vectors = {"clk": clk, "rst_n": rst_n, "cal_done": done}
+    for bit in range(6):
+        run.vectors[f"code{bit}"] = np.where((code >> bit) & 1, 1.8, 0.0)
+    return run
+
+
+def test_range_change_counts_edges_until_done_falls():
+    # Edges at 2.05, 2.15 and 2.25 us; done falls 2 ns after the third
+    figures = range_run(done_falls_at=2.252e-6).range_change()
+    assert figures["drop_cycles"] == 3
+    assert figures["code_changes"] == 0
+    assert figures["first_code"] == 31
+    assert range_run(done_falls_at=2.052e-6).range_change()["drop_cycles"] == 1
+
+
+def test_range_change_counts_a_code_step_in_the_hold():
+    assert range_run(code_steps=[(2.3e-6, 30)]).range_change()["code_changes"] == 1
+    assert range_run(code_steps=[(2.1e-6, 30), (2.3e-6, 31)]).range_change()["code_changes"] == 2
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"done_falls_at": 3e-6}, "stays high"),
+    ({"done_rises_again_at": 2.35e-6}, "rises again"),
+    ({"done_at_switch": False}, "low when the range changes"),
+])
+def test_range_change_without_a_held_done_fails(arguments, message):
+    with pytest.raises(WaveError, match=message):
+        range_run(**arguments).range_change()
