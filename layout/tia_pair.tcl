@@ -165,9 +165,9 @@ via1 -22.13 -0.95
 via1 22.13 -0.95
 
 # Run the NMOS tracks and gate buses, with vss between out and ref_in
-rect metal2 -30.4 -1.15 58.0 -0.75
-rect metal2 -26.6 -0.45 19.3 -0.05
-rect metal2 -28.5 0.25 15.5 0.65
+rect metal2 -35.0 -1.15 58.0 -0.75
+rect metal2 -30.4 -0.45 19.3 -0.05
+rect metal2 -21.0 0.25 15.5 0.65
 rect metal2 -19.2 2.5 19.2 2.9
 rect metal2 -15.3 -2.9 55.6 -2.5
 
@@ -378,19 +378,34 @@ foreach {x wire_x1 wire_x2} [list $array_x 37.48 37.93 [expr {$array_x + 21 * $s
     via1 [expr {($wire_x1 + $wire_x2) / 2}] -0.95
 }
 
-# R_F and R_FR side by side between two dummy strips, top heads level
+# R_F, R_F2 and their replicas side by side between two dummy strips, top heads level:
+# R_F beside R_FR, and R_F with R_F2 centred where R_FR with R_FR2 is
 set head_top -1.3
-foreach {name x length} {rf_dummy0 -30.1 13.25 rfr -28.21 13.25 rf -26.32 12.7 rf_dummy1 -24.43 12.7} {
-    set body [expr {$length - 0.16}]
-    place $name $x [expr {$head_top - $body / 2}] sky130_fd_pr__res_high_po_1p41 l $length guard 0
+set rf_length 12.7
+set rf_body [expr {$rf_length - 0.16}]
+foreach {name x} {rf_dummy0 -33.88 rfr -31.99 rf -30.1 rf2 -28.21 rfr2 -26.32 rf_dummy1 -24.43} {
+    place $name $x [expr {$head_top - $rf_body / 2}] sky130_fd_pr__res_high_po_1p41 l $rf_length guard 0
 }
-via1 -26.32 -0.25
-via1 -28.21 0.45
-foreach {x wire_x1 wire_x2 length} {-30.1 -31.3 -30.6 13.25 -24.43 -23.93 -23.45 12.7} {
-    set bottom [expr {$head_top - ($length - 0.16) - 2.0}]
-    rect metal1 $wire_x1 $bottom $wire_x2 0.7
+via1 -30.1 -0.25
+via1 -28.21 -0.25
+via1 -31.99 0.45
+via1 -26.32 0.45
+set rf_bottom [expr {$head_top - $rf_body - 2.0}]
+foreach {x wire_x1 wire_x2} {-33.88 -35.08 -34.38 -24.43 -23.93 -23.45} {
+    rect metal1 $wire_x1 $rf_bottom $wire_x2 0.7
     via1 $x -0.95
 }
+
+# R_SR beside the replica's strips: its top head on replica_top, which joins the
+# replica strips' top heads, its bottom head up and over to ref_out
+set rsr_x -38.6
+place rsr $rsr_x [expr {$head_top - 0.4}] sky130_fd_pr__res_high_po_5p73 l 0.96 guard 0
+via1 $rsr_x 0.45
+rect metal2 [expr {$rsr_x - 0.2}] 0.25 -26.12 0.65
+via1 -40.9 -3.2
+rect metal2 -41.1 -3.33 -40.7 1.7
+rect metal2 -41.1 1.3 -20.6 1.7
+rect metal2 -21.0 0.25 -20.6 1.7
 
 # C_D: four MIM units over the resistor array, top plates facing inwards
 set cd_left 45.805
@@ -421,17 +436,83 @@ rect metal3 72.0 21.1 73.0 22.4
 rect metal3 43.8 -1.15 44.2 5.2
 via2 44.0 -0.95
 
+puts "tia_pair: range switches"
+
+# MS and MSR below the strips' bottom heads: units of five 4 um fingers in the
+# order main, replica, replica, main, dummies at the ends, all the same way round
+set switch_x -29.155
+set switch_y -19.9
+set switch_pitch 3.2
+foreach {slot name role} {0 ms_dummy0 dummy 1 ms_u0 main 2 msr_u0 replica 3 msr_u1 replica 4 ms_u1 main 5 ms_dummy1 dummy} {
+    set x [expr {$switch_x + ($slot - 2.5) * $switch_pitch}]
+    place $name $x $switch_y sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 5 guard 0
+
+    # Join the five gates by a poly bar over the top contacts
+    rect poly [expr {$x - 1.035}] [expr {$switch_y + 2.11}] [expr {$x + 1.035}] [expr {$switch_y + 2.44}]
+    rect metal1 [expr {$x - 1.105}] [expr {$switch_y + 2.16}] [expr {$x + 1.105}] [expr {$switch_y + 2.39}]
+    rect metal1 [expr {$x - 1.105}] [expr {$switch_y - 2.39}] [expr {$x + 1.105}] [expr {$switch_y - 2.16}]
+
+    # Drop sources on fb or ref_fb, drains on main_switch or replica_switch, dummies on vss
+    foreach offset {-1.2 -0.72 -0.24 0.24 0.72 1.2} drain {0 1 0 1 0 1} {
+        switch $role {
+            main { set track [expr {$drain ? 0 : -0.7}] }
+            replica { set track [expr {$drain ? 1.4 : 0.7}] }
+            dummy { set track -1.4 }
+        }
+        via1 [expr {$x + $offset}] [expr {$switch_y + $track}]
+    }
+
+    # Tie each dummy's gates to the ring
+    if {$slot == 0} {
+        rect metal1 -39.055 [expr {$switch_y + 2.16}] [expr {$x + 1.105}] [expr {$switch_y + 2.39}]
+    } elseif {$slot == 5} {
+        rect metal1 [expr {$x - 1.105}] [expr {$switch_y + 2.16}] -19.255 [expr {$switch_y + 2.39}]
+    }
+}
+
+# Join the active gates on one range bar
+rect metal1 -35.06 [expr {$switch_y + 2.16}] -23.25 [expr {$switch_y + 2.39}]
+
+# Tie the switch row's substrate ring to vss, and through the dummy strips' wires to the vss track
+rect pwell -39.195 [expr {$switch_y - 3.06}] -19.115 [expr {$switch_y + 3.06}]
+tap_ring psubdiff psubdiffcont -39.01 [expr {$switch_y - 2.88}] -19.3 [expr {$switch_y + 2.88}]
+strap -39.01 [expr {$switch_y - 2.3}] -38.84 [expr {$switch_y + 2.3}]
+strap -19.47 [expr {$switch_y - 2.3}] -19.3 [expr {$switch_y + 2.3}]
+via1 -38.925 [expr {$switch_y - 1.4}]
+via1 -19.385 [expr {$switch_y - 1.4}]
+foreach {wire_x1 wire_x2} {-35.08 -34.38 -23.93 -23.45} {
+    rect metal1 $wire_x1 [expr {$switch_y + 2.71}] $wire_x2 $rf_bottom
+    strap [expr {$wire_x1 + 0.045}] [expr {$switch_y + 2.71}] [expr {$wire_x2 - 0.045}] [expr {$switch_y + 2.88}]
+}
+
+# Run the switch tracks: vss, fb, main_switch, ref_fb, replica_switch
+rect metal2 -39.01 [expr {$switch_y - 1.6}] -19.3 [expr {$switch_y - 1.2}]
+rect metal2 -35.35 [expr {$switch_y - 0.9}] -22.95 [expr {$switch_y - 0.5}]
+rect metal2 -35.35 [expr {$switch_y - 0.2}] -22.95 [expr {$switch_y + 0.2}]
+rect metal2 -32.2 [expr {$switch_y + 0.5}] -26.1 [expr {$switch_y + 0.9}]
+rect metal2 -32.2 [expr {$switch_y + 1.2}] -26.1 [expr {$switch_y + 1.6}]
+
+# Take each strip's bottom head down to its track
+foreach {x track} {-31.99 0.7 -30.1 -0.7 -28.21 0 -26.32 1.4} {
+    via1 $x -15.5
+    via2 $x -14.5
+    rect metal2 [expr {$x - 0.185}] -15.63 [expr {$x + 0.185}] -14.36
+    rect metal3 [expr {$x - 0.2}] [expr {$switch_y + $track - 0.165}] [expr {$x + 0.2}] -14.335
+    via2 $x [expr {$switch_y + $track}]
+}
+
 # Label the ports in the schematic's order
 port_label in 1 metal2 -19.2 2.5 -18.8 2.9
 port_label ref_in 2 metal2 -15.3 -2.9 -14.9 -2.5
 port_label out 3 metal2 -21.0 -0.45 -20.6 -0.05
 port_label ref_out 4 metal2 -21.0 0.25 -20.6 0.65
-port_label fb 5 metal1 -26.6 -15.6 -26.0 -15.0
-port_label ref_fb 6 metal1 -28.5 -16.1 -27.9 -15.5
+port_label fb 5 metal1 -30.4 -15.1 -29.8 -14.7
+port_label ref_fb 6 metal1 -32.29 -15.1 -31.69 -14.7
 port_label vb 7 metal1 [expr {$array_x + 4 * $strip_pitch}] [expr {$strip_top + 0.9}] [expr {$array_x + 5 * $strip_pitch}] [expr {$strip_top + 1.3}]
 port_label pbias 8 metal1 -1.0 [expr {$pmos_y + 1.205}] 1.0 [expr {$pmos_y + 1.435}]
-port_label vdd 9 metal2 -1.0 [expr {$pmos_y - 0.85}] 1.0 [expr {$pmos_y - 0.5}]
-port_label vss 10 metal2 -1.0 -1.15 1.0 -0.75
+port_label range 9 metal1 -29.655 [expr {$switch_y + 2.16}] -28.655 [expr {$switch_y + 2.39}]
+port_label vdd 10 metal2 -1.0 [expr {$pmos_y - 0.85}] 1.0 [expr {$pmos_y - 0.5}]
+port_label vss 11 metal2 -1.0 -1.15 1.0 -0.75
 
 select top cell
 writeall force

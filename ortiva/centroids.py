@@ -1,12 +1,13 @@
-"""Gate centroids of matched device groups in the built layouts."""
+"""Gate and resistor-body centroids of matched device groups in the built layouts."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-# Magic's transistor gate layers in the SKY130 technology
-GATE_LAYER = re.compile(r"(n|p)mos\w*|(n|p)fet\w*|mv(n|p)mos\w*")
+# Magic's transistor gate layers in the SKY130 technology, and its poly
+# resistor bodies, which stand for a resistor's gate here
+GATE_LAYER = re.compile(r"(n|p)mos\w*|(n|p)fet\w*|mv(n|p)mos\w*|(n|p|x)polyres")
 
 # Matched groups of each drawn cell: name patterns of the placed units,
 # whose gate centroids must coincide
@@ -16,6 +17,12 @@ GROUPS = {
         "m1r": r"m1r_u\d+",
         "mb": r"mb_u\d+",
         "mbr": r"mbr_u\d+",
+        "ms": r"ms_u\d+",
+        "msr": r"msr_u\d+",
+        # R_F and R_FR are single strips side by side, so they can't share a
+        # centre; each range's feedback pair can: R_F with R_F2 against the replica's
+        "rf_rf2": r"rf|rf2",
+        "rfr_rfr2": r"rfr|rfr2",
     },
     "la_input": {
         "mp1": r"mp1_\d+",
@@ -39,7 +46,7 @@ GROUPS = {
     },
 }
 MATCHED = {
-    "tia_pair": [("m1", "m1r"), ("mb", "mbr")],
+    "tia_pair": [("m1", "m1r"), ("mb", "mbr"), ("ms", "msr"), ("rf_rf2", "rfr_rfr2")],
     "la_input": [("mp1", "mp2"), ("mcp", "mcn"), ("mcp", "md_mpt"), ("mt", "mtd")],
     "dac": [("core", f"bit{bit}") for bit in range(6)]
     + [("core", "reference"), ("core", "feed"), ("source", "source_diode")],

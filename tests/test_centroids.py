@@ -43,3 +43,5 @@ def test_planted_misplacement_is_caught(tmp_path):
     _, misses = check_cell("tia_pair", tmp_path / "build" / "layout")
     assert any("m1r" in miss for miss in misses)
     assert any("mbr" in miss for miss in misses)
+    # and only there: the switches and the feedback strips stay matched
+    assert len(misses) == 2, "\n".join(misses)
