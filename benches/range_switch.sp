@@ -13,7 +13,7 @@ cphoto_added cathode vss 2p
 .include $ROOT/build/stimuli/range_switch_light.sp
 
 * Reset through 50 Ohm: released at 231 ns, pulsed with the input dark after the range change
-vreset reset_source 0 PWL(0 0 230n 0 231n {vdd} 2450n {vdd} 2451n 0 2630n 0 2631n {vdd})
+vreset reset_source 0 PWL(0 0 230n 0 231n {vdd} 2420n {vdd} 2421n 0 2630n 0 2631n {vdd})
 
 * Tracking off
 vtrack track_source 0 0

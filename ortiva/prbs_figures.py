@@ -159,6 +159,10 @@ class Run:
         if np.interp(RANGE_SWITCH, self.time, self.vectors["cal_done"]) < self.threshold:
             raise WaveError(f"done is low when the range changes at {RANGE_SWITCH * 1e9:g} ns")
         edges, codes, period = self.codes_at_edges(RANGE_SWITCH, falls[0])
+        before = edges + period / 4 < falls[0]
+        edges, codes = edges[before], codes[before]
+        if len(edges) == 0:
+            raise WaveError("no code read between the range change and the reset")
         done = np.interp(edges + period / 4, self.time, self.vectors["cal_done"]) > self.threshold
         if np.all(done):
             raise WaveError("done stays high from the range change to the reset")

@@ -62,7 +62,7 @@ def schedule(name):
                         end=TRACK_START + TRACK_BITS * BIT_PERIOD + TRACK_GAP)
     if name == "range_switch":
         # Decoding in the first range, range high at 2 us, dark from 2.16 us,
-        # rst_n pulsed from 2.45 to 2.63 us, then the second range's PRBS7
+        # rst_n pulsed from 2.42 to 2.63 us, then the second range's PRBS7
         return Schedule(segments=[Segment(1900e-9, sequence[:64], RANGE2_PEAK), Segment(4300e-9, sequence, RANGE2_PEAK)],
                         releases=[231e-9, 2631e-9], offsets=[(0.0, 3.3e-6)], end=4850e-9)
     if name == "prbs_low":

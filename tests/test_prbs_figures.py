@@ -165,7 +165,7 @@ def range_run(done_falls_at=2.25e-6, done_rises_again_at=None, code_steps=(), do
     run.threshold = 0.9
     run.time = np.arange(1.5e-6, 2.6e-6, 1e-9)
     clk = np.where((run.time % 100e-9) >= 50e-9, 1.8, 0.0)
-    rst_n = np.where(run.time < 2.45e-6, 1.8, 0.0)
+    rst_n = np.where(run.time < 2.4505e-6, 1.8, 0.0)
     done = np.where(run.time < done_falls_at, 1.8 if done_at_switch else 0.0, 0.0)
     if done_rises_again_at is not None:
         done[run.time >= done_rises_again_at] = 1.8
@@ -190,6 +190,11 @@ def test_range_change_counts_edges_until_done_falls():
 def test_range_change_counts_a_code_step_in_the_hold():
     assert range_run(code_steps=[(2.3e-6, 30)]).range_change()["code_changes"] == 1
     assert range_run(code_steps=[(2.1e-6, 30), (2.3e-6, 31)]).range_change()["code_changes"] == 2
+
+
+def test_range_change_leaves_out_the_reset_code():
+    # rst_n falls at 2.45 us and loads code 32 before the code of that edge is read
+    assert range_run(code_steps=[(2.451e-6, 32)]).range_change()["code_changes"] == 0
 
 
 @pytest.mark.parametrize("arguments, message", [
