@@ -31,3 +31,8 @@ record-track:
 		--comparator-offsets $(OFFSETS_SIM).track_comparator_offset/spec/track_comparator_offset \
 		--noise build/signoff/ortiva.sim.noise/spec/values.csv --workers 2 \
 		--output doc/records/track_record.txt
+
+# Run the tracking bench once in the second range at typical, outside CI
+.PHONY: record-track-range2
+record-track-range2: build build/stimuli/track_range2_light.sp
+	signoff sim -j 1 benches/blocks/track_range2.toml track_range2 --corner tt

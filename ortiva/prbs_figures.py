@@ -235,7 +235,7 @@ def report(name, path, threshold, out=None, err=None, lsb_path=None):
     err = err or sys.stderr
     try:
         lsb = LSB
-        if name in ("prbs", "track"):
+        if name in ("prbs", "track", "track_range2"):
             if lsb_path is None:
                 raise WaveError(f"the {name} codes need the DAC step (--dac-lsb)")
             lsb = read_lsb(lsb_path)
@@ -267,7 +267,7 @@ def report(name, path, threshold, out=None, err=None, lsb_path=None):
         if figures is not None:
             print(f"cal_cycles = {figures['cycles']}", file=out)
             print(f"code = {figures['code']}", file=out)
-    if name == "track":
+    if name in ("track", "track_range2"):
         figures = attempt("track_code_error", lambda: run.calibration(1))
         if figures is not None:
             print(f"cal_cycles = {figures['cycles']}", file=out)
@@ -325,7 +325,7 @@ def report(name, path, threshold, out=None, err=None, lsb_path=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ortiva.prbs_figures",
                                      description="Figures of a whole-receiver PRBS run.")
-    parser.add_argument("name", choices=["prbs", "prbs_low", "powerup", "track", "range_switch"], help="bench and schedule")
+    parser.add_argument("name", choices=["prbs", "prbs_low", "powerup", "track", "track_range2", "range_switch"], help="bench and schedule")
     parser.add_argument("file", help="wrdata file (looked up in $SIGNOFF_DIR if not found here)")
     parser.add_argument("--threshold", type=float, help="logic threshold in V (default: SIGNOFF_VDD/2)")
     parser.add_argument("--dac-lsb", help="file with the deck's dac_lsb_ua line (prbs and track)")

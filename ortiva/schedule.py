@@ -60,6 +60,10 @@ def schedule(name):
         return Schedule(segments=[Segment(TRACK_START, prbs7(TRACK_BITS), 15.8e-6)], releases=[231e-9],
                         offsets=[(0.0, 3.3e-6), (1200e-9, 4.3e-6)],
                         end=TRACK_START + TRACK_BITS * BIT_PERIOD + TRACK_GAP)
+    if name == "track_range2":
+        plan = schedule("track")
+        plan.segments = [Segment(TRACK_START, prbs7(TRACK_BITS), RANGE2_PEAK)]
+        return plan
     if name == "range_switch":
         # Decoding in the first range, range high at 2 us, dark from 2.16 us,
         # rst_n pulsed from 2.42 to 2.63 us, then the second range's PRBS7
@@ -102,7 +106,7 @@ def pwl(points):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the light source of a PRBS bench.")
-    parser.add_argument("name", help="bench name (prbs, prbs_low, powerup, track or range_switch)")
+    parser.add_argument("name", help="bench name (prbs, prbs_low, powerup, track, track_range2 or range_switch)")
     parser.add_argument("output", help="SPICE file to write")
     arguments = parser.parse_args(argv)
     plan = schedule(arguments.name)
