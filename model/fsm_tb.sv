@@ -24,6 +24,10 @@ module fsm_tb;
     localparam real LOOP_PHASE_NS = 1.5;
     localparam int  TOGGLE_CYCLES = 8;
     localparam int  GAP_CYCLES = 10;
+    localparam int  RANGE_EDGES = 3;
+    localparam int  RANGE_CYCLES = 10;
+    localparam real RANGE_BALANCE = 27.3;
+    localparam int  RANGE_HOLD_CYCLES = 30;
 
     // Balance codes of the sweep, spread over the DAC and past both ends, with
     // pairs 0.02 to 0.04 code either side of a boundary. At each decision the model
@@ -44,6 +48,7 @@ module fsm_tb;
     logic       done;
     logic       cal_range;
     logic       track = 1'b0;
+    logic       range = 1'b0;
     logic       track_decision;
     logic       chop;
     logic [4:0] level;
@@ -71,6 +76,7 @@ module fsm_tb;
     logic       direct_track = 1'b0;
     logic       direct_data = 1'b0;
     logic       direct_track_decision = 1'b0;
+    logic       direct_range = 1'b1;
     logic [5:0] direct_code;
     logic       direct_busy;
     logic       direct_done;
@@ -91,6 +97,7 @@ module fsm_tb;
         .chop              (chop),
         .level             (level),
         .track_en          (track_en),
+        .range             (range),
         .decision          (decision),
         .data              (data),
         .track_decision    (track_decision),
@@ -108,6 +115,7 @@ module fsm_tb;
         .track          (track),
         .data           (data),
         .track_decision (track_decision),
+        .range          (range),
         .code           (code),
         .busy           (busy),
         .done           (done),
@@ -124,6 +132,7 @@ module fsm_tb;
         .track          (track),
         .data           (data),
         .track_decision (track_decision),
+        .range          (range),
         .observed       ({code, busy, done, cal_range, chop, level, track_en})
     );
 
@@ -136,6 +145,7 @@ module fsm_tb;
         .track          (direct_track),
         .data           (direct_data),
         .track_decision (direct_track_decision),
+        .range          (direct_range),
         .code           (direct_code),
         .busy           (direct_busy),
         .done           (direct_done),
@@ -152,6 +162,7 @@ module fsm_tb;
         .track          (direct_track),
         .data           (direct_data),
         .track_decision (direct_track_decision),
+        .range          (direct_range),
         .observed       ({direct_code, direct_busy, direct_done, direct_cal_range,
                           direct_chop, direct_level, direct_track_en})
     );
@@ -531,6 +542,52 @@ module fsm_tb;
         apply_reset("loop");
     endtask
 
+    // Change the range while decoding PRBS light, change it back, then calibrate again
+    // Done must fall at the third rising edge after each change of the pin, once it has
+    // passed both synchronising flops, and the code must hold with the light on.
+    task automatic range_change_model();
+        real  offset;
+        int   first_code;
+        int   second_code;
+        logic first_range;
+
+        offset = offset_for(RANGE_BALANCE);
+        calibrate("range_low", offset, first_code);
+        first_range = cal_range;
+
+        // Raise range, then lower it again after six edges
+        fork
+            send_prbs(RANGE_CYCLES * int'(PERIOD_NS / BIT_NS));
+            begin
+                #(PERIOD_NS / 2);
+                range = 1'b1;
+                for (int edge_index = 1; edge_index <= RANGE_CYCLES; edge_index++) begin
+                    @(posedge clk);
+                    #1;
+                    if (done !== (edge_index < RANGE_EDGES) || busy !== 1'b0
+                            || int'(code) != first_code || cal_range !== first_range)
+                        fail($sformatf("range change edge %0d: code %0d busy %b done %b cal_range %b, was code %0d",
+                                       edge_index, code, busy, done, cal_range, first_code));
+                    if (edge_index == 6)
+                        range = 1'b0;
+                end
+            end
+        join
+        $display("range change in data: done fell at edge %0d, code %0d held, range back low without done",
+                 RANGE_EDGES, code);
+
+        // Calibrate the high range from a reset in the dark
+        // Raise range ahead of the reset, so that the model has switched its set when
+        // calibrate reads the balance.
+        photo_current = 0.0;
+        range = 1'b1;
+        #(10 * BIT_NS);
+        apply_reset("range_change");
+        calibrate("range_high", offset, second_code);
+        apply_reset("range_high");
+        range = 1'b0;
+    endtask
+
     // One cycle of the direct FSM, from a quarter period after a rising edge
     // Data is set ahead of the falling edge and the comparator's result after it.
     task automatic direct_cycle(input logic one, input logic above);
@@ -600,9 +657,16 @@ module fsm_tb;
         direct_released = 1'b1;
     endtask
 
-    // Calibrate the direct FSM to a target code, with decisions from the bench
-    task automatic direct_calibrate(input string label, input int target);
+    // Calibrate the direct FSM to a target code, with decisions from the bench, and
+    // toggle range before a given rising edge of the calibration (none at 0)
+    // LOAD takes the range synchronised at the second edge, so a change before the
+    // first edge starts the search in the new range. A later change holds done low.
+    task automatic direct_search(input string label, input int target, input int change_edge);
+        logic expected_done;
+
         for (int cycle = 1; cycle <= CAL_CYCLES; cycle++) begin
+            if (cycle == change_edge)
+                direct_range = ~direct_range;
             @(negedge direct_clk);
             #(DIRECT_QUARTER_NS) direct_decision = int'(direct_code) <= target;
             @(posedge direct_clk);
@@ -611,10 +675,15 @@ module fsm_tb;
                 fail($sformatf("track %s: code %0d after cycle %0d, expected %0d", label,
                                direct_code, cycle, search_code(real'(target) + 0.5, cycle)));
         end
-        if (direct_done !== 1'b1 || direct_busy !== 1'b0 || direct_code !== 6'(target)
+        expected_done = change_edge < 2 || change_edge > CAL_CYCLES - RANGE_EDGES + 1;
+        if (direct_done !== expected_done || direct_busy !== 1'b0 || direct_code !== 6'(target)
                 || direct_cal_range !== (target == 0 || target == 63))
             fail($sformatf("track %s: done %b busy %b code %0d cal_range %b after calibrating to %0d",
                            label, direct_done, direct_busy, direct_code, direct_cal_range, target));
+    endtask
+
+    task automatic direct_calibrate(input string label, input int target);
+        direct_search(label, target, 0);
     endtask
 
     // Reset, calibrate with track high, and step to the first tracking edge
@@ -806,6 +875,94 @@ module fsm_tb;
         $display("track toggle: code held with track low, restarted from level 16 and count 0");
     endtask
 
+    // Check the direct FSM's calibration outputs after a range change
+    task automatic direct_expect_held(input string label, input int expected_code,
+                                      input logic expected_done);
+        if (direct_code !== 6'(expected_code) || direct_busy !== 1'b0 || direct_done !== expected_done
+                || direct_cal_range !== (expected_code == 0 || expected_code == 63))
+            fail($sformatf("range %s: code %0d busy %b done %b cal_range %b, expected code %0d done %b",
+                           label, direct_code, direct_busy, direct_done, direct_cal_range,
+                           expected_code, expected_done));
+    endtask
+
+    // Change the range with track low while the inputs toggle, then calibrate again
+    task automatic direct_range_change();
+        direct_track = 1'b0;
+        direct_reset("range_change");
+        direct_calibrate("range_change", 26);
+        direct_range = ~direct_range;
+        for (int cycle = 1; cycle <= RANGE_HOLD_CYCLES; cycle++) begin
+            direct_decision = 1'($random(direct_seed));
+            direct_cycle(1'($random(direct_seed)), 1'($random(direct_seed)));
+            direct_expect_held($sformatf("change edge %0d", cycle), 26, cycle < RANGE_EDGES);
+            direct_expect_tracking("range_change", 1'b0, 1'b0, 16);
+        end
+
+        // Calibrate the new range
+        direct_reset("range_recalibrate");
+        direct_calibrate("range_recalibrate", 51);
+        repeat (RANGE_CYCLES) begin
+            direct_cycle(1'b0, 1'b0);
+            direct_expect_held("recalibrated", 51, 1'b1);
+        end
+        $display("range change: done fell at edge %0d, code 26 held, recalibrated to 51", RANGE_EDGES);
+    endtask
+
+    // Change the range for one cycle and back, which must still hold done low
+    task automatic direct_range_change_back();
+        direct_range = ~direct_range;
+        for (int cycle = 1; cycle <= RANGE_HOLD_CYCLES; cycle++) begin
+            direct_decision = 1'($random(direct_seed));
+            direct_cycle(1'b0, 1'b0);
+            if (cycle == 1)
+                direct_range = ~direct_range;
+            direct_expect_held($sformatf("change back edge %0d", cycle), 51, cycle < RANGE_EDGES);
+        end
+        direct_reset("range_change_back");
+        direct_calibrate("range_change_back", 9);
+        $display("range change and back: done held low, recalibrated to 9");
+    endtask
+
+    // Change the range before each edge of a calibration and a few edges after it
+    task automatic direct_range_in_search();
+        int   target;
+        logic settled_done;
+
+        for (int change_edge = 1; change_edge <= CAL_CYCLES + 2; change_edge++) begin
+            target = (7 * change_edge + 3) % 64;
+            direct_reset($sformatf("range_in_search_%0d", change_edge));
+            direct_search($sformatf("range_in_search_%0d", change_edge), target, change_edge);
+
+            // Change after done, then wait until done has had time to fall
+            if (change_edge > CAL_CYCLES) begin
+                repeat (change_edge - CAL_CYCLES - 1)
+                    direct_cycle(1'b0, 1'b0);
+                direct_range = ~direct_range;
+            end
+            settled_done = change_edge < 2;
+            repeat (RANGE_EDGES + 1)
+                direct_cycle(1'b0, 1'b0);
+            direct_expect_held($sformatf("in search, change before edge %0d", change_edge), target,
+                               settled_done);
+        end
+        $display("range in search: done low after every change past the first edge");
+    endtask
+
+    // Track in the held state: the code may move, done stays low
+    task automatic direct_range_tracking();
+        direct_start("range_tracking", 40);
+        direct_range = ~direct_range;
+        direct_pairs(8, 1'b1, 1'b0);
+        direct_expect("range held, step up", 41, 1'b0);
+        direct_expect_held("tracking step up", 41, 1'b0);
+        direct_pairs(8, 1'b0, 1'b1);
+        direct_expect("range held, step back", 40, 1'b0);
+        direct_expect_held("tracking step back", 40, 1'b0);
+        direct_start("range_tracking_again", 40);
+        direct_expect_held("tracking recalibrated", 40, 1'b1);
+        $display("range tracking: code stepped to 41 and back to 40 with done low, done again after reset");
+    endtask
+
     // Random segments of every density, with track toggles and resets
     task automatic direct_random();
         int cycles;
@@ -825,6 +982,8 @@ module fsm_tb;
             repeat (length) begin
                 if ($unsigned($random(direct_seed)) % 64 == 0)
                     direct_track = ~direct_track;
+                if ($unsigned($random(direct_seed)) % 250 == 0)
+                    direct_range = ~direct_range;
                 if ($unsigned($random(direct_seed)) % 400 == 0) begin
                     direct_rst_n = 1'b0;
                     #1 direct_rst_n = 1'b1;
@@ -835,10 +994,10 @@ module fsm_tb;
             end
             cycles += length;
         end
-        $display("track random: %0d cycles", cycles);
+        $display("track random: %0d cycles with range toggles", cycles);
     endtask
 
-    // Every sequence of the direct FSM
+    // Every sequence of the direct FSM, which starts in the high range and the model in the low one
     task automatic direct_sequences();
         direct_rst_n = 1'b1;
         @(posedge direct_clk);
@@ -850,6 +1009,10 @@ module fsm_tb;
         direct_saturation();
         direct_reset_in_tracking();
         direct_track_toggle();
+        direct_range_change();
+        direct_range_change_back();
+        direct_range_in_search();
+        direct_range_tracking();
         direct_random();
         $display("track direct FSM: %0d used samples, %0d pairs, %0d steps up, %0d down, %0d held",
                  direct_expected.used, direct_expected.pairs, direct_expected.steps_up,
@@ -870,6 +1033,7 @@ module fsm_tb;
             begin
                 sweep_offsets();
                 track_loop();
+                range_change_model();
             end
             direct_sequences();
         join
@@ -902,6 +1066,7 @@ module fsm_reference (
     input logic        track,
     input logic        data,
     input logic        track_decision,
+    input logic        range,
     input logic [15:0] observed
 );
 
@@ -927,6 +1092,12 @@ module fsm_reference (
     logic [1:0] track_seen;
     int         edge_count;
     int         count;
+
+    // Range synchroniser, the range taken at the load edge and the sticky change flag
+    logic [1:0] range_seen;
+    logic       loaded;
+    logic       range_loaded;
+    logic       range_changed;
 
     // Sample taken at the last falling edge, then the queue and the unpaired samples
     logic taken;
@@ -966,6 +1137,10 @@ module fsm_reference (
         finished = 1'b0;
         release_edges = 0;
         track_seen = 2'b00;
+        range_seen = 2'b00;
+        loaded = 1'b0;
+        range_loaded = 1'b0;
+        range_changed = 1'b0;
         edge_count = 0;
         code = 6'd32;
         busy = 1'b1;
@@ -975,9 +1150,13 @@ module fsm_reference (
     endtask
 
     // Two synchroniser edges, the load edge, then one bit each edge from bit 5
-    task automatic search_edge();
+    task automatic search_edge(input logic synced_range);
         int bit_index;
         release_edges++;
+        if (release_edges == LOAD_EDGE) begin
+            loaded = 1'b1;
+            range_loaded = synced_range;
+        end
         if (release_edges <= LOAD_EDGE)
             return;
         bit_index = LAST_SEARCH_EDGE - release_edges;
@@ -987,7 +1166,7 @@ module fsm_reference (
             code[bit_index - 1] = 1'b1;
         end else begin
             busy = 1'b0;
-            done = 1'b1;
+            done = !range_changed;
             cal_range = code == 6'd0 || code == 6'd63;
             finished = 1'b1;
         end
@@ -1042,6 +1221,8 @@ module fsm_reference (
         logic one;
         logic sample_chop;
         logic above;
+        logic synced_range;
+        logic range_moved;
 
         edge_count++;
 
@@ -1057,8 +1238,13 @@ module fsm_reference (
         tracking = finished && track_seen[1];
         track_seen = {track_seen[0], track};
 
+        // Compare the range from before this edge with the one taken at the load edge
+        synced_range = range_seen[1];
+        range_moved = loaded && synced_range != range_loaded;
+        range_seen = {range_seen[0], range};
+
         if (!finished) begin
-            search_edge();
+            search_edge(synced_range);
         end else if (!tracking) begin
             stop_tracking();
         end else begin
@@ -1076,6 +1262,12 @@ module fsm_reference (
             end
             chop = track_en ? ~chop : 1'b0;
             track_en = 1'b1;
+        end
+
+        // Hold done low from a range change until the next reset
+        if (range_moved) begin
+            range_changed = 1'b1;
+            done = 1'b0;
         end
     endtask
 

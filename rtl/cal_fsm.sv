@@ -33,6 +33,11 @@ module cal_fsm (
     logic [5:0] trial;
     logic [5:0] kept_code;
 
+    logic [1:0] range_sync;
+    logic       range_loaded;
+    logic       range_moved;
+    logic       range_changed;
+
     logic [1:0]        track_sync;
     logic              tracking;
     logic              class_captured;
@@ -74,6 +79,27 @@ module cal_fsm (
     end
 
     assign tracking = (state == FINISHED) && track_sync[1];
+
+    // Synchronise the range pin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            range_sync <= 2'b00;
+        else
+            range_sync <= {range_sync[0], range};
+    end
+
+    // Hold the calibration once the range differs from the one it started in
+    // The flag stays set until rst_n, because a new search in data would land on a
+    // random code. LOAD can take the range from the second flop because the two
+    // release edges have already filled it from the pin.
+    assign range_moved = (state != LOAD) && (range_sync[1] != range_loaded);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            range_changed <= 1'b0;
+        else if (range_moved)
+            range_changed <= 1'b1;
+    end
 
     // Catch the class of each sample where the comparator samples its level
     always_ff @(negedge clk or negedge rst_n) begin
@@ -135,6 +161,7 @@ module cal_fsm (
             busy         <= 1'b1;
             done         <= 1'b0;
             cal_range    <= 1'b0;
+            range_loaded <= 1'b0;
             chop         <= 1'b0;
             level        <= LEVEL_START;
             track_en     <= 1'b0;
@@ -146,16 +173,17 @@ module cal_fsm (
         end else if (release_sync[1]) begin
             case (state)
                 LOAD: begin
-                    trial <= 6'b100000;
-                    code  <= 6'd32;
-                    state <= SEARCH;
+                    trial        <= 6'b100000;
+                    code         <= 6'd32;
+                    range_loaded <= range_sync[1];
+                    state        <= SEARCH;
                 end
 
                 SEARCH: begin
                     if (trial[0]) begin
                         code      <= kept_code;
                         busy      <= 1'b0;
-                        done      <= 1'b1;
+                        done      <= !range_changed;
                         cal_range <= (kept_code == 6'd0) || (kept_code == 6'd63);
                         state     <= FINISHED;
                     end else begin
@@ -216,6 +244,10 @@ module cal_fsm (
                     end
                 end
             endcase
+
+            // Drop done on a range change, and keep it low until rst_n
+            if (range_moved)
+                done <= 1'b0;
         end
     end
 

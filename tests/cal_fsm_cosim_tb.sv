@@ -13,6 +13,7 @@ module cal_fsm_cosim_tb;
     logic        track = 1'b0;
     logic        data = 1'b0;
     logic        track_decision = 1'b0;
+    logic        range = 1'b0;
     logic [15:0] outputs;
     logic [5:0]  code;
     logic        busy;
@@ -28,7 +29,7 @@ module cal_fsm_cosim_tb;
     int          seed = 7;
 
     cal_fsm_cosim wrapped (
-        .inputs  ({clk, rst_n, decision, track, data, track_decision}),
+        .inputs  ({clk, rst_n, decision, track, data, track_decision, range}),
         .outputs (outputs)
     );
 
@@ -39,6 +40,7 @@ module cal_fsm_cosim_tb;
         .track          (track),
         .data           (data),
         .track_decision (track_decision),
+        .range          (range),
         .code           (code),
         .busy           (busy),
         .done           (done),
@@ -160,6 +162,8 @@ module cal_fsm_cosim_tb;
             track_decision = $urandom(seed) % 2;
             if ($urandom(seed) % 40 == 0)
                 track = ~track;
+            if ($urandom(seed) % 1000 == 0)
+                range = ~range;
             if ($urandom(seed) % 600 == 0) begin
                 rst_n = 1'b0;
                 #5 rst_n = 1'b1;

@@ -15,6 +15,7 @@ module cal_fsm_tb;
     logic       track = 1'b0;
     logic       data = 1'b0;
     logic       track_decision = 1'b0;
+    logic       range = 1'b0;
     logic [5:0] code;
     logic       busy;
     logic       done;
@@ -36,6 +37,7 @@ module cal_fsm_tb;
         .track          (track),
         .data           (data),
         .track_decision (track_decision),
+        .range          (range),
         .code           (code),
         .busy           (busy),
         .done           (done),
@@ -198,6 +200,9 @@ module cal_fsm_tb;
         run_calibration("plus_3u25", 13, 38, 1'b0);
         track_start_stop("track_start_stop", 38, 1'b0);
         apply_reset("after done");
+
+        // Run the rest in the high range, set during reset
+        range = 1'b1;
         run_calibration("minus_1u75", -7, 28, 1'b0);
         apply_reset("after done");
         run_calibration("plus_15u5", 62, 62, 1'b0);

@@ -16,9 +16,10 @@ set_output_delay $io_delay -clock clk [all_outputs]
 
 # Asynchronous inputs
 # data is a 250 Mb/s stream with no phase relation to clk, caught by a falling-edge
-# flop and then synchronised, and track is a static pin behind two flops. Each port
-# drives only its first flop, so the false path from the port covers exactly that flop.
-set_false_path -from [get_ports {data track}]
+# flop and then synchronised, and track and range are static pins behind two flops.
+# Each port drives only its first flop, so the false path from the port covers
+# exactly that flop.
+set_false_path -from [get_ports {data track range}]
 
 # Derate for on-chip variation
 set_timing_derate -early 0.95
