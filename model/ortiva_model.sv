@@ -44,8 +44,8 @@ module ortiva_analog_model (
     // Input-referred offsets from mismatch, zero unless a run sets them
     real stage_offset[3], track_offset;
 
-    // Per-step decay of each one-pole section, and the step in ns
-    real replica_decay, stage_decay[3], track_decay, step_ns;
+    // TIA zero and natural frequency in rad/s, per-step decay of each one-pole section, and the step in ns
+    real wz, w0, replica_decay, stage_decay[3], track_decay, step_ns;
     logic limiter_sign = 1'b0;
 
     real pi = 3.14159265358979;
@@ -66,27 +66,40 @@ module ortiva_analog_model (
         return value;
     endfunction
 
+    // Read the set of one range: photodiode, TIA, replica, pick-up, DAC and
+    // threshold. The second range's names begin with range2_.
+    task automatic read_range(input logic second);
+        string prefix;
+        prefix = second ? "range2_" : "";
+        pd_capacitance  = parameter_value({prefix, "pd_capacitance"});
+        pd_resistance   = parameter_value({prefix, "pd_resistance"});
+        tia_a0          = parameter_value({prefix, "tia_a0"});
+        tia_zero_hz     = parameter_value({prefix, "tia_zero_hz"});
+        tia_natural_hz  = parameter_value({prefix, "tia_natural_hz"});
+        tia_q           = parameter_value({prefix, "tia_q"});
+        tia_c_gs        = parameter_value({prefix, "tia_c_gs"});
+        tia_c_gd        = parameter_value({prefix, "tia_c_gd"});
+        tia_r_f         = parameter_value({prefix, "tia_r_f"});
+        replica_zt      = parameter_value({prefix, "replica_zt"});
+        replica_pole_hz = parameter_value({prefix, "replica_pole_hz"});
+        coupling_b0     = parameter_value({prefix, "coupling_b0"});
+        coupling_b1     = parameter_value({prefix, "coupling_b1"});
+        coupling_b2     = parameter_value({prefix, "coupling_b2"});
+        coupling_a1     = parameter_value({prefix, "coupling_a1"});
+        coupling_a2     = parameter_value({prefix, "coupling_a2"});
+        dac_lsb         = parameter_value({prefix, "dac_lsb"});
+        dac_mid         = parameter_value({prefix, "dac_mid"});
+        threshold_ratio = parameter_value({prefix, "threshold_ratio"});
+        threshold_fixed = parameter_value({prefix, "threshold_fixed"});
+
+        // Hold the TIA's zero and natural frequency, and the replica pole's decay over one step
+        wz = 2.0 * pi * tia_zero_hz;
+        w0 = 2.0 * pi * tia_natural_hz;
+        replica_decay = $exp(-2.0 * pi * replica_pole_hz * step);
+    endtask
+
     initial begin
-        pd_capacitance  = parameter_value("pd_capacitance");
-        pd_resistance   = parameter_value("pd_resistance");
-        tia_a0          = parameter_value("tia_a0");
-        tia_zero_hz     = parameter_value("tia_zero_hz");
-        tia_natural_hz  = parameter_value("tia_natural_hz");
-        tia_q           = parameter_value("tia_q");
-        tia_c_gs        = parameter_value("tia_c_gs");
-        tia_c_gd        = parameter_value("tia_c_gd");
-        tia_r_f         = parameter_value("tia_r_f");
-        replica_zt      = parameter_value("replica_zt");
-        replica_pole_hz = parameter_value("replica_pole_hz");
-        coupling_b0     = parameter_value("coupling_b0");
-        coupling_b1     = parameter_value("coupling_b1");
-        coupling_b2     = parameter_value("coupling_b2");
-        coupling_a1     = parameter_value("coupling_a1");
-        coupling_a2     = parameter_value("coupling_a2");
-        dac_lsb         = parameter_value("dac_lsb");
-        dac_mid         = parameter_value("dac_mid");
-        threshold_ratio = parameter_value("threshold_ratio");
-        threshold_fixed = parameter_value("threshold_fixed");
+        // Read the limiter, buffer and step, which both ranges share
         for (int stage = 0; stage < 3; stage++) begin
             stage_gain[stage]    = parameter_value($sformatf("stage%0d_gain", stage + 1));
             stage_pole_hz[stage] = parameter_value($sformatf("stage%0d_pole_hz", stage + 1));
@@ -106,12 +119,22 @@ module ortiva_analog_model (
             stage_offset[stage] = offset_value($sformatf("stage%0d_offset", stage + 1));
         track_offset = offset_value("track_offset");
 
-        // Hold each pole's decay over one step
+        // Hold each stage pole's decay over one step
         step_ns = step * 1e9;
-        replica_decay = $exp(-2.0 * pi * replica_pole_hz * step);
         for (int stage = 0; stage < 3; stage++)
             stage_decay[stage] = $exp(-2.0 * pi * stage_pole_hz[stage] * step);
         track_decay = $exp(-2.0 * pi * track_pole_hz * step);
+
+        // Read the second range's set first, so that a missing parameter stops every run at once
+        read_range(1'b1);
+
+        // Switch the set whenever the range pin moves
+        forever begin
+            read_range(range === 1'b1);
+            @(range);
+            if ($isunknown(range) && $time > 0)
+                $fatal(1, "the range pin is unknown at %0t", $time);
+        end
     end
 
     // State: photodiode, TIA input, amplifier pole pair, replica, stages
@@ -179,14 +202,10 @@ module ortiva_analog_model (
         return track_level[trim];
     endfunction
 
-    // One time step
-    task automatic advance();
-        real dt;
-        real wz, w0, series_current, slope_rate, out_rate, in_rate, target, pickup_rate, pickup;
-
-        dt = step;
-        wz = 2.0 * pi * tia_zero_hz;
-        w0 = 2.0 * pi * tia_natural_hz;
+    // One time step. The task is static and its stages are written out, because
+    // an automatic frame or a loop here doubles the model's run time in Icarus.
+    task advance();
+        real series_current, slope_rate, out_rate, in_rate, target, pickup_rate, pickup;
 
         // Photodiode and its series resistance
         series_current = (pd_volts - in_volts) / pd_resistance;
@@ -200,10 +219,10 @@ module ortiva_analog_model (
         in_rate = (series_current + (out_volts - in_volts) / tia_r_f + tia_c_gd * out_rate)
                   / (tia_c_gs + tia_c_gd);
 
-        pd_volts   += dt * (-(photo_current + offset_current) - series_current) / pd_capacitance;
-        in_volts   += dt * in_rate;
-        pole_state += dt * pole_slope;
-        pole_slope += dt * slope_rate;
+        pd_volts   += step * (-(photo_current + offset_current) - series_current) / pd_capacitance;
+        in_volts   += step * in_rate;
+        pole_state += step * pole_slope;
+        pole_slope += step * slope_rate;
 
         // Replica: one pole to its transimpedance times the current drawn
         target = replica_zt * replica_current(code, busy, threshold_current);
@@ -212,18 +231,17 @@ module ortiva_analog_model (
         // Pick-up (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2) of the main output
         pickup_rate = (out_volts - pickup_state - coupling_a1 * pickup_slope) / coupling_a2;
         pickup = coupling_b0 * pickup_state + coupling_b1 * pickup_slope + coupling_b2 * pickup_rate;
-        pickup_state += dt * pickup_slope;
-        pickup_slope += dt * pickup_rate;
+        pickup_state += step * pickup_slope;
+        pickup_slope += step * pickup_rate;
 
         // Limiter stages: clipped gain into one pole each
         tia_volts = out_volts - replica_volts - pickup;
-        target = tia_volts;
-        for (int stage = 0; stage < 3; stage++) begin
-            target = stage_clip[stage] * $tanh(stage_gain[stage] * (target + stage_offset[stage])
-                                               / stage_clip[stage]);
-            stage_volts[stage] += (target - stage_volts[stage]) * (1.0 - stage_decay[stage]);
-            target = stage_volts[stage];
-        end
+        target = stage_clip[0] * $tanh(stage_gain[0] * (tia_volts + stage_offset[0]) / stage_clip[0]);
+        stage_volts[0] += (target - stage_volts[0]) * (1.0 - stage_decay[0]);
+        target = stage_clip[1] * $tanh(stage_gain[1] * (stage_volts[0] + stage_offset[1]) / stage_clip[1]);
+        stage_volts[1] += (target - stage_volts[1]) * (1.0 - stage_decay[1]);
+        target = stage_clip[2] * $tanh(stage_gain[2] * (stage_volts[1] + stage_offset[2]) / stage_clip[2]);
+        stage_volts[2] += (target - stage_volts[2]) * (1.0 - stage_decay[2]);
         limiter_volts = stage_volts[2];
         limiter_sign = limiter_volts > 0.0;
 
@@ -240,10 +258,15 @@ module ortiva_analog_model (
         data = 1'b0;
         tia_volts = 0.0;
         limiter_volts = 0.0;
+
+        // Step the model, with the range pin known by the first step
         #0;
+        #(step_ns);
+        if ($isunknown(range))
+            $fatal(1, "the range pin is unknown");
         forever begin
-            #(step_ns);
             advance();
+            #(step_ns);
         end
     end
 

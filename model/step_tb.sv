@@ -10,9 +10,9 @@ module step_tb;
     logic [5:0] code;
     real tia_volts, limiter_volts;
     real step_current, settle_ns, record_ns, sample_ns, balance, step_start;
+    string record_path;
     int file;
-
-    logic range = 1'b0;
+    logic range;
 
     ortiva_model dut (.*);
 
@@ -21,11 +21,12 @@ module step_tb;
             || !$value$plusargs("step_current=%f", step_current)
             || !$value$plusargs("settle_ns=%f", settle_ns)
             || !$value$plusargs("record_ns=%f", record_ns)
-            || !$value$plusargs("sample_ns=%f", sample_ns))
-            $fatal(1, "step_tb needs +threshold_current, +step_current, +settle_ns, +record_ns and +sample_ns");
-        file = $fopen("model_step.txt", "w");
+            || !$value$plusargs("sample_ns=%f", sample_ns)
+            || !$value$plusargs("range=%b", range) || !$value$plusargs("record=%s", record_path))
+            $fatal(1, "step_tb needs +threshold_current, +step_current, +settle_ns, +record_ns, +sample_ns, +range and +record");
+        file = $fopen(record_path, "w");
         if (file == 0)
-            $fatal(1, "cannot write model_step.txt");
+            $fatal(1, "cannot write %s", record_path);
 
         // Hold reset so that the code stays at 32, and switch the threshold on
         #0;

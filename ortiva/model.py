@@ -6,7 +6,12 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+# Hold numpy to one BLAS thread, set before it loads. The step record's Fourier
+# sum takes four times the CPU on eight threads and finishes no sooner.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
@@ -17,12 +22,25 @@ from ortiva.waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Photodiode of the benches
-PD_CAPACITANCE = 2e-12
-PD_RESISTANCE = 100.0
 
-# Bench currents
-THRESHOLD = 7.9e-6
+@dataclass(frozen=True)
+class Range:
+    """A photodiode range: its parameters' prefix, photodiode, the bench's
+    threshold, the chain balance's upper bound and the range pin."""
+    prefix: str
+    capacitance: float
+    threshold: float
+    top: float
+    high: bool
+
+
+# Photodiode ranges. The second has twice the area and the threshold, and R_F halved.
+FIRST_RANGE = Range(prefix="", capacitance=2e-12, threshold=7.9e-6, top=16e-6, high=False)
+SECOND_RANGE = Range(prefix="range2_", capacitance=4e-12, threshold=15.8e-6, top=32e-6, high=True)
+RANGES = (FIRST_RANGE, SECOND_RANGE)
+
+# Series resistance of the photodiode in both ranges
+PD_RESISTANCE = 100.0
 
 # Model run: time step, record and the small step of light
 MODEL_STEP = 2e-12
@@ -35,7 +53,7 @@ SUPPLY = """\
 vsupply vdd 0 {vdd}
 ibias_source vdd ibias 20u
 rbias_shunt vdd ibias 100meg
-ith_source vdd ith 7.9u
+ith_source vdd ith {threshold}
 rth_shunt vdd ith 100meg
 """
 
@@ -58,7 +76,7 @@ vcode0 code0_drive 0 0
 rcode0 code0_drive code0 100
 vbusy busy_drive 0 0
 rbusy busy_drive busy 100
-vrange range_drive 0 0
+vrange range_drive 0 {range_level}
 rrange range_drive range 100
 """
 
@@ -107,14 +125,14 @@ ac dec 20 100k 20g
 let gain = v(out) / v(in)
 let admittance = -i(vdrive) / v(in)
 let feedback = v(out) / i(vfeedback)
-wrdata tia_open.txt gain admittance feedback
+wrdata {prefix}tia_open.txt gain admittance feedback
 alter vdrive ac = 0
 alter vdrive_ref ac = 1
 ac dec 20 100k 20g
 let gain = v(ref_out) / v(ref_in)
 let admittance = -i(vdrive_ref) / v(ref_in)
 let feedback = v(ref_out) / i(vfeedback_ref)
-wrdata replica_open.txt gain admittance feedback
+wrdata {prefix}replica_open.txt gain admittance feedback
 .endc
 .end
 """
@@ -151,7 +169,7 @@ alter vcode0 dc = 0
 alter vbusy dc = 0
 op
 echo drawn threshold_full $&i(vhold)
-alter ith_source dc = 3.95u
+alter ith_source dc = {half_threshold}
 op
 echo drawn threshold_half $&i(vhold)
 .endc
@@ -319,7 +337,7 @@ wrdata track_ac.txt track
 """
 
 FRONT_END = """\
-cphoto cathode 0 2p
+cphoto cathode 0 {photodiode}
 rphoto cathode pd 100
 xfront pd ith ibias busy code5 code4 code3 code2 code1 code0 range out ref_out nbias vdd 0 frontend
 """
@@ -336,7 +354,7 @@ option noopiter
 * Balance the limiter with the photocurrent, by bisection to 2 nA
 setplot const
 let low = 0
-let high = 16u
+let high = {top}
 alter iphoto dc = low
 op
 let side = v(limit_p) gt v(limit_n)
@@ -369,7 +387,7 @@ set wr_singlescale
 set wr_vecnames
 ac dec 40 1meg 20g
 let chain = v(limit_p) - v(limit_n)
-wrdata chain_ac.txt chain
+wrdata {prefix}chain_ac.txt chain
 .endc
 .end
 """
@@ -389,13 +407,33 @@ set wr_singlescale
 set wr_vecnames
 ac dec 40 1meg 20g
 let coupling = v(ref_out) / v(out)
-wrdata pickup_ac.txt coupling
+wrdata {prefix}pickup_ac.txt coupling
 .endc
 .end
 """
 
 # Model and step bench sources, in compile order
 SOURCES = [ROOT / "rtl" / "cal_fsm.sv", ROOT / "model" / "ortiva_model.sv", ROOT / "model" / "step_tb.sv"]
+
+# Bounds on the second range's R_F as a share of the first range's
+FEEDBACK_SHARE = (0.4, 0.6)
+
+
+def microamps(value):
+    return f"{value * 1e6:g}u"
+
+
+def render(template, setting, **values):
+    """A deck's text in one range. The limiter and tracking decks take the first
+    range, whose threshold source they hold but leave unconnected."""
+    return template.format(
+        prefix=setting.prefix,
+        photodiode=f"{setting.capacitance * 1e12:g}p",
+        threshold=microamps(setting.threshold),
+        half_threshold=microamps(setting.threshold / 2),
+        top=microamps(setting.top),
+        range_level=values["vdd"] if setting.high else 0,
+        **values)
 
 
 def run_deck(run_dir, name, body, includes):
@@ -464,8 +502,9 @@ def fit_replica(path):
     return {"replica_zt": stage["gain"], "replica_pole_hz": stage["pole_hz"]}
 
 
-def fit_currents(log):
-    """DAC step and mid-scale current, and the threshold's copy of ith, drawn from ref_in."""
+def fit_currents(log, threshold):
+    """DAC step and mid-scale current, and the threshold's copy of ith, drawn from
+    ref_in, with ith at the range's threshold and at half of it."""
     drawn = {name: -echoed(log, f"drawn {name}", 1)[0]
              for name in ("mid", "code0", "code63", "threshold_full", "threshold_half")}
     lsb = (drawn["code63"] - drawn["code0"]) / 63
@@ -473,12 +512,12 @@ def fit_currents(log):
         raise WaveError(f"the DAC does not draw more current as the code rises ({lsb:g} A a step)")
     on_full = drawn["threshold_full"] - drawn["mid"]
     on_half = drawn["threshold_half"] - drawn["mid"]
-    ratio = (on_full - on_half) / (THRESHOLD / 2)
+    ratio = (on_full - on_half) / (threshold / 2)
     return {
         "dac_lsb": lsb,
         "dac_mid": drawn["mid"],
         "threshold_ratio": ratio,
-        "threshold_fixed": on_full - ratio * THRESHOLD,
+        "threshold_fixed": on_full - ratio * threshold,
     }
 
 
@@ -614,27 +653,68 @@ def plusargs(parameters):
     return [f"+{name}={value:.9g}" for name, value in parameters.items()]
 
 
-def run_model(run_dir, parameters):
-    """Compile and run the model's step bench; return its bandwidth in MHz."""
+def compile_model(run_dir):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise SystemExit(f"{tool} is not installed")
     image = run_dir / "model_step.vvp"
     print("model: compiling the model", flush=True)
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)], check=True)
-    print("model: running the step bench", flush=True)
+    return image
+
+
+def run_model(image, run_dir, parameters, setting):
+    """Run the model's step bench in one range; return its bandwidth in MHz."""
+    record = run_dir / f"{setting.prefix}model_step.txt"
+    print(f"model: running the step bench{' in the second range' if setting.high else ''}", flush=True)
     arguments = plusargs(parameters) + [
-        f"+threshold_current={THRESHOLD}", f"+step_current={STEP_CURRENT}",
+        f"+threshold_current={setting.threshold}", f"+step_current={STEP_CURRENT}",
         f"+settle_ns={SETTLE_NS}", f"+record_ns={RECORD_NS}", f"+sample_ns={SAMPLE_NS}",
+        f"+range={int(setting.high)}", f"+record={record.name}",
     ]
     result = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=run_dir, capture_output=True,
                             text=True, timeout=1800)
-    (run_dir / "model_step.log").write_text(result.stdout + result.stderr)
+    (run_dir / f"{setting.prefix}model_step.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise SystemExit("the model's step bench failed")
-    time, output = read_record(run_dir / "model_step.txt")
+    time, output = read_record(record)
     return step_bandwidth(time, output, STEP_CURRENT)["bw_mhz"]
+
+
+def simulate_front_end(run_dir, supply, includes, setting):
+    """Balance the chain in one range, then run the front end's block decks at
+    that balance; return the chain's output levels and the currents' log."""
+    def run(name, template, **values):
+        return run_deck(run_dir, setting.prefix + name, render(template, setting, vdd=supply, **values), includes)
+
+    log = run("chain", CHAIN)
+    balance, out, ref_out, ref_in = echoed(log, "balanced", 4)
+    check_operating_point(echoed(run("pickup", PICKUP, balance=balance), "operating", 2), (out, ref_out))
+    check_operating_point(echoed(run("tia_open", TIA_OPEN, balance=balance), "operating", 2), (out, ref_out))
+    currents_log = run("replica_currents", REPLICA_CURRENTS, ref_in=ref_in)
+    return out, ref_out, currents_log
+
+
+def fit_front_end(run_dir, setting, currents_log):
+    """Photodiode, TIA, replica, pick-up and currents of one range, named with
+    its prefix; also the fit errors of the open loop, input and pick-up."""
+    parameters = {"pd_capacitance": setting.capacitance, "pd_resistance": PD_RESISTANCE}
+    tia, errors = fit_tia(run_dir / f"{setting.prefix}tia_open.txt")
+    parameters.update(tia)
+    parameters.update(fit_replica(run_dir / f"{setting.prefix}replica_open.txt"))
+    coupling, coupling_error = fit_coupling(run_dir / f"{setting.prefix}pickup_ac.txt")
+    parameters.update(coupling)
+    parameters.update(fit_currents(currents_log, setting.threshold))
+    return {setting.prefix + name: value for name, value in parameters.items()}, (*errors, coupling_error)
+
+
+def feedback_share(parameters):
+    """The second range's R_F as a share of the first's, which the range pin must halve."""
+    share = parameters[SECOND_RANGE.prefix + "tia_r_f"] / parameters["tia_r_f"]
+    if not FEEDBACK_SHARE[0] < share < FEEDBACK_SHARE[1]:
+        raise WaveError(f"the second range's R_F is {share:.3f} of the first's: the range pin does not halve it")
+    return share
 
 
 def main(argv=None):
@@ -652,57 +732,55 @@ def main(argv=None):
     levels = [ROOT / "netlist" / "frontend.spice", ROOT / "netlist" / "limiter.spice"]
 
     try:
-        # Simulate the blocks at the chain's balanced operating point
-        log = run_deck(run_dir, "chain", CHAIN.format(vdd=supply), blocks + levels)
-        balance, out, ref_out, ref_in = echoed(log, "balanced", 4)
-        pickup_log = run_deck(run_dir, "pickup", PICKUP.format(vdd=supply, balance=balance), blocks + levels)
-        check_operating_point(echoed(pickup_log, "operating", 2), (out, ref_out))
-        open_log = run_deck(run_dir, "tia_open", TIA_OPEN.format(vdd=supply, balance=balance), blocks + levels)
-        check_operating_point(echoed(open_log, "operating", 2), (out, ref_out))
-        currents_log = run_deck(run_dir, "replica_currents",
-                                REPLICA_CURRENTS.format(vdd=supply, ref_in=ref_in), blocks + levels)
+        # Simulate the front end at the chain's balance in each range
+        out, ref_out, currents_log = simulate_front_end(run_dir, supply, blocks + levels, FIRST_RANGE)
+        _, _, second_currents_log = simulate_front_end(run_dir, supply, blocks + levels, SECOND_RANGE)
+
+        # Simulate the limiter and the tracking stage, which both ranges share
         limiter_log = run_deck(run_dir, "limiter",
-                               LIMITER.format(vdd=supply, common=(out + ref_out) / 2, half=supply / 2),
+                               render(LIMITER, FIRST_RANGE, vdd=supply, common=(out + ref_out) / 2, half=supply / 2),
                                blocks + levels)
-        levels_log = run_deck(run_dir, "track_levels", TRACK_LEVELS.format(vdd=supply, points=level_points(supply)),
-                              blocks)
+        levels_log = run_deck(run_dir, "track_levels",
+                              render(TRACK_LEVELS, FIRST_RANGE, vdd=supply, points=level_points(supply)), blocks)
         levels, level_figures = fit_levels(levels_log)
         track_ac_log = run_deck(run_dir, "track_ac",
-                                TRACK_AC.format(vdd=supply, balance=level_figures["levels"][16]), blocks)
+                                render(TRACK_AC, FIRST_RANGE, vdd=supply, balance=level_figures["levels"][16]),
+                                blocks)
 
-        # Fit each block
-        parameters = {"pd_capacitance": PD_CAPACITANCE, "pd_resistance": PD_RESISTANCE}
-        tia, errors = fit_tia(run_dir / "tia_open.txt")
-        parameters.update(tia)
-        parameters.update(fit_replica(run_dir / "replica_open.txt"))
-        coupling, coupling_error = fit_coupling(run_dir / "pickup_ac.txt")
-        parameters.update(coupling)
-        parameters.update(fit_currents(currents_log))
+        # Fit each block, the first range's set ahead of the shared parameters and the second's after them
+        parameters, errors = fit_front_end(run_dir, FIRST_RANGE, currents_log)
         parameters.update(fit_limiter(run_dir, limiter_log))
         parameters.update(fit_track_response(run_dir, track_ac_log))
         parameters.update(levels)
         parameters["step"] = MODEL_STEP
+        second, second_errors = fit_front_end(run_dir, SECOND_RANGE, second_currents_log)
+        parameters.update(second)
+        share = feedback_share(parameters)
         (run_dir / "model_params.txt").write_text(
             "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
         for name, value in parameters.items():
-            print(f"  {name:18s} {value:.6g}")
-        print(f"  fit errors: open loop {100 * errors[0]:.1f} %, input capacitance {100 * errors[1]:.1f} %, "
-              f"coupling {coupling_error:.4f} of the main output")
+            print(f"  {name:24s} {value:.6g}")
+        for label, (open_error, input_error, coupling_error) in (("", errors), ("second range ", second_errors)):
+            print(f"  {label}fit errors: open loop {100 * open_error:.1f} %, input capacitance {100 * input_error:.1f} %,"
+                  f" coupling {coupling_error:.4f} of the main output")
+        print(f"  second range R_F: {share:.3f} of the first range's")
         levels = level_figures["levels"]
         print(f"  tracking level: {1e3 * levels[0]:.2f} to {1e3 * levels[-1]:.2f} mV at codes 0 to"
               f" {level_figures['top']}{' (the codes above lie beyond the stage)' if level_figures['top'] < 31 else ''},"
               f" {1e3 * levels[16]:.2f} mV at code 16, chop high mirrors it"
               f" within {1e3 * abs(level_figures['chop_mirror']):.3f} mV")
 
-        # Compare the chain bandwidths
-        transistors = chain_bandwidth(run_dir / "chain_ac.txt")
-        model = run_model(run_dir, parameters)
+        # Compare the chain bandwidths in each range
+        image = compile_model(run_dir)
+        bandwidths = [(chain_bandwidth(run_dir / f"{setting.prefix}chain_ac.txt"),
+                       run_model(image, run_dir, parameters, setting)) for setting in RANGES]
     except WaveError as error:
         raise SystemExit(f"model bench: {error}")
 
-    print(f"chain_bw_mhz = {transistors:.2f}")
-    print(f"model_bw_mhz = {model:.2f}")
-    print(f"bw_error_pct = {100 * abs(model - transistors) / transistors:.2f}")
+    for setting, (transistors, model) in zip(RANGES, bandwidths):
+        print(f"{setting.prefix}chain_bw_mhz = {transistors:.2f}")
+        print(f"{setting.prefix}model_bw_mhz = {model:.2f}")
+        print(f"{setting.prefix}bw_error_pct = {100 * abs(model - transistors) / transistors:.2f}")
 
 
 if __name__ == "__main__":

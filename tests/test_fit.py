@@ -137,20 +137,26 @@ def test_echoed_lines():
         echoed("buffer 1e-9 x\n", "buffer", 2)
 
 
-def test_replica_currents():
-    from ortiva.model import fit_currents
+def currents_log(threshold, ratio=7.85 / 7.9, fixed=0.29e-6):
     # The holding source's current is the negative of what the DAC draws
     drawn = {"mid": -0.6e-6, "code0": -16.6e-6, "code63": 15.9e-6,
-             "threshold_full": -0.6e-6 + 7.85e-6 + 0.29e-6, "threshold_half": -0.6e-6 + 3.925e-6 + 0.29e-6}
-    log = "".join(f"drawn {name} {-value:.6e}\n" for name, value in drawn.items())
-    currents = fit_currents(log)
+             "threshold_full": -0.6e-6 + ratio * threshold + fixed,
+             "threshold_half": -0.6e-6 + ratio * threshold / 2 + fixed}
+    return "".join(f"drawn {name} {-value:.6e}\n" for name, value in drawn.items())
+
+
+@pytest.mark.parametrize("threshold", [7.9e-6, 15.8e-6])
+def test_replica_currents(threshold):
+    from ortiva.model import fit_currents
+    log = currents_log(threshold)
+    currents = fit_currents(log, threshold)
     assert currents["dac_lsb"] == pytest.approx(32.5e-6 / 63, rel=1e-3)
     assert currents["dac_mid"] == pytest.approx(-0.6e-6, rel=1e-3)
     assert currents["threshold_ratio"] == pytest.approx(7.85 / 7.9, rel=1e-3)
     assert currents["threshold_fixed"] == pytest.approx(0.29e-6, rel=1e-2)
     reversed_log = log.replace("code0", "swap").replace("code63", "code0").replace("swap", "code63")
     with pytest.raises(WaveError):
-        fit_currents(reversed_log)
+        fit_currents(reversed_log, threshold)
 
 
 def test_operating_point_check():
@@ -178,14 +184,82 @@ def test_pickup_fit_recovered(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["PICKUP", "TIA_OPEN"])
-def test_block_decks_load_la_input_alone(name):
+@pytest.mark.parametrize("second", [False, True])
+def test_block_decks_load_la_input_alone(name, second):
     from ortiva import model
-    deck = getattr(model, name).format(vdd=1.8, balance=8.2e-6)
+    setting = model.SECOND_RANGE if second else model.FIRST_RANGE
+    deck = model.render(getattr(model, name), setting, vdd=1.8, balance=8.2e-6)
     cells = [line.split()[-1] for line in deck.splitlines() if line.startswith("x")]
     assert "la_input" in cells
     for later in ("la_stage", "limiter", "out_buffer", "strongarm"):
         assert later not in cells
     assert "8.2e-06" in deck
+
+
+def deck_lines(deck, *starts):
+    return [line.strip() for line in deck.splitlines() if line.strip().startswith(starts)]
+
+
+def test_first_range_decks_keep_their_values():
+    from ortiva import model
+    chain = model.render(model.CHAIN, model.FIRST_RANGE, vdd=1.8)
+    assert deck_lines(chain, "cphoto", "ith_source", "vrange", "let high = 1", "wrdata") == [
+        "ith_source vdd ith 7.9u", "vrange range_drive 0 0", "cphoto cathode 0 2p", "let high = 16u",
+        "wrdata chain_ac.txt chain"]
+    currents = model.render(model.REPLICA_CURRENTS, model.FIRST_RANGE, vdd=1.8, ref_in=0.67)
+    assert "alter ith_source dc = 3.95u" in deck_lines(currents, "alter ith_source")
+
+
+def test_second_range_decks():
+    from ortiva import model
+    chain = model.render(model.CHAIN, model.SECOND_RANGE, vdd=1.8)
+    assert deck_lines(chain, "cphoto", "ith_source", "vrange", "let high = 3", "wrdata") == [
+        "ith_source vdd ith 15.8u", "vrange range_drive 0 1.8", "cphoto cathode 0 4p", "let high = 32u",
+        "wrdata range2_chain_ac.txt chain"]
+    currents = model.render(model.REPLICA_CURRENTS, model.SECOND_RANGE, vdd=1.8, ref_in=0.67)
+    assert deck_lines(currents, "alter ith_source") == ["alter ith_source dc = 7.9u"]
+    for name in ("TIA_OPEN", "PICKUP"):
+        deck = model.render(getattr(model, name), model.SECOND_RANGE, vdd=1.8, balance=15.8e-6)
+        assert all(line.split()[1].startswith("range2_") for line in deck_lines(deck, "wrdata"))
+
+
+def write_sweep(path, **columns):
+    # Write a sweep as ngspice's wrdata does, a complex vector in two columns
+    names = " ".join(f"{name} {name}" for name in columns)
+    rows = "".join(f"{f:.9e} " + " ".join(f"{value[index].real:.9e} {value[index].imag:.9e}"
+                                          for value in columns.values()) + "\n"
+                   for index, f in enumerate(FREQUENCY))
+    path.write_text(f"frequency {names}\n" + rows)
+
+
+def test_second_range_set_is_fitted_under_its_prefix(tmp_path):
+    from ortiva import model
+    s = 2j * np.pi * FREQUENCY
+    gain = amplifier_response(10.2, 36e6, 225e6, 0.23)
+    admittance = s * 208e-15 + s * 40e-15 * (1 - gain)
+    feedback = np.full(len(FREQUENCY), -1611.0 + 0j)
+    write_sweep(tmp_path / "range2_tia_open.txt", gain=gain, admittance=admittance, feedback=feedback)
+    write_sweep(tmp_path / "range2_replica_open.txt", gain=gain, admittance=admittance, feedback=feedback)
+    write_sweep(tmp_path / "range2_pickup_ac.txt",
+                coupling=fit.evaluate(np.array([-0.0012, -1.8e-12, 1.6e-21]), np.array([1.0, 1.6e-10, 4.9e-20]),
+                                      FREQUENCY))
+    parameters, errors = model.fit_front_end(tmp_path, model.SECOND_RANGE, currents_log(15.8e-6))
+    assert all(name.startswith("range2_") for name in parameters)
+    assert parameters["range2_pd_capacitance"] == 4e-12
+    assert parameters["range2_tia_r_f"] == pytest.approx(1611.0)
+    assert parameters["range2_tia_a0"] == pytest.approx(10.2, rel=0.01)
+    assert parameters["range2_threshold_ratio"] == pytest.approx(7.85 / 7.9, rel=1e-3)
+    assert parameters["range2_replica_zt"] == pytest.approx(10.2 * 1611.0 / 11.2, rel=0.01)
+    assert max(errors) < 0.01
+
+
+def test_second_range_must_halve_the_feedback():
+    from ortiva.model import feedback_share
+    assert feedback_share({"tia_r_f": 3203.0, "range2_tia_r_f": 1611.0}) == pytest.approx(0.503, abs=1e-3)
+    with pytest.raises(WaveError):
+        feedback_share({"tia_r_f": 3203.0, "range2_tia_r_f": 3203.0})
+    with pytest.raises(KeyError):
+        feedback_share({"tia_r_f": 3203.0})
 
 
 LEVEL_TERMS = (-3e-4, 0.0167, -2.6e-5, 1.4e-6)
@@ -291,7 +365,7 @@ def test_limiter_load_matches_the_limiter_ports():
 
 def test_tracking_decks_load_the_stage_with_its_comparator():
     from ortiva import model
-    for deck in (model.TRACK_LEVELS.format(vdd=1.8, points=model.level_points(1.8)),
-                 model.TRACK_AC.format(vdd=1.8, balance=0.27)):
+    for deck in (model.render(model.TRACK_LEVELS, model.FIRST_RANGE, vdd=1.8, points=model.level_points(1.8)),
+                 model.render(model.TRACK_AC, model.FIRST_RANGE, vdd=1.8, balance=0.27)):
         cells = [line.split()[-1] for line in deck.splitlines() if line.startswith("x")]
         assert cells.count("track_stage") == 1 and cells.count("strongarm") == 1

@@ -1,10 +1,14 @@
 # Eye opening and the long-record readers
 
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from ortiva.eye import vertical_eye
-from ortiva.records import (CLOCK_PERIOD, last_move, prbs15, read_parameters, read_prbs_record,
+from ortiva.records import (CLOCK_PERIOD, last_move, plusargs, prbs15, read_parameters, read_prbs_record,
                             read_sample_figures, read_track_results, settled_error, stage_offsets,
                             time_per_step)
 from ortiva.waves import WaveError
@@ -213,3 +217,90 @@ def test_stage_offsets_signs():
     assert offsets["track_offset"] == pytest.approx(0.256 - 0.200)
     with pytest.raises(WaveError):
         stage_offsets(parameters, [stage, stage], [comparator])
+
+
+# Parameters that each range has its own set of
+RANGE_PARAMETERS = (
+    "pd_capacitance", "pd_resistance", "tia_a0", "tia_zero_hz", "tia_natural_hz", "tia_q", "tia_c_gs",
+    "tia_c_gd", "tia_r_f", "replica_zt", "replica_pole_hz", "coupling_b0", "coupling_b1", "coupling_b2",
+    "coupling_a1", "coupling_a2", "dac_lsb", "dac_mid", "threshold_ratio", "threshold_fixed",
+)
+
+RANGE_BENCH = """\
+`timescale 1ns / 1fs
+module range_tb;
+    logic clk = 1'b0, busy = 1'b0, chop = 1'b0, track_en = 1'b0, range = 1'b0;
+    logic [5:0] code = 6'd32;
+    logic [4:0] level = 5'd16;
+    real photo_current = 0.0, threshold_current = 7.9e-6, offset_current = 0.0;
+    logic decision, data, track_decision;
+    real tia_volts, limiter_volts;
+
+    ortiva_analog_model analog (.*);
+
+    initial begin
+        repeat (3) begin
+            #1 $display("range %0d zt %.6g pd %.6g", range, analog.tia_zt(), analog.pd_capacitance);
+            range = !range;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_cold"])
+def test_committed_parameters_hold_both_ranges(corner):
+    parameters = read_parameters(ROOT / "model" / "params" / f"{corner}.txt")
+    second = sorted(name for name in parameters if name.startswith("range2_"))
+    assert second == sorted(f"range2_{name}" for name in RANGE_PARAMETERS)
+    assert parameters["range2_pd_capacitance"] == 2 * parameters["pd_capacitance"]
+    assert 0.4 < parameters["range2_tia_r_f"] / parameters["tia_r_f"] < 0.6
+
+
+def run_range_bench(tmp_path, parameters):
+    # Compile the analog model alone under a bench that toggles the range pin
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    bench = tmp_path / "range_tb.sv"
+    bench.write_text(RANGE_BENCH)
+    image = tmp_path / "range_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "range_tb", "-o", str(image),
+                    str(ROOT / "model" / "ortiva_model.sv"), str(bench)], check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(image), *plusargs(parameters)], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=60)
+
+
+def two_range_parameters():
+    # Give the second range the first range's set with R_F and the replica halved and the photodiode doubled
+    parameters = {name: value for name, value in read_parameters(ROOT / "model" / "params" / "tt.txt").items()
+                  if not name.startswith("range2_")}
+    parameters.update({f"range2_{name}": parameters[name] for name in RANGE_PARAMETERS})
+    for name in ("tia_r_f", "replica_zt"):
+        parameters[f"range2_{name}"] = parameters[name] / 2
+    parameters["range2_pd_capacitance"] = 2 * parameters["pd_capacitance"]
+    return parameters
+
+
+def test_model_switches_the_set_with_the_range_pin(tmp_path):
+    parameters = two_range_parameters()
+    result = run_range_bench(tmp_path, parameters)
+    print(result.stdout)
+    assert result.returncode == 0 and "FATAL" not in result.stdout + result.stderr, result.stdout + result.stderr
+    lines = [line.split() for line in result.stdout.splitlines() if line.startswith("range ")]
+    assert [int(words[1]) for words in lines] == [0, 1, 0]
+    zt = [float(words[3]) for words in lines]
+    expected = parameters["tia_a0"] * parameters["tia_r_f"] / (1 + parameters["tia_a0"])
+    assert zt[0] == pytest.approx(expected, rel=1e-5) and zt[2] == zt[0]
+    assert zt[1] == pytest.approx(expected / 2, rel=1e-5)
+    assert [float(words[5]) for words in lines] == pytest.approx([2e-12, 4e-12, 2e-12])
+
+
+@pytest.mark.parametrize("missing", ["range2_tia_r_f", "range2_coupling_a2"])
+def test_model_refuses_a_missing_second_range_parameter(tmp_path, missing):
+    parameters = two_range_parameters()
+    del parameters[missing]
+    result = run_range_bench(tmp_path, parameters)
+    print(result.stdout)
+    assert result.returncode != 0
+    assert f"+{missing}= is missing" in result.stdout + result.stderr
