@@ -33,6 +33,9 @@ Pins
    * - track
      - in
      - Background tracking. High: after the calibration the FSM keeps moving the offset code while it decodes (section Background tracking). Low: the code holds as the calibration left it, as without the mode. It passes two synchronising flip-flops.
+   * - range
+     - in
+     - Photodiode range. Low: a photodiode of up to 2 pF, 15.8 uA peak. High: up to 4 pF, 31.6 uA peak, with R_F halved in both TIAs (section Second photodiode range). Static in use. It passes two synchronising flip-flops, and a change drops cal_done and holds the code until rst_n is pulsed with the input dark.
    * - data
      - out
      - Recovered data, rail to rail.
@@ -235,6 +238,25 @@ On transistors the ``track`` bench (extracted core) calibrates, steps the dark c
 .. image:: plot_tracking.png
 
 The plot shows the code less the power-up code, and the level L, read 40 ns after each rising clock edge, in the ``track`` runs of the release run (extracted core; drawn by ``make plots``).
+
+Second photodiode range
+-----------------------
+
+With ``range`` high the receiver takes a photodiode of up to 4 pF with 100 Ohm in series at the same 250 Mb/s. Such a photodiode has twice the area and so twice the current of the 2 pF one, so a one is 31.6 uA and you set ``ith`` to 15.8 uA. Both TIAs then put a resistor equal to R_F across their own R_F through an NMOS switch, so R_F halves. R_F C_T stays as in the first range and the transimpedance falls by 6 dB, so the voltage eye at the TIA output stays as it is. With ``range`` low the switches are off and the receiver is the one characterised above, with their off capacitance on the TIA inputs included in every row.
+
+How it works. Each switch (``nfet_01v8_lvt``, 40/0.15 um) sits at the gate end of its R_F, where the node rests near 0.68 V at tt. Its on-resistance is 48 Ohm at ss_cold and 68 Ohm at ss_hot, about 2 % of R_F, and the same in the main TIA and the replica. The replica's 3/g_m1 (RSR, 127 Ohm) lies in series outside its switched pair, so both ranges give the replica the main's R_F - 1/g_m1 and the trip point stays at the threshold current (design review, section Review of the modes plan, B2). The replica keeps its 2 pF dummy, and its loop keeps more than 80 degrees of phase margin with half R_F.
+
+Range change. A change on ``range`` passes two synchronising flip-flops, and cal_done falls at the third rising clock edge. The code then holds until rst_n is pulsed. Darken the photodiode and pulse rst_n, and the calibration runs as at power-up, in the new range. The FSM never starts a search by itself, because a search with light on keeps every trial bit and ends on a random code (B1). A change back does not raise cal_done again. A change during a calibration lets the search finish with its normal timing, and cal_done stays low. With ``track`` high, tracking goes on while cal_done is low, so the tracker can move the held code, but cal_done rises only after rst_n.
+
+The second range's own rows, with their least, typical and greatest values over the four corners (and over the 8 mismatch seeds a corner of ``cal``), come from the same run as the table above. The AC rows come from the ``tia``, ``noise`` and ``stability`` decks, which run the second range after the first in the same ngspice run with the 4 pF photodiode and the 15.8 uA threshold. ``cal`` runs the second range's search and trip after the first range's in the run of each seed. The ``range_switch`` bench calibrates in the first range with the 4 pF photodiode, sends 64 bits at 31.6 uA, raises ``range`` at 2 us while they are decoded, darkens the photodiode, pulses rst_n from 2.42 to 2.63 us and then sends a 127-bit PRBS7 at 31.6 uA in the second range.
+
+.. include:: datasheet_rows_range2.rst
+
+Transimpedance against frequency with the 4 pF photodiode at the four corners, from the ``tia`` bench of the same run (extracted core):
+
+.. image:: plot_transimpedance_range2.png
+
+RANGE2_NOTES
 
 Design notes
 ------------

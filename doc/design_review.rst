@@ -206,7 +206,7 @@ The signed-off receiver was read by three reviewers side by side (layout and ext
 Review of the modes plan
 ------------------------
 
-The plan's sections on background tracking and the second photodiode range were reviewed before any design work by one reviewer who had only the specification and the plan, working by reading and hand calculation. The plan carries every fix below, and no limit was eased. The rows below are those that the tracking mode (the pin ``track``) answers; B1, B2 and the second range's part of B4 come with the second range.
+The plan's sections on background tracking and the second photodiode range were reviewed before any design work by one reviewer who had only the specification and the plan, working by reading and hand calculation. The plan carries every fix below, and no limit was eased. B3 and B5 are answered by the tracking mode (the pin ``track``), B1 and B2 by the second range (the pin ``range``), and B4 by both.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,16 @@ The plan's sections on background tracking and the second photodiode range were 
      - Severity
      - Fix
      - Test or run that covers it
+   * - B1
+     - A range change while decoding restarted the search with the light on. On a one, 31.6 - 15.5 uA stays positive at every code, so every trial bit is kept and the code lands at 32 plus a random 0 to 31, with data stuck at 0 and no tracking pair ever completing.
+     - serious
+     - ``cal_fsm`` passes ``range`` through two synchronising flip-flops and keeps the range in which the calibration started. A change against it drops done at the next edge and holds the code until rst_n, which you pulse with the input dark. The FSM never starts a search by itself.
+     - ``range_switch`` at every corner: rows range_change_done_drop (cal_done low by the third rising edge), range_change_code_held (no code step until rst_n), range2_cal_cycles and range2_decode after the dark reset. The ``fsm`` bench checks that a range change alone never moves the code, on the model and on the directly driven FSM, in every state of a calibration, and with tracking on; the planted fault ``range_change_ignored`` must fail it.
+   * - B2
+     - With an equal resistor switched across R_F + 3/g_m1 in the replica, its transimpedance in the second range would be 1475 against the main's 1550 Ohm (0.952), a trip error of -0.53 to -1.00 uA before mismatch. The switch gate at vdd has only about 0.35 V of overdrive at ss_cold for a regular device.
+     - serious
+     - ``tia_pair`` switches RF2 across RF and RFR2 across RFR, each through a 40/0.15 um lvt NMOS at the gate end (48 Ohm at ss_cold, 68 Ohm at ss_hot, about 2 % of R_F), and the replica's 3/g_m1 is RSR, 127 Ohm in series outside its switched pair.
+     - ``tia`` rows replica_zt_ratio and range2_replica_zt_ratio (within 1.5 %) at every corner, extracted. The ratio's spread over the corners (about 2 % in the second range) comes from 3/g_m1, which follows g_m1 while RSR does not.
    * - B3
      - The power-up search nulls the offset at the last stage's output, but a tracker at la_input's output would null it there, so the first la_stage's own offset (2 to 4 mV sigma) would move the code by 0.2 to 0.37 uA sigma.
      - serious
@@ -225,8 +235,8 @@ The plan's sections on background tracking and the second photodiode range were 
    * - B4
      - At the plan's budgets new mismatch transients would have added 190 to 220 CPU-minutes.
      - serious
-     - The tracking mismatch case is judged at DC inside ``cal``'s ngspice run for each seed, never as a transient, and the new transient ``track`` stated its budget of 15 CPU-minutes a corner before its rows were written.
-     - ``cal``; the README's run-time table and the whole run under ``/usr/bin/time``. ``track`` misses its budget: 18.8 minutes a corner at reltol 1e-3 in the clean-clone run of commit ac7a901, and that whole run took 166.9 CPU-minutes against 150 (README, section Run time; ``signoff/pending``).
+     - The tracking mismatch case and the second range's residual are judged at DC inside ``cal``'s ngspice run for each seed, never as a transient. The new transients ``track`` and ``range_switch`` stated their budgets (15 and 4 CPU-minutes a corner) before their rows were written.
+     - ``cal``; the README's run-time table and the whole run under ``/usr/bin/time``. ``cal`` runs the second range's search and trip after the first range's in each seed's ngspice run (row range2_residual_offset), and the second range's decode rows come from the one ``range_switch`` transient, which stated its budget of 4 CPU-minutes a corner. ``track`` misses its budget: 18.8 minutes a corner at reltol 1e-3 in the clean-clone run of commit ac7a901, and that whole run took 166.9 CPU-minutes against 150 (README, section Run time; ``signoff/pending``).
    * - B5
      - A one used just before a dark gap pairs with the first used zero inside it, so the code may step within the gap's first cycles; and a pair takes 5.3 cycles at a density of 1/2, so a code step takes about 4.3 us.
      - moderate

@@ -291,3 +291,24 @@ Tracking bench over its CPU budget
 Tracking record lost to its own window
    Cause: ``make record-track``'s summary asked for the last 300 cycles of each data phase, but the testbench logs 299 cycles of the first 300-cycle phase, and the record stopped with "299 cycles for a window of 300" after 26 minutes of runs on 8 cores, whose results were in a temporary folder and were lost.
    Fix: the window is 250 cycles, which leaves the loop the first 50 cycles of a 300-cycle phase to settle. The record was run again on the first two mismatch seeds only, for the time left in the session.
+
+Second photodiode range
+-----------------------
+
+Each failure below was met while building the second range (the switched R_F in ``tia_pair``, the range pin in ``cal_fsm``, the ``range_switch`` bench). Figures are from tt unless another corner is named.
+
+Second-range loops with no unity crossing
+   Cause: the first ``stability`` runs of the second range read a main loop gain of 1.3 dB and found no unity crossing in the replica's loop. The deck had left the replica's current injection on from the first range's last analysis, so both loops were driven at once.
+   Fix: the second range's block zeroes that source before its first analysis; the loops then read 20 and 22 dB, as in the first range.
+
+Replica ratio under 1 in the second range
+   Cause: with RSR (3/g_m1) outside the switched pair the second range's replica ratio read 0.988 at tt, ss_hot and ff_cold and 1.009 at ss_cold (schematic), against 1.001 to 1.014 in the first range. Half R_F loads the quarter-size replica's output four times as hard, relative to its own output resistance, as it loads the main's, so its loop gain falls more, and 3/g_m1 follows g_m1 over the corners while RSR does not.
+   Fix: none needed within the row's 1.5 %; drawn, the ratio reads 0.9895 to 1.0095. Lengthening RFR2 by 0.1 um (about 23 Ohm) would raise the second range's ratio alone by about 0.4 %, by hand calculation; it was not needed and not made.
+
+Held code read after the reset
+   Cause: the first ``range_switch`` run read one code step while the code was held. rst_n fell at 2450 ns, half a nanosecond after a rising clock edge, and the code of that edge, read a quarter period later, was the reset's code 32.
+   Fix: the figure reads only the edges whose code is read before rst_n falls, and the deck pulses rst_n from 2420 ns, away from an edge. A pytest case holds the reset code out.
+
+FSM bench reading the balance before the range switched
+   Cause: the new sequence of the ``fsm`` bench raised ``range`` and read the model's balance point in the same time step, before the model had switched its parameter set, so the reading belonged to the first range.
+   Fix: the bench raises ``range`` before the dark wait that precedes the reading.

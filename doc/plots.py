@@ -22,6 +22,7 @@ from ortiva.waves import WaveError, read_wrdata
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 ZT_LIMIT = 66.0           # dBohm
+ZT_RANGE2_LIMIT = 60.0    # dBohm, own row of the second range
 SIZE = (6, 3.5)
 DPI = 100
 
@@ -54,29 +55,30 @@ def finish(figure, note, path):
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
-def plot_transimpedance(runs, out):
+def plot_transimpedance(runs, out, file="tia_ac.txt", limit=ZT_LIMIT, photodiode="2 pF",
+                         name="plot_transimpedance.png"):
     corners = [corner for corner in CORNERS if (runs / "tia" / corner).is_dir()]
     if not corners:
         raise WaveError(f"{runs / 'tia'}: no corner folder among {', '.join(CORNERS)}")
-    print(f"transimpedance from tia at {', '.join(corners)}")
+    print(f"transimpedance from tia/{file} at {', '.join(corners)}")
     figure, axes = plt.subplots(figsize=SIZE, layout="constrained")
 
     # Draw one line a corner
     for corner in corners:
-        waves = read_wrdata(runs / "tia" / corner / "tia_ac.txt", columns=["zt"], min_rows=3)
+        waves = read_wrdata(runs / "tia" / corner / file, columns=["zt"], min_rows=3)
         if waves.scale_name != "frequency":
             raise WaveError(f"{waves.path}: the scale is '{waves.scale_name}', not frequency")
         axes.semilogx(waves.scale, 20 * np.log10(np.abs(waves["zt"])), label=corner)
 
-    axes.axhline(ZT_LIMIT, color="k", linestyle="--", linewidth=1, label=f"limit {ZT_LIMIT:g} dBohm")
+    axes.axhline(limit, color="k", linestyle="--", linewidth=1, label=f"limit {limit:g} dBohm")
     axes.set_xlim(1e6, 10e9)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|zt| (dBohm)")
-    axes.set_title("Transimpedance with the 2 pF photodiode, extracted core (tia bench)")
+    axes.set_title(f"Transimpedance with the {photodiode} photodiode, extracted core (tia bench)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    note = source_note(runs / "tia" / corners[0], "tia/CORNER/tia_ac.txt")
-    finish(figure, note, out / "plot_transimpedance.png")
+    note = source_note(runs / "tia" / corners[0], f"tia/CORNER/{file}")
+    finish(figure, note, out / name)
 
 
 def read_prbs(runs, corner):
@@ -233,6 +235,7 @@ def main(argv=None):
             raise WaveError(f"{runs}: no such folder (run the sign-off first)")
         out.mkdir(parents=True, exist_ok=True)
         plot_transimpedance(runs, out)
+        plot_transimpedance(runs, out, "tia_ac_range2.txt", ZT_RANGE2_LIMIT, "4 pF", "plot_transimpedance_range2.png")
         plot_eye(runs, arguments.eye_corner, out)
         plot_calibration(runs, out)
         plot_tracking(runs, out)

@@ -1,17 +1,18 @@
 # Ortiva
 
-Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ data from a 2 pF on-chip photodiode at 15.8 uA peak photocurrent, on a 1.71 to 1.89 V supply from -40 to 85 C, and it cancels its own offset at power-up. A shunt-feedback TIA with an active-inductor load works against a dark quarter-scale replica, so the signal is differential from the first stage. The slicing threshold and a 6-bit offset DAC sum into the replica's input, and both are built from one 0.5/6 current unit fed from ibias, so the trim holds over corners and temperature. A three-stage limiter and a CMOS buffer make the data, and at reset release a successive-approximation FSM reads a StrongARM comparator on the limiter output and sets the DAC.
+Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ data from a 2 pF on-chip photodiode at 15.8 uA peak photocurrent, on a 1.71 to 1.89 V supply from -40 to 85 C, and it cancels its own offset at power-up. With the `range` pin high it takes a 4 pF photodiode at 31.6 uA peak instead, with R_F halved in both TIAs. A shunt-feedback TIA with an active-inductor load works against a dark quarter-scale replica, so the signal is differential from the first stage. The slicing threshold and a 6-bit offset DAC sum into the replica's input, and both are built from one 0.5/6 current unit fed from ibias, so the trim holds over corners and temperature. A three-stage limiter and a CMOS buffer make the data, and at reset release a successive-approximation FSM reads a StrongARM comparator on the limiter output and sets the DAC.
 
 ```
                  +--------------+ out      +----------+   +----------+      +----------+   +------------+
- pd (2 pF) ----->| tia_pair     |--------->| la_input |-->| la_stage |--+-->| la_stage |-->| out_buffer |--> data
+ pd (2/4 pF) --->| tia_pair     |--------->| la_input |-->| la_stage |--+-->| la_stage |-->| out_buffer |--> data
                  |  main TIA    |          +----------+   +----------+  |   +----------+   +------------+
                  |  replica 1/4 | ref_out       |                       |        |
  ith --> threshold --> ref_in ->|------------->-+                       |        v
  code[5:0] --> dac ----^        +--------------+                        |    strongarm --> decision
  ibias --> bias: vb, pbias, nbias --> unit_source: 20 uA into the dac   v
  chop, level[4:0] ---------------------------------------------> track_stage --> strongarm --> track_decision
- clk, rst_n, track, decision, data, track_decision --> cal_fsm (SystemVerilog, d_cosim)
+ range --> tia_pair: R_F halved by a switched RF2 in the main TIA and the replica
+ clk, rst_n, track, range, decision, data, track_decision --> cal_fsm (SystemVerilog, d_cosim)
                   --> code[5:0], busy, done --> cal_done; chop, level[4:0], track_en
 ```
 
@@ -124,6 +125,7 @@ You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with 
 | `make model-params-sim` | Fits the model at each corner with the model bench alone and writes `model/params/` |
 | `make record-cal`, `make record-prbs` | Run the long records on the model (outside CI) into `doc/records/` |
 | `make record-track-inputs`, `make record-track` | Run the block mismatch and noise inputs of the tracking record, then the record on the model (outside CI) |
+| `make record-track-range2` | Runs the `track` bench's case once in the second range at typical on transistors (about 20 CPU-minutes, outside CI) |
 | `make plots` | Draws the datasheet's plots from the last sign-off run's output |
 | `signoff sim signoff/ortiva.toml BENCH --corner tt` | Runs one bench at one corner while designing |
 
@@ -151,11 +153,12 @@ You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with 
 | Port | Direction | Function |
 |---|---|---|
 | pd | in | Photodiode cathode; its current leaves the TIA input |
-| ith | in | Slicing threshold current, half the peak photocurrent (7.9 uA) |
+| ith | in | Slicing threshold current, half the peak photocurrent (7.9 uA, or 15.8 uA in the second range) |
 | ibias | in | Bias current, 20 uA |
 | clk | in | 10 MHz calibration clock |
 | rst_n | in | Active-low reset; its release starts a calibration |
 | track | in | Background tracking: high, the offset code keeps following the offset while the receiver decodes; low, the code holds after calibration |
+| range | in | Photodiode range: low, up to 2 pF; high, up to 4 pF with R_F halved. A change drops cal_done and holds the code until rst_n is pulsed with the input dark |
 | data | out | Recovered data |
 | cal_done | out | High once calibration has finished |
 | vdd, vss | supply | 1.71 to 1.89 V |
