@@ -194,6 +194,16 @@ def judge_codes(readings):
     return spread
 
 
+def print_decode(decoded, out):
+    """Print the figures of one decoded segment, if it was decoded."""
+    if decoded is None:
+        return
+    print(f"errors = {decoded['errors']}", file=out)
+    print(f"bits = {decoded['bits']}", file=out)
+    print(f"latency_ns = {decoded['latency_ns']:.4g}", file=out)
+    print(f"eye_width_ns = {decoded['eye_width_ns']:.4g}", file=out)
+
+
 def report_range_switch(run, attempt, out, err):
     """Figures of the range-switch run: the change while decoding, then the second range."""
     first = attempt("first calibration", lambda: run.calibration(1))
@@ -213,11 +223,7 @@ def report_range_switch(run, attempt, out, err):
         print(f"range2_cal_cycles = {second['cycles']}", file=out)
         print(f"range2_code = {second['code']}", file=out)
     decoded = attempt("errors", lambda: run.decode(1))
-    if decoded is not None:
-        print(f"errors = {decoded['errors']}", file=out)
-        print(f"bits = {decoded['bits']}", file=out)
-        print(f"latency_ns = {decoded['latency_ns']:.4g}", file=out)
-        print(f"eye_width_ns = {decoded['eye_width_ns']:.4g}", file=out)
+    print_decode(decoded, out)
     return 0
 
 
@@ -257,11 +263,7 @@ def report(name, path, threshold, out=None, err=None, lsb_path=None):
 
     # Decode of the first segment
     decoded = attempt("errors", lambda: run.decode(0))
-    if decoded is not None:
-        print(f"errors = {decoded['errors']}", file=out)
-        print(f"bits = {decoded['bits']}", file=out)
-        print(f"latency_ns = {decoded['latency_ns']:.4g}", file=out)
-        print(f"eye_width_ns = {decoded['eye_width_ns']:.4g}", file=out)
+    print_decode(decoded, out)
     if name == "powerup":
         figures = attempt("cal_cycles", lambda: run.calibration(1))
         if figures is not None:
