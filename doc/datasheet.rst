@@ -1,7 +1,7 @@
 Ortiva optical receiver front end
 =================================
 
-Ortiva recovers 250 Mb/s NRZ data from a 2 pF on-chip photodiode at 15.8 uA peak photocurrent on SKY130. It runs from one 1.71 to 1.89 V supply between -40 and 85 C and cancels its own offset each time reset is released. A shunt-feedback TIA with an active-inductor load works against a dark quarter-scale replica, so the signal is differential from the first stage. The slicing threshold current and a 6-bit bipolar offset DAC (+-16 uA in 0.5 uA steps) sum into the replica's input. A three-stage resistively loaded limiter and a CMOS buffer make the data. At reset release a successive-approximation FSM, written in SystemVerilog, reads a StrongARM comparator on the limiter output and sets the DAC in 9 clock cycles.
+Ortiva recovers 250 Mb/s NRZ data from a 2 pF on-chip photodiode at 15.8 uA peak photocurrent on SKY130. It runs from one 1.71 to 1.89 V supply between -40 and 85 C and cancels its own offset each time reset is released. With the ``range`` pin high it takes a 4 pF photodiode at 31.6 uA peak instead (section Second photodiode range). A shunt-feedback TIA with an active-inductor load works against a dark quarter-scale replica, so the signal is differential from the first stage. The slicing threshold current and a 6-bit bipolar offset DAC (+-16 uA in 0.5 uA steps) sum into the replica's input. A three-stage resistively loaded limiter and a CMOS buffer make the data. At reset release a successive-approximation FSM, written in SystemVerilog, reads a StrongARM comparator on the limiter output and sets the DAC in 9 clock cycles.
 
 The TIA with its replica, the first limiter stage and the DAC array are drawn in Magic, and every figure of the receiver below is simulated with those three cells extracted. The other cells (bias, the DAC's unit source, threshold, the two later limiter stages, the output buffer, the comparator and the done buffer) are simulated from their schematics, with estimated loads on the wires between cells.
 
@@ -197,28 +197,45 @@ The figures below come from the ``model`` bench in the run named in the table's 
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - Transistor chain (MHz)
      - Model (MHz)
      - bw_error_pct (%)
+     - Second range: transistor chain (MHz)
+     - Second range: model (MHz)
+     - range2_bw_error_pct (%)
    * - tt
-     - 256.49
-     - 256.71
-     - 0.09
+     - 245.16
+     - 257.63
+     - 5.08
+     - 185.68
+     - 188.60
+     - 1.57
    * - ss_cold
-     - 256.00
-     - 254.31
-     - 0.66
+     - 242.52
+     - 255.08
+     - 5.18
+     - 187.24
+     - 188.89
+     - 0.88
    * - ss_hot
-     - 237.38
-     - 236.41
-     - 0.41
+     - 224.62
+     - 236.19
+     - 5.15
+     - 173.40
+     - 175.50
+     - 1.21
    * - ff_cold
-     - 279.92
-     - 281.34
-     - 0.51
+     - 270.06
+     - 283.16
+     - 4.85
+     - 200.62
+     - 204.08
+     - 1.73
+
+The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in this datasheet's previous release to 4.85 to 5.18 %: the transistor chain lost 4 to 5 % of its bandwidth to the off switches and the new wiring, and the model's chain did not follow. Where its fits miss that load has not been traced.
 
 The blocks' measured responses, composed by the model's equations without any fit, read the chain within 0.5 % at every corner, so the fits account for the rest. The open-loop fit is within 22 % of the TIA's measured gain between 10 MHz and 5 GHz and within 12 % below 1 GHz, and the largest errors lie near 5 GHz, where the measured phase keeps falling past the form's last pole. Because the band starts above the active inductor's zero, the fitted A_0 lies 10 to 17 % above the TIA's open-loop gain at 100 kHz, and the model's DC transimpedance, A_0 R_F / (1 + A_0), reads 0.8 to 1.3 % high. These figures were computed from the run files of the model runs on commit df61fe0 by a short script that is not part of the project.
 
@@ -233,7 +250,7 @@ The level DAC's step is about 20 mV of chopped input at tt (328.8 mV at code 16 
 
 Rate. With every pair decisive a pair takes 5 to 7 cycles of the 10 MHz clock at a density of 1/2, and the first pair about 14 cycles after tracking starts. On the model with the tt fit and no noise (scratch runs of ``model/track_record_tb.sv`` outside the project, with a +1.0 uA step at tracking start and random bits), the first step came 55 to 67 cycles and the second 88 to 103 cycles after tracking started, over level sizes and comparator offsets about the built ones: about 3.3 us a step once L has settled, against the plan's 4.3 us. The record ``make record-track`` below gives the rate at densities of 1/8, 1/2 and 7/8 with mismatch and input noise.
 
-On transistors the ``track`` bench (extracted core) calibrates, steps the dark current by +1.0 uA (2 LSB) at 1.2 us, sends 2500 bits of PRBS7 at 15.8 uA from 1.3 us, then 1 us dark. In the release run (the table's generator line) it decoded every bit at every corner and moved the code by one LSB, at 8.05 us (tt), 10.05 us (ss_cold), 7.65 us (ss_hot) and 8.55 us (ff_cold), and never in the gap. The second step does not come within the bench's 10 us of data, so the final code lies 0.964 to 1.04 LSB from the power-up code plus the step, read at the DAC step of the same run, and the row track_code_move is unmet at ss_cold and ss_hot after three recorded attempts (``signoff/pending``; Design failures, section Background tracking). The supply current while tracking is 3.38 mA at tt. The mismatch case at DC inside ``cal`` (B3) reads 0.11 to 0.61 LSB over its 8 seeds at tt.
+On transistors the ``track`` bench (extracted core) calibrates, steps the dark current by +1.0 uA (2 LSB) at 1.2 us, sends 2500 bits of PRBS7 at 15.8 uA from 1.3 us, then 1 us dark. In the release run (the table's generator line) it decoded every bit at every corner and moved the code by one LSB, at 8.05 us (tt), 10.05 us (ss_cold), 7.65 us (ss_hot) and 8.55 us (ff_cold), and never in the gap. The second step does not come within the bench's 10 us of data, so the final code lies 0.964 to 1.04 LSB from the power-up code plus the step, read at the DAC step of the same run, and the row track_code_move is unmet at ss_cold and ss_hot after three recorded attempts (``signoff/pending``; Design failures, section Background tracking). The supply current while tracking is 3.38 mA at tt. The mismatch case at DC inside ``cal`` (B3) reads 0.01 to 0.55 LSB over its 8 seeds at tt.
 
 .. image:: plot_tracking.png
 
@@ -242,7 +259,7 @@ The plot shows the code less the power-up code, and the level L, read 40 ns afte
 Second photodiode range
 -----------------------
 
-With ``range`` high the receiver takes a photodiode of up to 4 pF with 100 Ohm in series at the same 250 Mb/s. Such a photodiode has twice the area and so twice the current of the 2 pF one, so a one is 31.6 uA and you set ``ith`` to 15.8 uA. Both TIAs then put a resistor equal to R_F across their own R_F through an NMOS switch, so R_F halves. R_F C_T stays as in the first range and the transimpedance falls by 6 dB, so the voltage eye at the TIA output stays as it is. With ``range`` low the switches are off and the receiver is the one characterised above, with their off capacitance on the TIA inputs included in every row.
+With ``range`` high the receiver takes a photodiode of up to 4 pF with 100 Ohm in series at the same 250 Mb/s. Such a photodiode has twice the area and so twice the current of the 2 pF one, so a one is 31.6 uA and you set ``ith`` to 15.8 uA. Both TIAs then put a resistor equal to R_F across their own R_F through an NMOS switch, so R_F halves. R_F C_T stays as in the first range and the transimpedance falls by 6 dB, so the voltage eye at the TIA output stays as it is. With ``range`` low the switches are off and the receiver is the one characterised above, with their off capacitance on the TIA inputs included in every row. They cost the first range some bandwidth: 277.4 to 323.0 MHz over the corners in the release run against 296.4 to 336.0 MHz in the previous release (commit ac7a901), with the noise 87.8 to 115.6 nA against 86.6 to 113.9 nA.
 
 How it works. Each switch (``nfet_01v8_lvt``, 40/0.15 um) sits at the gate end of its R_F, where the node rests near 0.68 V at tt. Its on-resistance is 48 Ohm at ss_cold and 68 Ohm at ss_hot, about 2 % of R_F, and the same in the main TIA and the replica. The replica's 3/g_m1 (RSR, 127 Ohm) lies in series outside its switched pair, so both ranges give the replica the main's R_F - 1/g_m1 and the trip point stays at the threshold current (design review, section Review of the modes plan, B2). The replica keeps its 2 pF dummy, and its loop keeps more than 80 degrees of phase margin with half R_F.
 

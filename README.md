@@ -18,33 +18,33 @@ Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ dat
 
 ## Results
 
-The figures below come from `make test` of 2026-12-23, run by `.ci/run` on a clean clone of commit ac7a901, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF OPEN`: every row of the specification is met, and the one row missed is the tracking mode's own track_code_move, which stands in `signoff/pending` after three recorded attempts. With `track` low every row met before stays met. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, track_stage, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. In the run's netlists the three drawn cells hold 228, 159 and 224 extracted devices. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
+The figures below come from `make test` of 2026-12-23, run by `.ci/run` on a clean clone of commit 4cc0839, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF OPEN`: every row of the specification is met, every row of the second range is met, and the one row missed is the tracking mode's own track_code_move, which stands in `signoff/pending` after three recorded attempts. With `track` and `range` low every row met before stays met. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, track_stage, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
 | Transimpedance | at least 66 dBohm | 67.60 dBohm | ff_cold | extracted core | `tia` |
-| Bandwidth (2 pF photodiode) | at least 180 MHz | 296.5 MHz | ss_hot | extracted core | `tia` |
+| Bandwidth (2 pF photodiode) | at least 180 MHz | 277.4 MHz | ss_hot | extracted core | `tia` |
 | Peaking | at most 1.5 dB | 0.15 dB | ss_hot | extracted core | `tia` |
-| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 113.9 nA rms | ss_hot | extracted core | `noise` |
-| Phase margin, main TIA | at least 45 deg | 86.2 deg | ss_hot | extracted core | `stability` |
-| Phase margin, replica | at least 45 deg | 81.2 deg | ss_cold | extracted core | `stability` |
-| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.38 uA | ss_cold, seed 2 | extracted core | `cal` |
-| Offset before trim, 8 seeds a corner | reported | -2.67 to 1.99 uA | | extracted core | `cal` |
+| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 115.6 nA rms | ss_hot | extracted core | `noise` |
+| Phase margin, main TIA | at least 45 deg | 86.8 deg | ss_hot | extracted core | `stability` |
+| Phase margin, replica | at least 45 deg | 78.9 deg | ss_cold | extracted core | `stability` |
+| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.41 uA | ss_hot, seed 2 | extracted core | `cal` |
+| Offset before trim, 8 seeds a corner | reported | -1.12 to 2.39 uA | | extracted core | `cal` |
 | Calibration cycles after reset release | at most 16 | 9 | every corner | extracted core | `prbs` |
 | Calibration after a reset in operation and in calibration | at most 16 | 9 | every corner | extracted core | `prbs` |
 | Bit errors, 127-bit PRBS7 at 15.8 uA | 0 | 0 of 127 | every corner | extracted core | `prbs` |
 | Supply current while decoding | at most 10 mA | 3.39 mA | tt | extracted core | `prbs` |
-| Model chain bandwidth against the transistors' | within 10 % | 0.64 % | ff_cold | model and extracted core | `model` |
+| Model chain bandwidth against the transistors' | within 10 % | 5.18 % | ss_cold | model and extracted core | `model` |
 | FSM bench around the model: failed checks | 0 | 0 | | model and RTL | `fsm` |
 | FSM outputs unknown after reset | 0 | 0 | | model and RTL | `fsm` |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 | 30.04 ns | | routed FSM | `flow` |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.210 ns | | routed FSM | `flow` |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 30.10 ns | | routed FSM | `flow` |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.209 ns | | routed FSM | `flow` |
 | Routing violations | 0 | 0 | | routed FSM | `flow` |
 | Bit errors at 8 uA peak, 4 uA threshold (stretch) | 0 | 0 of 127 | tt | extracted core | `prbs_low` |
-| Residual offset with the code held, read at the far end of the temperature range, 8 seeds a corner (own row) | at most 1 uA | 0.65 uA | ff_cold, seed 3 | extracted core | `cal` |
+| Residual offset with the code held, read at the far end of the temperature range, 8 seeds a corner (own row) | at most 1 uA | 0.71 uA | ff_cold, seed 1 | extracted core | `cal` |
 | StrongARM input offset with the limiter as its driver, 8 seeds a corner (own row) | at most 10 mV | 4.59 mV | ss_hot, seed 6 | schematic | `strongarm_offset` |
-| Model's own chain bandwidth (own row) | at least 180 MHz | 232.0 MHz | ss_hot | model | `model` |
-| Least saturation margin of every analog cell, dark and at the limiter's balance, code 63 (own row) | at least 100 mV | 137.3 mV | ss_cold | extracted core | `headroom` |
+| Model's own chain bandwidth (own row) | at least 180 MHz | 236.2 MHz | ss_hot | model | `model` |
+| Least saturation margin of every analog cell, dark and at the limiter's balance, code 63 (own row) | at least 100 mV | 137.2 mV | ss_cold | extracted core | `headroom` |
 | V_SD of vb's PMOS source (own row) | at least 200 mV | 261 mV | ss_cold | extracted core | `headroom` |
 | Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.26 uA | ss_hot | extracted core | `prbs` |
 | Power-up: calibration cycles after the release (own row) | at most 16 | 9 | every corner | extracted core | `powerup` |
@@ -53,11 +53,24 @@ The figures below come from `make test` of 2026-12-23, run by `.ci/run` on a cle
 | Tracking: final code against the power-up code plus the step (own row) | at most 1 LSB | 1.04 LSB, unmet (listed in `signoff/pending`) | ss_cold | extracted core | `track` |
 | Tracking: code steps in the dark gap, and after its fifth rising edge (own rows) | at most 1, and 0 | 0 and 0 | every corner | extracted core | `track` |
 | Tracking: supply current (own row) | at most 3.6 mA | 3.38 mA | tt | extracted core | `track` |
-| Tracking: balance code of the first la_stage against the power-up code, 8 seeds (own row) | at most 1 LSB | 0.61 LSB | tt, seed 6 | extracted core | `cal` |
+| Tracking: balance code of the first la_stage against the power-up code, 8 seeds (own row) | at most 1 LSB | 0.55 LSB | tt, seed 2 | extracted core | `cal` |
+| Replica against main transimpedance at 1 MHz (own row) | 0.985 to 1.015 | 1.0136 | ss_cold | extracted core | `tia` |
+| Second range: transimpedance, 4 pF photodiode (own row) | at least 60 dBohm | 61.48 dBohm | ff_cold | extracted core | `tia` |
+| Second range: bandwidth (own row) | at least 180 MHz | 205.3 MHz | ss_hot | extracted core | `tia` |
+| Second range: peaking (own row) | at most 1.5 dB | 0.12 dB | ss_hot | extracted core | `tia` |
+| Second range: replica against main transimpedance (own row) | 0.985 to 1.015 | 0.9895 | ss_hot | extracted core | `tia` |
+| Second range: input-referred noise to 180 MHz, from .noise (own row) | at most 200 nA rms | 183.3 nA rms | ss_hot | extracted core | `noise` |
+| Second range: phase margins, main and replica (own rows) | at least 45 deg | 100.4 and 81.4 deg | ss_hot, ss_cold | extracted core | `stability` |
+| Second range: residual offset, 8 seeds a corner (own row) | at most 1 uA | 0.58 uA | tt, seed 4 | extracted core | `cal` |
+| Range change: clock edges until cal_done falls (own row) | at most 3 | 3 | every corner | extracted core | `range_switch` |
+| Range change: code steps until rst_n (own row) | 0 | 0 | every corner | extracted core | `range_switch` |
+| Second range: calibration cycles after the dark reset (own row) | at most 16 | 9 | every corner | extracted core | `range_switch` |
+| Second range: bit errors, 127-bit PRBS7 at 31.6 uA (own rows) | 0 | 0 of 127 | every corner | extracted core | `range_switch` |
+| Second range: model chain bandwidth against the transistors' (own row) | within 10 % | 1.73 % | ff_cold | model and extracted core | `model` |
 
-The seven planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed, a search that never decides the LSB, a one-flop synchroniser and the tracker's code step reversed each fail the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
+The eight planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed, a search that never decides the LSB, a one-flop synchroniser, the tracker's code step reversed and a range change that leaves cal_done high each fail the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
 
-The DAC step that the `prbs` bench measures on its probe DAC in the same run reads 0.502 uA at tt, 0.490 uA at ss_cold, 0.492 uA at ss_hot and 0.509 uA at ff_cold (extracted dac), against 0.446 uA at ss and 0.562 uA at ff_cold that the review of the landed receiver read on the same probe before the DAC was made ratiometric to its unit (design review, section Review of the landed receiver). The offset before trim also narrowed, from -5.00 to 5.02 uA in the `make test` of the previous release on commit d73b7f7 (the same three cells extracted) to -2.67 to 1.99 uA. Most of the earlier spread was the corner shift of the DAC's zero, because its sinks mirrored a reference of another geometry and code 32 nulled only at typical, and not the per-finger mismatch of the extracted cells to which this README had put it down. The tightest devices in `headroom` are la_input's follower sources at the limiter's balance point.
+The DAC step that the `prbs` bench measures on its probe DAC in the same run reads 0.502 uA at tt, 0.490 uA at ss_cold, 0.492 uA at ss_hot and 0.509 uA at ff_cold (extracted dac), against 0.446 uA at ss and 0.562 uA at ff_cold that the review of the landed receiver read on the same probe before the DAC was made ratiometric to its unit (design review, section Review of the landed receiver). The offset before trim also narrowed, from -5.00 to 5.02 uA in the `make test` of the release on commit d73b7f7 (the same three cells extracted) to -1.12 to 2.39 uA in this run. Most of the earlier spread was the corner shift of the DAC's zero, because its sinks mirrored a reference of another geometry and code 32 nulled only at typical, and not the per-finger mismatch of the extracted cells to which this README had put it down. The tightest devices in `headroom` are la_input's follower sources at the limiter's balance point.
 
 Long records on the model, too long for CI, are in the datasheet: a calibration over 1000 drawn offsets and a PRBS15 record of a whole period with input noise sized from the `noise` bench.
 
@@ -89,25 +102,27 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit ac7a901 took 9906 s of user and 108 s of system CPU time, 166.9 CPU-minutes in all, and 32.8 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-23. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The run before it, on commit 8f8c6db with `prbs` and `powerup` still at reltol 1e-4, took 177.7 CPU-minutes; part of that run shared the machine with other work.
+The whole `.ci/run` on a clean clone of commit 4cc0839 took 11649 s of user and 136 s of system CPU time, 196.4 CPU-minutes in all, and 38.1 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-23. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The run of the release before (commit ac7a901, without the second range) took 166.9 CPU-minutes.
 
-Each bench's share in that run, read as the wall time of each of its simulations (from its deck's start to its log's last write), with eight running at a time on the 8 cores, so each figure includes some slowing from the others:
+Each bench's share in that run, read as the wall time of each of its simulations (from its deck's start to its last file's write), with eight running at a time on the 8 cores, so each figure includes some slowing from the others:
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
-| `track` (12.3 us simulated, reltol 1e-3) | 4 corners | 18.8 min | 75.2 min |
-| `cal` (search, the trip at two temperatures, the tracking case at DC) | 32 samples | 59 s | 31.6 min |
-| `prbs` (6.9 us simulated, reltol 1e-3) | 4 corners | 234 s | 15.6 min |
-| `strongarm_offset` | 32 samples | 24 s | 12.6 min |
-| `powerup` (reltol 1e-3) | 4 corners | 75 s | 5.0 min |
-| `model` | 4 corners | 48 s | 3.2 min |
-| `fsm` | once | 154 s | 2.6 min |
-| `headroom` | 4 corners | 32 s | 2.2 min |
-| `flow` | once | 119 s | 2.0 min |
-| `prbs_low` | once | 111 s | 1.9 min |
-| `noise`, `stability`, `tia` | 4 corners each | 5 to 18 s | 2.0 min |
+| `track` (12.3 us simulated, reltol 1e-3) | 4 corners | 18.98 min | 75.9 min |
+| `cal` (search, the trip at two temperatures, the tracking case at DC, the second range's search and trip) | 32 samples | 84 s | 44.5 min |
+| `prbs` (6.9 us simulated, reltol 1e-3) | 4 corners | 251 s | 16.7 min |
+| `strongarm_offset` | 32 samples | 23 s | 12.5 min |
+| `range_switch` (4.85 us simulated, reltol 1e-3) | 4 corners | 122 s | 8.1 min |
+| `powerup` (reltol 1e-3) | 4 corners | 93 s | 6.2 min |
+| `model` (both ranges) | 4 corners | 74 s | 4.9 min |
+| `noise` (both ranges) | 4 corners | 47 s | 3.1 min |
+| `headroom` | 4 corners | 32 s | 2.1 min |
+| `prbs_low` | once | 122 s | 2.0 min |
+| `flow` | once | 115 s | 1.9 min |
+| `fsm` | once | 94 s | 1.6 min |
+| `stability`, `tia` (both ranges) | 4 corners each | 20 and 13 s | 2.1 min |
 
-The rest of the run is the builds, the drawn cells' own configurations, the unit tests and the planted faults (the receiver's six faults took 188 s of wall time). `track` alone is nearly half of the run: it costs about 92 s a simulated microsecond against 34 s for `prbs` at the same tolerance. Tracking itself is not the cause in the first 3.3 us (303 against 285 CPU-seconds with `track` high and low at reltol 1e-4), and where the rest goes has not been measured. The levers left are in the plan's section CPU budget; they were not taken in this issue.
+The rest of the run is the builds, the drawn cells' own configurations, the unit tests and the planted faults (the receiver's seven faults took 304 s of wall time). The second range added about 30 CPU-minutes: `range_switch` (8.1 minutes, within its stated budget of 4 minutes a corner), the second range's search and trip in `cal` (44.5 against 31.6 minutes), and the second range's AC runs and model fits (about 4 minutes). The `fsm` bench got faster (94 against 154 s) because the model now steps in a static task. `track` alone is still nearly 40 % of the run, at about 92 s a simulated microsecond against 36 s for `prbs` and 25 s for `range_switch` at the same tolerance; where its extra time goes has not been measured. The levers left are in the plan's section CPU budget; they were not taken in this issue. The tracking case in the second range (`make record-track-range2`) took 1197 s of user and 6 s of system CPU time at tt alone, and stays outside CI.
 
 ## Using it
 
