@@ -78,11 +78,11 @@ The same short benches also ran once at the crossings of process, supply, temper
 
 ### Drawn cells
 
-Each drawn cell is a short Magic Tcl script in `layout/` that places the kit's device generators and wires them with explicit paint. Its own configuration, `signoff/NAME.toml`, runs DRC (KLayout and Magic), LVS and extraction, and holds one own row on the cell alone. The figures are from the same `make test`, on the extracted netlists at the four corners.
+Each drawn cell is a short Magic Tcl script in `layout/` that places the kit's device generators and wires them with explicit paint. Its own configuration, `signoff/NAME.toml`, runs DRC (KLayout and Magic), LVS and extraction, and holds one own row on the cell alone. The figures are from the same `make test`, on the extracted netlists at the four corners (tia_pair with the second range's switches and resistors, drawn in this release).
 
 | Cell | Area | Devices extracted | Wiring | Own row | Worst figure | Verdict |
 |---|---|---|---|---|---|---|
-| tia_pair | 6023 um2 | 228 | 392 fF | transimpedance with the photodiode and bias cell, at least 66 dBohm | 67.60 dBohm, ff_cold | SIGNOFF PASS, with the planted deep n-well fault caught by LVS |
+| tia_pair | 7067 um2 | 261 | 434 fF | transimpedance with the photodiode and bias cell, at least 66 dBohm | 67.60 dBohm, ff_cold | SIGNOFF PASS, with the planted deep n-well fault caught by LVS |
 | la_input | 2520 um2 | 159 | 316 fF | gain into la_stage, at least 3.2 | 3.64, ff_cold | SIGNOFF OPEN |
 | | | | | bandwidth into la_stage, at least 625 MHz | 546 MHz, ss_hot (unmet) | |
 | dac | 9788 um2 | 224 | 1053 fF | least step over the 64 codes, at least 0.25 uA | 0.475 uA, ss_hot | SIGNOFF PASS |
@@ -90,7 +90,7 @@ Each drawn cell is a short Magic Tcl script in `layout/` that places the kit's d
 
 la_input's bandwidth row was set at 90 % of the schematic's worst corner before the layout. The drawn cell loses bandwidth to the capacitance of its follower wells and current-source drains on the shift nodes, and after seven recorded attempts it stays unmet in `signoff/pending` with its best figure. A trial with the shift nodes' wiring replaced by the devices' own extracted capacitance reaches 595 MHz, so routing alone can't meet the row. The whole receiver still meets every row with the drawn la_input.
 
-The cells are matched as follows. In tia_pair the 4 replica units of M1 and MB sit symmetrically among the 16 main units of each row, ML and MLR sit in isolated p-wells over deep n-well, R_F and R_FR lie side by side between dummy strips, and the R_g strings are equal 25 um segments. The la_input pair is ABBA ABBA with dummies at both ends, its current sources form a cross-coupled quad about the follower diode MD and MPT, and the tail's diode MTD sits at the centre of MT's row between dummy fingers. The DAC's 63 sink units, the 40 units of its reference diode MR, the 32 units of MF and one dummy form an 8 x 17 array inside a ring of dummies, with each group spread about the array's centre, and MSD and MS lie ABBAABBA between dummies in the PMOS row above it. `tests/test_centroids.py` reads the built layouts and checks that the gate centroids of main and replica, of the pair's halves and current sources, of every DAC bit with MR and MF (bit 0, a single unit, with the core dummy opposite it), and of MS with MSD coincide.
+The cells are matched as follows. In tia_pair the 4 replica units of M1 and MB sit symmetrically among the 16 main units of each row, ML and MLR sit in isolated p-wells over deep n-well, R_F, R_FR and the second range's RF2 and RFR2 lie side by side between dummy strips in the order R_FR, R_F, RF2, RFR2, so that each range's parallel pair has its centre where the replica's has, the switches MS and MSR lie in one row as main, replica, replica, main between dummies, and the R_g strings are equal 25 um segments. The la_input pair is ABBA ABBA with dummies at both ends, its current sources form a cross-coupled quad about the follower diode MD and MPT, and the tail's diode MTD sits at the centre of MT's row between dummy fingers. The DAC's 63 sink units, the 40 units of its reference diode MR, the 32 units of MF and one dummy form an 8 x 17 array inside a ring of dummies, with each group spread about the array's centre, and MSD and MS lie ABBAABBA between dummies in the PMOS row above it. `tests/test_centroids.py` reads the built layouts and checks that the gate centroids of main and replica, the centres of RF with RF2 and of RFR with RFR2, the switches' centres, of the pair's halves and current sources, of every DAC bit with MR and MF (bit 0, a single unit, with the core dummy opposite it), and of MS with MSD coincide.
 
 ![tia_pair](doc/layout_tia_pair.png)
 
