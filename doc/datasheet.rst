@@ -235,7 +235,7 @@ The figures below come from the ``model`` bench in the run named in the table's 
      - 204.08
      - 1.73
 
-The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in this datasheet's previous release to 4.85 to 5.18 %: the transistor chain lost 4 to 5 % of its bandwidth to the off switches and the new wiring, and the model's chain did not follow. Where its fits miss that load has not been traced.
+The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in this datasheet's previous release to 4.85 to 5.18 %: the transistor chain lost 4 to 5 % of its bandwidth to the redrawn cell, and the model's chain did not follow. The switches' own devices are not the cause: on the schematic tia_pair at tt the error reads 1.86 % with the switches and RF2 branches taken out and 2.09 % with them (scratch runs of the model bench), so the loss lies in the new drawing's wiring, and where the fits miss it has not been traced (Design failures, section Second photodiode range).
 
 The blocks' measured responses, composed by the model's equations without any fit, read the chain within 0.5 % at every corner, so the fits account for the rest. The open-loop fit is within 22 % of the TIA's measured gain between 10 MHz and 5 GHz and within 12 % below 1 GHz, and the largest errors lie near 5 GHz, where the measured phase keeps falling past the form's last pole. Because the band starts above the active inductor's zero, the fitted A_0 lies 10 to 17 % above the TIA's open-loop gain at 100 kHz, and the model's DC transimpedance, A_0 R_F / (1 + A_0), reads 0.8 to 1.3 % high. These figures were computed from the run files of the model runs on commit df61fe0 by a short script that is not part of the project.
 

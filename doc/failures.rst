@@ -312,3 +312,7 @@ Held code read after the reset
 FSM bench reading the balance before the range switched
    Cause: the new sequence of the ``fsm`` bench raised ``range`` and read the model's balance point in the same time step, before the model had switched its parameter set, so the reading belonged to the first range.
    Fix: the bench raises ``range`` before the dark wait that precedes the reading.
+
+Model error rose with the redrawn tia_pair
+   Cause: in the clean-clone run of commit 4cc0839 the model's chain read 4.85 to 5.18 % wider than the transistors' in the first range, against 0.09 to 0.66 % in the previous release, because the transistor chain lost 4 to 5 % of its bandwidth (245.2 against 256.5 MHz at tt) and the model's did not. Scratch runs of the model bench at tt on the schematic tia_pair read 1.86 % with both switches and both RF2 branches taken out of its netlist and 2.09 % with them, so the switches' devices are not the cause, and 80 fF more on the model's input node moves its bandwidth by only 1 %. The loss lies in the redrawn cell's wiring, which the open-loop and input fits do not see, and the path has not been traced.
+   Fix: none yet. The row model_bandwidth (at most 10 %) is still met, and the second range reads 0.88 to 1.73 %.
