@@ -132,3 +132,10 @@ C {devices/lab_pin.sym} 1720 900 0 0 {name=l72 lab=range}
 C {devices/lab_pin.sym} 1760 930 0 0 {name=l73 lab=ref_fb}
 C {devices/lab_pin.sym} 1760 900 0 0 {name=l74 lab=vss}
 T {MSR: equal to MS} 1780 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=CF1 W=15.75 L=15.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l75 lab=ref_fb}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l76 lab=ref_out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=CF2 W=15.75 L=15.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1170 0 0 {name=l77 lab=ref_fb}
+C {devices/lab_pin.sym} 660 1230 0 0 {name=l78 lab=ref_out}
+T {CF1, CF2: 1 pF across the replica feedback to band-limit the reference's noise (pole near 50 MHz, 110 MHz with half R_F), bottom plates on ref_out} 700 1240 0 0 0.2 0.2 {}
