@@ -501,6 +501,33 @@ foreach {x track} {-31.99 0.7 -30.1 -0.7 -28.21 0 -26.32 1.4} {
     via2 $x [expr {$switch_y + $track}]
 }
 
+puts "tia_pair: C_F"
+
+# C_F: two C_D units under the NMOS row beside the switches, top plates facing inwards
+set cf_left -9.405
+set cf_right 9.405
+set cf_y -11.8
+place cf1 $cf_left $cf_y sky130_fd_pr__cap_mim_m3_1 w 15.75 l 15.75
+place cf2 $cf_right $cf_y sky130_fd_pr__cap_mim_m3_1 w 15.75 l 15.75
+select cell cf1
+sideways
+select clear
+
+# Bring ref_fb on under cf1 to a via stack below the gap, then up on metal4 to both top plates.
+# Keep the stack out of the gap because its metal3 must stay 1.2 um from the bottom plates (capm.2b).
+set stack_y [expr {$cf_y - 9.6}]
+rect metal2 -26.3 [expr {$switch_y + 0.5}] 0.2 [expr {$switch_y + 0.9}]
+rect metal2 -0.2 [expr {$stack_y - 0.14}] 0.2 [expr {$switch_y + 0.9}]
+rect metal3 -0.4 [expr {$stack_y - 0.19}] 0.4 [expr {$stack_y + 0.19}]
+via2 0 $stack_y
+via3 0 $stack_y
+rect metal4 -1.2 [expr {$stack_y - 0.2}] 1.2 [expr {$cf_y - 6.6}]
+
+# Extend the ref_out risers down to the bottom plates
+foreach x {-6.6 6.6} {
+    rect metal3 [expr {$x - 0.2}] [expr {$cf_y + 7.8}] [expr {$x + 0.2}] 0.45
+}
+
 # Label the ports in the schematic's order
 port_label in 1 metal2 -19.2 2.5 -18.8 2.9
 port_label ref_in 2 metal2 -15.3 -2.9 -14.9 -2.5
