@@ -261,7 +261,7 @@ Second photodiode range
 
 With ``range`` high the receiver takes a photodiode of up to 4 pF with 100 Ohm in series at the same 250 Mb/s. Such a photodiode has twice the area and so twice the current of the 2 pF one, so a one is 31.6 uA and you set ``ith`` to 15.8 uA. Both TIAs then put a resistor equal to R_F across their own R_F through an NMOS switch, so R_F halves. R_F C_T stays as in the first range and the transimpedance falls by 6 dB, so the voltage eye at the TIA output stays as it is. With ``range`` low the switches are off and the receiver is the one characterised above, with their off capacitance on the TIA inputs included in every row. They cost the first range some bandwidth: 277.4 to 323.0 MHz over the corners in the release run against 296.4 to 336.0 MHz in the previous release (commit ac7a901), with the noise 87.8 to 115.6 nA against 86.6 to 113.9 nA.
 
-How it works. Each switch (``nfet_01v8_lvt``, 40/0.15 um) sits at the gate end of its R_F, where the node rests near 0.68 V at tt. Its on-resistance is 48 Ohm at ss_cold and 68 Ohm at ss_hot, about 2 % of R_F, and the same in the main TIA and the replica. The replica's 3/g_m1 (RSR, 127 Ohm) lies in series outside its switched pair, so both ranges give the replica the main's R_F - 1/g_m1 and the trip point stays at the threshold current (design review, section Review of the modes plan, B2). The replica keeps its 2 pF dummy, and its loop keeps more than 80 degrees of phase margin with half R_F.
+How it works. Each switch (``nfet_01v8_lvt``, 40/0.15 um) sits at the gate end of its R_F, where the node rests near 0.68 V at tt. Its on-resistance is 48 Ohm at ss_cold and 68 Ohm at ss_hot, about 2 % of R_F, and the same in the main TIA and the replica. The replica's 3/g_m1 (RSR, 127 Ohm) lies in series outside its switched pair, so both ranges give the replica the main's R_F - 1/g_m1 and the trip point stays at the threshold current (design review, section Review of the modes plan, B2). The replica keeps its 2 pF dummy. Two MIM units (CF1 and CF2, 1 pF) across its feedback band-limit its noise, because the replica only gives the DC reference and its feedback resistors would otherwise add as much noise as the main's. Its time constant is then about 3 ns in the first range, well inside the 50 ns that a search bit allows the DAC and replica to settle.
 
 Range change. A change on ``range`` passes two synchronising flip-flops, and cal_done falls at the third rising clock edge. The code then holds until rst_n is pulsed. Darken the photodiode and pulse rst_n, and the calibration runs as at power-up, in the new range. The FSM never starts a search by itself, because a search with light on keeps every trial bit and ends on a random code (B1). A change back does not raise cal_done again. A change during a calibration lets the search finish with its normal timing, and cal_done stays low. With ``track`` high, tracking goes on while cal_done is low, so the tracker can move the held code, but cal_done rises only after rst_n.
 
