@@ -207,35 +207,35 @@ The figures below come from the ``model`` bench in the run named in the table's 
      - Second range: model (MHz)
      - range2_bw_error_pct (%)
    * - tt
-     - 245.16
-     - 257.63
-     - 5.08
-     - 185.68
-     - 188.60
-     - 1.57
+     - 233.75
+     - 247.23
+     - 5.77
+     - 182.06
+     - 186.00
+     - 2.16
    * - ss_cold
-     - 242.52
-     - 255.08
-     - 5.18
-     - 187.24
-     - 188.89
-     - 0.88
+     - 230.78
+     - 244.32
+     - 5.86
+     - 182.95
+     - 186.17
+     - 1.76
    * - ss_hot
-     - 224.62
-     - 236.19
-     - 5.15
-     - 173.40
-     - 175.50
-     - 1.21
+     - 214.12
+     - 226.75
+     - 5.90
+     - 169.16
+     - 172.72
+     - 2.10
    * - ff_cold
-     - 270.06
-     - 283.16
-     - 4.85
-     - 200.62
-     - 204.08
-     - 1.73
+     - 258.50
+     - 273.17
+     - 5.68
+     - 197.88
+     - 202.03
+     - 2.10
 
-The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in this datasheet's previous release to 4.85 to 5.18 %: the transistor chain lost 4 to 5 % of its bandwidth to the redrawn cell, and the model's chain did not follow. The switches' own devices are not the cause: on the schematic tia_pair at tt the error reads 1.86 % with the switches and RF2 branches taken out and 2.09 % with them (scratch runs of the model bench), so the loss lies in the new drawing's wiring, and where the fits miss it has not been traced (Design failures, section Second photodiode range).
+The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in this datasheet's previous release to 5.68 to 5.90 %: the transistor chain lost 8 to 10 % of its bandwidth (233.8 against 256.5 MHz at tt), to the redrawn cell's wiring and to CF1 and CF2, and the model's chain lost about 4 %. The switches' own devices are not the cause: on the schematic tia_pair at tt the error reads 1.86 % with the switches and RF2 branches taken out and 2.09 % with them (scratch runs of the model bench), so the loss lies in the new drawing's wiring, and where the fits miss it has not been traced (Design failures, section Second photodiode range).
 
 The blocks' measured responses, composed by the model's equations without any fit, read the chain within 0.5 % at every corner, so the fits account for the rest. The open-loop fit is within 22 % of the TIA's measured gain between 10 MHz and 5 GHz and within 12 % below 1 GHz, and the largest errors lie near 5 GHz, where the measured phase keeps falling past the form's last pole. Because the band starts above the active inductor's zero, the fitted A_0 lies 10 to 17 % above the TIA's open-loop gain at 100 kHz, and the model's DC transimpedance, A_0 R_F / (1 + A_0), reads 0.8 to 1.3 % high. These figures were computed from the run files of the model runs on commit df61fe0 by a short script that is not part of the project.
 
@@ -250,7 +250,7 @@ The level DAC's step is about 20 mV of chopped input at tt (328.8 mV at code 16 
 
 Rate. With every pair decisive a pair takes 5 to 7 cycles of the 10 MHz clock at a density of 1/2, and the first pair about 14 cycles after tracking starts. On the model with the tt fit and no noise (scratch runs of ``model/track_record_tb.sv`` outside the project, with a +1.0 uA step at tracking start and random bits), the first step came 55 to 67 cycles and the second 88 to 103 cycles after tracking started, over level sizes and comparator offsets about the built ones: about 3.3 us a step once L has settled, against the plan's 4.3 us. The record ``make record-track`` below gives the rate at densities of 1/8, 1/2 and 7/8 with mismatch and input noise.
 
-On transistors the ``track`` bench (extracted core) calibrates, steps the dark current by +1.0 uA (2 LSB) at 1.2 us, sends 2500 bits of PRBS7 at 15.8 uA from 1.3 us, then 1 us dark. In the release run (the table's generator line) it decoded every bit at every corner and moved the code by one LSB, at 8.05 us (tt), 10.05 us (ss_cold), 7.65 us (ss_hot) and 8.55 us (ff_cold), and never in the gap. The second step does not come within the bench's 10 us of data, so the final code lies 0.964 to 1.04 LSB from the power-up code plus the step, read at the DAC step of the same run, and the row track_code_move is unmet at ss_cold and ss_hot after three recorded attempts (``signoff/pending``; Design failures, section Background tracking). The supply current while tracking is 3.38 mA at tt. The mismatch case at DC inside ``cal`` (B3) reads 0.01 to 0.55 LSB over its 8 seeds at tt.
+On transistors the ``track`` bench (extracted core) calibrates, steps the dark current by +1.0 uA (2 LSB) at 1.2 us, sends 2500 bits of PRBS7 at 15.8 uA from 1.3 us, then 1 us dark. In the release run (the table's generator line) it decoded every bit at every corner and moved the code by one LSB at 8.05 us (tt), 7.65 us (ss_hot) and 8.55 us (ff_cold), and never in the gap. At ss_cold the code did not move within the data, where the previous release's run stepped at 10.05 us, 1.25 us before the data ended. The second step does not come within the bench's 10 us of data at any corner, so the final code lies 0.964 to 2.04 LSB from the power-up code plus the step, read at the DAC step of the same run, and the row track_code_move is unmet at ss_cold and ss_hot after three recorded attempts (``signoff/pending``; Design failures, section Background tracking). The supply current while tracking is 3.38 mA at tt. The mismatch case at DC inside ``cal`` (B3) reads 0.03 to 0.58 LSB over its 8 seeds at tt.
 
 .. image:: plot_tracking.png
 
@@ -259,7 +259,7 @@ The plot shows the code less the power-up code, and the level L, read 40 ns afte
 Second photodiode range
 -----------------------
 
-With ``range`` high the receiver takes a photodiode of up to 4 pF with 100 Ohm in series at the same 250 Mb/s. Such a photodiode has twice the area and so twice the current of the 2 pF one, so a one is 31.6 uA and you set ``ith`` to 15.8 uA. Both TIAs then put a resistor equal to R_F across their own R_F through an NMOS switch, so R_F halves. R_F C_T stays as in the first range and the transimpedance falls by 6 dB, so the voltage eye at the TIA output stays as it is. With ``range`` low the switches are off and the receiver is the one characterised above, with their off capacitance on the TIA inputs included in every row. They cost the first range some bandwidth: 277.4 to 323.0 MHz over the corners in the release run against 296.4 to 336.0 MHz in the previous release (commit ac7a901), with the noise 87.8 to 115.6 nA against 86.6 to 113.9 nA.
+With ``range`` high the receiver takes a photodiode of up to 4 pF with 100 Ohm in series at the same 250 Mb/s. Such a photodiode has twice the area and so twice the current of the 2 pF one, so a one is 31.6 uA and you set ``ith`` to 15.8 uA. Both TIAs then put a resistor equal to R_F across their own R_F through an NMOS switch, so R_F halves. R_F C_T stays as in the first range and the transimpedance falls by 6 dB, so the voltage eye at the TIA output stays as it is. With ``range`` low the switches are off and the receiver is the one characterised above, with their off capacitance on the TIA inputs included in every row. The redrawn cell costs the first range some bandwidth: 265.9 to 305.8 MHz over the corners in the release run against 296.4 to 336.0 MHz in the previous release (commit ac7a901), partly through the off switches' capacitance and partly through CF1 and CF2 below. Its noise fell from 86.6 to 113.9 nA to 63.0 to 83.3 nA.
 
 How it works. Each switch (``nfet_01v8_lvt``, 40/0.15 um) sits at the gate end of its R_F, where the node rests near 0.68 V at tt. Its on-resistance is 48 Ohm at ss_cold and 68 Ohm at ss_hot, about 2 % of R_F, and the same in the main TIA and the replica. The replica's 3/g_m1 (RSR, 127 Ohm) lies in series outside its switched pair, so both ranges give the replica the main's R_F - 1/g_m1 and the trip point stays at the threshold current (design review, section Review of the modes plan, B2). The replica keeps its 2 pF dummy. Two MIM units (CF1 and CF2, 1 pF) across its feedback band-limit its noise, because the replica only gives the DC reference and its feedback resistors would otherwise add as much noise as the main's. Its time constant is then about 3 ns in the first range, well inside the 50 ns that a search bit allows the DAC and replica to settle.
 
@@ -273,9 +273,9 @@ Transimpedance against frequency with the 4 pF photodiode at the four corners, f
 
 .. image:: plot_transimpedance_range2.png
 
-Tracking in the second range. ``make record-track-range2`` runs the case of the ``track`` bench (a +1.0 uA dark step and 2500 bits of PRBS7, here at 31.6 uA with the 4 pF photodiode and ``range`` high from the start) once at tt, outside CI, because it costs about 20 CPU-minutes a corner. In its run (extracted core, on the working tree committed as 6b99e1a) it decoded all 2500 bits, moved the code by one LSB (track_code_error 0.992 LSB, as in the first range at tt), made no code step in the dark gap, and drew 3.40 mA. These figures are not rows.
+Tracking in the second range. ``make record-track-range2`` runs the case of the ``track`` bench (a +1.0 uA dark step and 2500 bits of PRBS7, here at 31.6 uA with the 4 pF photodiode and ``range`` high from the start) once at tt, outside CI, because it costs 17 to 20 CPU-minutes a corner. In its run on commit c95b9f8 (extracted core, 1014 CPU-seconds) it decoded all 2500 bits, moved the code by one LSB at 8.05 us (track_code_error 0.992 LSB, as in the first range at tt), made no code step in the dark gap, and drew 3.40 mA. These figures are not rows.
 
-Headroom in the second range. With the ``headroom`` bench's rig changed by hand to ``range`` high, the 4 pF photodiode and a 15.8 uA threshold (scratch runs outside the project, extracted core, at the four corners), the least margin above saturation read 143.9 mV at ss_cold and 293.7 mV at tt, so the doubled threshold current does not set the receiver's headroom.
+Headroom in the second range. With the ``headroom`` bench's rig changed by hand to ``range`` high, the 4 pF photodiode and a 15.8 uA threshold (scratch runs outside the project, extracted core, at the four corners), the least margin above saturation read 143.9 mV at ss_cold and 293.7 mV at tt (on commit 4cc0839, before CF1 and CF2, which carry no DC current), so the doubled threshold current does not set the receiver's headroom.
 
 Design notes
 ------------

@@ -315,11 +315,11 @@ FSM bench reading the balance before the range switched
 
 Model error rose with the redrawn tia_pair
    Cause: in the clean-clone run of commit 4cc0839 the model's chain read 4.85 to 5.18 % wider than the transistors' in the first range, against 0.09 to 0.66 % in the previous release, because the transistor chain lost 4 to 5 % of its bandwidth (245.2 against 256.5 MHz at tt) and the model's did not. Scratch runs of the model bench at tt on the schematic tia_pair read 1.86 % with both switches and both RF2 branches taken out of its netlist and 2.09 % with them, so the switches' devices are not the cause, and 80 fF more on the model's input node moves its bandwidth by only 1 %. The loss lies in the redrawn cell's wiring, which the open-loop and input fits do not see, and the path has not been traced.
-   Fix: none yet. The row model_bandwidth (at most 10 %) is still met, and the second range reads 0.88 to 1.73 %.
+   Fix: none yet. The row model_bandwidth (at most 10 %) is still met, and the second range reads 0.88 to 1.73 %. With CF1 and CF2 added (clean-clone run of commit c95b9f8) the first range reads 5.68 to 5.90 % and the second 1.76 to 2.16 %.
 
 Second-range noise over its row at a crossing
    Cause: ``make crossings`` on commit ccfb828 read the second range's input-referred noise at 207.97 nA at ff_hot_low, against 200 nA (183.3 nA at ss_hot, the worst of the four corners). Half R_F doubles the feedback resistors' noise power in both TIAs, the replica's as much as the main's, and the 15.8 uA threshold current doubles the threshold mirror's share.
-   Fix: 1 pF across the replica's feedback (CF1 and CF2, bottom plates on ref_out), since the replica only gives a DC reference. On the schematic at ss_hot the second range's noise fell from 183.6 to 162.0 nA and the first range's from 115.3 to 83.8 nA, and the replica's phase margin rose from 84 to 97 degrees. The crossings then read 197.1 nA at ff_hot_low. The first range's bandwidth fell by about 4 % (313 against 327 MHz at tt on the schematic), because the replica no longer follows the main output's pick-up at high frequency.
+   Fix: 1 pF across the replica's feedback (CF1 and CF2, bottom plates on ref_out), since the replica only gives a DC reference. On the schematic at ss_hot the second range's noise fell from 183.6 to 162.0 nA and the first range's from 115.3 to 83.8 nA, and the replica's phase margin rose from 84 to 97 degrees. The crossings then read 197.1 nA at ff_hot_low. The first range's bandwidth fell by about 4 % (313 against 327 MHz at tt on the schematic), because the replica no longer follows the main output's pick-up at high frequency. In the clean-clone run of commit c95b9f8 the ``track`` bench at ss_cold then made no code step within its data (track_code_move 2.04 against 1.04 LSB, a row already unmet), where its one step had come at 10.05 us, 1.25 us before the data ended.
 
 Replica ratio outside 1.5 % at the crossings
    Cause: the replica's 3/g_m1 is RSR, a res_high_po resistor, which follows the passives' corner, while g_m1 follows the transistors and the temperature. At the four corners they move together and the ratio reads 0.9895 to 1.0136. At the crossings they move apart and it reads 0.9540 to 1.0198 in the second range and 0.9834 to 1.0179 in the first.

@@ -18,59 +18,59 @@ Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ dat
 
 ## Results
 
-The figures below come from `make test` of 2026-12-23, run by `.ci/run` on a clean clone of commit 4cc0839, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF OPEN`: every row of the specification is met, every row of the second range is met, and the one row missed is the tracking mode's own track_code_move, which stands in `signoff/pending` after three recorded attempts. With `track` and `range` low every row met before stays met. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, track_stage, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
+The figures below come from `make test` of 2026-12-24, run by `.ci/run` on a clean clone of commit c95b9f8, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF OPEN`: every row of the specification is met, every row of the second range is met, and the one row missed is the tracking mode's own track_code_move, which stands in `signoff/pending` after three recorded attempts. With `track` and `range` low every row met before stays met. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, track_stage, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
 | Transimpedance | at least 66 dBohm | 67.60 dBohm | ff_cold | extracted core | `tia` |
-| Bandwidth (2 pF photodiode) | at least 180 MHz | 277.4 MHz | ss_hot | extracted core | `tia` |
+| Bandwidth (2 pF photodiode) | at least 180 MHz | 265.9 MHz | ss_hot | extracted core | `tia` |
 | Peaking | at most 1.5 dB | 0.15 dB | ss_hot | extracted core | `tia` |
-| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 115.6 nA rms | ss_hot | extracted core | `noise` |
-| Phase margin, main TIA | at least 45 deg | 86.8 deg | ss_hot | extracted core | `stability` |
-| Phase margin, replica | at least 45 deg | 78.9 deg | ss_cold | extracted core | `stability` |
-| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.41 uA | ss_hot, seed 2 | extracted core | `cal` |
-| Offset before trim, 8 seeds a corner | reported | -1.12 to 2.39 uA | | extracted core | `cal` |
+| Input-referred noise to 180 MHz, from .noise | at most 200 nA rms | 83.3 nA rms | ss_hot | extracted core | `noise` |
+| Phase margin, main TIA | at least 45 deg | 86.9 deg | ss_hot | extracted core | `stability` |
+| Phase margin, replica | at least 45 deg | 97.3 deg | ss_cold | extracted core | `stability` |
+| Residual offset after calibration, 8 seeds a corner | at most 1 uA | 0.41 uA | ss_hot, seed 3 | extracted core | `cal` |
+| Offset before trim, 8 seeds a corner | reported | -7.17 to 2.50 uA | | extracted core | `cal` |
 | Calibration cycles after reset release | at most 16 | 9 | every corner | extracted core | `prbs` |
 | Calibration after a reset in operation and in calibration | at most 16 | 9 | every corner | extracted core | `prbs` |
 | Bit errors, 127-bit PRBS7 at 15.8 uA | 0 | 0 of 127 | every corner | extracted core | `prbs` |
 | Supply current while decoding | at most 10 mA | 3.39 mA | tt | extracted core | `prbs` |
-| Model chain bandwidth against the transistors' | within 10 % | 5.18 % | ss_cold | model and extracted core | `model` |
+| Model chain bandwidth against the transistors' | within 10 % | 5.90 % | ss_hot | model and extracted core | `model` |
 | FSM bench around the model: failed checks | 0 | 0 | | model and RTL | `fsm` |
 | FSM outputs unknown after reset | 0 | 0 | | model and RTL | `fsm` |
 | Worst setup slack, slow and fast, 5 % derate | at least 0 | 30.10 ns | | routed FSM | `flow` |
 | Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.209 ns | | routed FSM | `flow` |
 | Routing violations | 0 | 0 | | routed FSM | `flow` |
 | Bit errors at 8 uA peak, 4 uA threshold (stretch) | 0 | 0 of 127 | tt | extracted core | `prbs_low` |
-| Residual offset with the code held, read at the far end of the temperature range, 8 seeds a corner (own row) | at most 1 uA | 0.71 uA | ff_cold, seed 1 | extracted core | `cal` |
+| Residual offset with the code held, read at the far end of the temperature range, 8 seeds a corner (own row) | at most 1 uA | 0.71 uA | ff_cold, seed 2 | extracted core | `cal` |
 | StrongARM input offset with the limiter as its driver, 8 seeds a corner (own row) | at most 10 mV | 4.59 mV | ss_hot, seed 6 | schematic | `strongarm_offset` |
-| Model's own chain bandwidth (own row) | at least 180 MHz | 236.2 MHz | ss_hot | model | `model` |
+| Model's own chain bandwidth (own row) | at least 180 MHz | 226.8 MHz | ss_hot | model | `model` |
 | Least saturation margin of every analog cell, dark and at the limiter's balance, code 63 (own row) | at least 100 mV | 137.2 mV | ss_cold | extracted core | `headroom` |
 | V_SD of vb's PMOS source (own row) | at least 200 mV | 261 mV | ss_cold | extracted core | `headroom` |
 | Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.26 uA | ss_hot | extracted core | `prbs` |
 | Power-up: calibration cycles after the release (own row) | at most 16 | 9 | every corner | extracted core | `powerup` |
 | Power-up: bit errors of the 32-bit segment (own row) | 0 | 0 of 32 | every corner | extracted core | `powerup` |
 | Tracking: bit errors while the code follows a +1.0 uA dark step, 2500 bits (own row) | 0 | 0 of 2500 | every corner | extracted core | `track` |
-| Tracking: final code against the power-up code plus the step (own row) | at most 1 LSB | 1.04 LSB, unmet (listed in `signoff/pending`) | ss_cold | extracted core | `track` |
+| Tracking: final code against the power-up code plus the step (own row) | at most 1 LSB | 2.04 LSB, unmet (listed in `signoff/pending`) | ss_cold | extracted core | `track` |
 | Tracking: code steps in the dark gap, and after its fifth rising edge (own rows) | at most 1, and 0 | 0 and 0 | every corner | extracted core | `track` |
 | Tracking: supply current (own row) | at most 3.6 mA | 3.38 mA | tt | extracted core | `track` |
-| Tracking: balance code of the first la_stage against the power-up code, 8 seeds (own row) | at most 1 LSB | 0.55 LSB | tt, seed 2 | extracted core | `cal` |
-| Replica against main transimpedance at 1 MHz (own row) | 0.985 to 1.015 | 1.0136 | ss_cold | extracted core | `tia` |
+| Tracking: balance code of the first la_stage against the power-up code, 8 seeds (own row) | at most 1 LSB | 0.58 LSB | tt, seed 2 | extracted core | `cal` |
+| Replica against main transimpedance at 1 MHz (own row) | 0.985 to 1.015 | 1.0131 | ss_cold | extracted core | `tia` |
 | Second range: transimpedance, 4 pF photodiode (own row) | at least 60 dBohm | 61.48 dBohm | ff_cold | extracted core | `tia` |
-| Second range: bandwidth (own row) | at least 180 MHz | 205.3 MHz | ss_hot | extracted core | `tia` |
+| Second range: bandwidth (own row) | at least 180 MHz | 197.8 MHz | ss_hot | extracted core | `tia` |
 | Second range: peaking (own row) | at most 1.5 dB | 0.12 dB | ss_hot | extracted core | `tia` |
-| Second range: replica against main transimpedance (own row) | 0.985 to 1.015 | 0.9895 | ss_hot | extracted core | `tia` |
-| Second range: input-referred noise to 180 MHz, from .noise (own row) | at most 200 nA rms | 183.3 nA rms | ss_hot | extracted core | `noise` |
-| Second range: phase margins, main and replica (own rows) | at least 45 deg | 100.4 and 81.4 deg | ss_hot, ss_cold | extracted core | `stability` |
-| Second range: residual offset, 8 seeds a corner (own row) | at most 1 uA | 0.58 uA | tt, seed 4 | extracted core | `cal` |
+| Second range: replica against main transimpedance (own row) | 0.985 to 1.015 | 0.9894 | ss_hot | extracted core | `tia` |
+| Second range: input-referred noise to 180 MHz, from .noise (own row) | at most 200 nA rms | 160.4 nA rms | ss_hot | extracted core | `noise` |
+| Second range: phase margins, main and replica (own rows) | at least 45 deg | 100.4 and 96.5 deg | ss_hot, ss_cold | extracted core | `stability` |
+| Second range: residual offset, 8 seeds a corner (own row) | at most 1 uA | 0.61 uA | ff_cold, seed 3 | extracted core | `cal` |
 | Range change: clock edges until cal_done falls (own row) | at most 3 | 3 | every corner | extracted core | `range_switch` |
 | Range change: code steps until rst_n (own row) | 0 | 0 | every corner | extracted core | `range_switch` |
 | Second range: calibration cycles after the dark reset (own row) | at most 16 | 9 | every corner | extracted core | `range_switch` |
 | Second range: bit errors, 127-bit PRBS7 at 31.6 uA (own rows) | 0 | 0 of 127 | every corner | extracted core | `range_switch` |
-| Second range: model chain bandwidth against the transistors' (own row) | within 10 % | 1.73 % | ff_cold | model and extracted core | `model` |
+| Second range: model chain bandwidth against the transistors' (own row) | within 10 % | 2.16 % | tt | model and extracted core | `model` |
 
 The eight planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed, a search that never decides the LSB, a one-flop synchroniser, the tracker's code step reversed and a range change that leaves cal_done high each fail the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
 
-The DAC step that the `prbs` bench measures on its probe DAC in the same run reads 0.502 uA at tt, 0.490 uA at ss_cold, 0.492 uA at ss_hot and 0.509 uA at ff_cold (extracted dac), against 0.446 uA at ss and 0.562 uA at ff_cold that the review of the landed receiver read on the same probe before the DAC was made ratiometric to its unit (design review, section Review of the landed receiver). The offset before trim also narrowed, from -5.00 to 5.02 uA in the `make test` of the release on commit d73b7f7 (the same three cells extracted) to -1.12 to 2.39 uA in this run. Most of the earlier spread was the corner shift of the DAC's zero, because its sinks mirrored a reference of another geometry and code 32 nulled only at typical, and not the per-finger mismatch of the extracted cells to which this README had put it down. The tightest devices in `headroom` are la_input's follower sources at the limiter's balance point.
+The DAC step that the `prbs` bench measures on its probe DAC in the same run reads 0.502 uA at tt, 0.490 uA at ss_cold, 0.492 uA at ss_hot and 0.509 uA at ff_cold (extracted dac), against 0.446 uA at ss and 0.562 uA at ff_cold that the review of the landed receiver read on the same probe before the DAC was made ratiometric to its unit (design review, section Review of the landed receiver). The offset before trim also narrowed, from -5.00 to 5.02 uA in the `make test` of the release on commit d73b7f7 (the same three cells extracted) to -1.12 to 2.39 uA in the run of commit 4cc0839. In this run it reads -7.17 to 2.50 uA, because the two capacitors added to tia_pair shift the fixed-seed mismatch draws of every later device, and seed 7 now reads -5.1 to -7.2 uA at every corner; the calibration leaves it at 0.03 to 0.27 uA. Most of the earlier spread was the corner shift of the DAC's zero, because its sinks mirrored a reference of another geometry and code 32 nulled only at typical, and not the per-finger mismatch of the extracted cells to which this README had put it down. The tightest devices in `headroom` are la_input's follower sources at the limiter's balance point.
 
 Long records on the model, too long for CI, are in the datasheet: a calibration over 1000 drawn offsets and a PRBS15 record of a whole period with input noise sized from the `noise` bench.
 
@@ -78,11 +78,11 @@ The same short benches also ran once at the crossings of process, supply, temper
 
 ### Drawn cells
 
-Each drawn cell is a short Magic Tcl script in `layout/` that places the kit's device generators and wires them with explicit paint. Its own configuration, `signoff/NAME.toml`, runs DRC (KLayout and Magic), LVS and extraction, and holds one own row on the cell alone. The figures are from the same `make test`, on the extracted netlists at the four corners (tia_pair with the second range's switches and resistors, drawn in this release).
+Each drawn cell is a short Magic Tcl script in `layout/` that places the kit's device generators and wires them with explicit paint. Its own configuration, `signoff/NAME.toml`, runs DRC (KLayout and Magic), LVS and extraction, and holds one own row on the cell alone. The figures are from the same `make test`, on the extracted netlists at the four corners (tia_pair with the second range's switches and resistors and the replica's feedback capacitors, drawn in this release).
 
 | Cell | Area | Devices extracted | Wiring | Own row | Worst figure | Verdict |
 |---|---|---|---|---|---|---|
-| tia_pair | 7067 um2 | 261 | 434 fF | transimpedance with the photodiode and bias cell, at least 66 dBohm | 67.60 dBohm, ff_cold | SIGNOFF PASS, with the planted deep n-well fault caught by LVS |
+| tia_pair | 7067 um2 | 263 | 502 fF | transimpedance with the photodiode and bias cell, at least 66 dBohm | 67.60 dBohm, ff_cold | SIGNOFF PASS, with the planted deep n-well fault caught by LVS |
 | la_input | 2520 um2 | 159 | 316 fF | gain into la_stage, at least 3.2 | 3.64, ff_cold | SIGNOFF OPEN |
 | | | | | bandwidth into la_stage, at least 625 MHz | 546 MHz, ss_hot (unmet) | |
 | dac | 9788 um2 | 224 | 1053 fF | least step over the 64 codes, at least 0.25 uA | 0.475 uA, ss_hot | SIGNOFF PASS |
@@ -102,27 +102,27 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit 4cc0839 took 11649 s of user and 136 s of system CPU time, 196.4 CPU-minutes in all, and 38.1 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-23. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The run of the release before (commit ac7a901, without the second range) took 166.9 CPU-minutes.
+The whole `.ci/run` on a clean clone of commit c95b9f8 took 10610 s of user and 127 s of system CPU time, 179.0 CPU-minutes in all, and 33.9 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-24. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The clean-clone run of commit 4cc0839 (the second range without the replica's feedback capacitors) took 196.4 CPU-minutes, and that of the release before it (commit ac7a901, without the second range) 166.9. The same benches vary by about 10 % between runs on this machine.
 
-Each bench's share in that run, read as the wall time of each of its simulations (from its deck's start to its last file's write), with eight running at a time on the 8 cores, so each figure includes some slowing from the others:
+Each bench's share in the run of commit c95b9f8, read as the wall time of each of its simulations (from its deck's start to its last file's write), with eight running at a time on the 8 cores, so each figure includes some slowing from the others:
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
-| `track` (12.3 us simulated, reltol 1e-3) | 4 corners | 18.98 min | 75.9 min |
-| `cal` (search, the trip at two temperatures, the tracking case at DC, the second range's search and trip) | 32 samples | 84 s | 44.5 min |
-| `prbs` (6.9 us simulated, reltol 1e-3) | 4 corners | 251 s | 16.7 min |
-| `strongarm_offset` | 32 samples | 23 s | 12.5 min |
-| `range_switch` (4.85 us simulated, reltol 1e-3) | 4 corners | 122 s | 8.1 min |
-| `powerup` (reltol 1e-3) | 4 corners | 93 s | 6.2 min |
-| `model` (both ranges) | 4 corners | 74 s | 4.9 min |
-| `noise` (both ranges) | 4 corners | 47 s | 3.1 min |
-| `headroom` | 4 corners | 32 s | 2.1 min |
-| `prbs_low` | once | 122 s | 2.0 min |
-| `flow` | once | 115 s | 1.9 min |
-| `fsm` | once | 94 s | 1.6 min |
-| `stability`, `tia` (both ranges) | 4 corners each | 20 and 13 s | 2.1 min |
+| `track` (12.3 us simulated, reltol 1e-3) | 4 corners | 17.1 min | 68.3 min |
+| `cal` (search, the trip at two temperatures, the tracking case at DC, the second range's search and trip) | 32 samples | 80 s | 42.7 min |
+| `prbs` (6.9 us simulated, reltol 1e-3) | 4 corners | 214 s | 14.3 min |
+| `strongarm_offset` | 32 samples | 22 s | 11.7 min |
+| `range_switch` (4.85 us simulated, reltol 1e-3) | 4 corners | 115 s | 7.6 min |
+| `powerup` (reltol 1e-3) | 4 corners | 75 s | 5.0 min |
+| `model` (both ranges) | 4 corners | 73 s | 4.9 min |
+| `noise` (both ranges) | 4 corners | 44 s | 2.9 min |
+| `headroom` | 4 corners | 30 s | 2.0 min |
+| `flow` | once | 104 s | 1.7 min |
+| `prbs_low` | once | 95 s | 1.6 min |
+| `stability`, `tia` (both ranges) | 4 corners each | 23 and 10 s | 2.1 min |
+| `fsm` | once | 83 s | 1.4 min |
 
-The rest of the run is the builds, the drawn cells' own configurations, the unit tests and the planted faults (the receiver's seven faults took 304 s of wall time). The second range added about 30 CPU-minutes: `range_switch` (8.1 minutes, within its stated budget of 4 minutes a corner), the second range's search and trip in `cal` (44.5 against 31.6 minutes), and the second range's AC runs and model fits (about 4 minutes). The `fsm` bench got faster (94 against 154 s) because the model now steps in a static task. `track` alone is still nearly 40 % of the run, at about 92 s a simulated microsecond against 36 s for `prbs` and 25 s for `range_switch` at the same tolerance; where its extra time goes has not been measured. The levers left are in the plan's section CPU budget; they were not taken in this issue. The tracking case in the second range (`make record-track-range2`) took 1197 s of user and 6 s of system CPU time at tt alone, and stays outside CI.
+The rest of the run is the builds, the drawn cells' own configurations, the unit tests and the planted faults (the receiver's seven faults took 283 s of wall time). The second range added about 25 CPU-minutes: `range_switch` (7.6 minutes, within its stated budget of 4 minutes a corner), the second range's search and trip in `cal` (42.7 against 31.6 minutes in the release before), and the second range's AC runs and model fits (about 4 minutes). The `fsm` bench got faster (83 against 154 s) because the model now steps in a static task. `track` alone is still nearly 40 % of the run, at about 83 s a simulated microsecond against 31 s for `prbs` and 24 s for `range_switch` at the same tolerance; where its extra time goes has not been measured. The levers left are in the plan's section CPU budget; they were not taken in this issue. The tracking case in the second range (`make record-track-range2`) took 1009 s of user and 5 s of system CPU time at tt, and stays outside CI.
 
 ## Using it
 
