@@ -226,7 +226,7 @@ The plan's sections on background tracking and the second photodiode range were 
      - With an equal resistor switched across R_F + 3/g_m1 in the replica, its transimpedance in the second range would be 1475 against the main's 1550 Ohm (0.952), a trip error of -0.53 to -1.00 uA before mismatch. The switch gate at vdd has only about 0.35 V of overdrive at ss_cold for a regular device.
      - serious
      - ``tia_pair`` switches RF2 across RF and RFR2 across RFR, each through a 40/0.15 um lvt NMOS at the gate end (48 Ohm at ss_cold, 68 Ohm at ss_hot, about 2 % of R_F), and the replica's 3/g_m1 is RSR, 127 Ohm in series outside its switched pair.
-     - ``tia`` rows replica_zt_ratio and range2_replica_zt_ratio (within 1.5 %) at every corner, extracted. The ratio's spread over the corners (about 2 % in the second range) comes from 3/g_m1, which follows g_m1 while RSR does not.
+     - ``tia`` rows replica_zt_ratio and range2_replica_zt_ratio (within 1.5 %) at every corner, extracted. The ratio's spread over the corners (about 2 % in the second range) comes from 3/g_m1, which follows g_m1 while RSR does not. At the crossings, where the passives and the transistors move apart, it reads 0.954 to 1.020 in the second range and 0.983 to 1.018 in the first, outside 1.5 %, and is listed in ``signoff/pending`` (Crossings, section Results).
    * - B3
      - The power-up search nulls the offset at the last stage's output, but a tracker at la_input's output would null it there, so the first la_stage's own offset (2 to 4 mV sigma) would move the code by 0.2 to 0.37 uA sigma.
      - serious
