@@ -275,7 +275,7 @@ Transimpedance against frequency with the 4 pF photodiode at the four corners, f
 
 Tracking in the second range. ``make record-track-range2`` runs the case of the ``track`` bench (a +1.0 uA dark step and 2500 bits of PRBS7, here at 31.6 uA with the 4 pF photodiode and ``range`` high from the start) once at tt, outside CI, because it costs 17 to 20 CPU-minutes a corner. In its run on commit c95b9f8 (extracted core, 1014 CPU-seconds) it decoded all 2500 bits, moved the code by one LSB at 8.05 us (track_code_error 0.992 LSB, as in the first range at tt), made no code step in the dark gap, and drew 3.40 mA. These figures are not rows.
 
-Headroom in the second range. With the ``headroom`` bench's rig changed by hand to ``range`` high, the 4 pF photodiode and a 15.8 uA threshold (scratch runs outside the project, extracted core, at the four corners), the least margin above saturation read 143.9 mV at ss_cold and 293.7 mV at tt (on commit 4cc0839, before CF1 and CF2, which carry no DC current), so the doubled threshold current does not set the receiver's headroom.
+Headroom in the second range. With the ``headroom`` bench's rig changed by hand to ``range`` high, the 4 pF photodiode and a 15.8 uA threshold (scratch runs outside the project, extracted core, at the four corners), the least margin above saturation read 143.9 mV at ss_cold and 293.7 mV at tt (on commit ea2d2d4, before CF1 and CF2, which carry no DC current), so the doubled threshold current does not set the receiver's headroom.
 
 Design notes
 ------------
