@@ -102,7 +102,7 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit c95b9f8 took 10610 s of user and 127 s of system CPU time, 179.0 CPU-minutes in all, and 33.9 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-24. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The clean-clone run of commit 4cc0839 (the second range without the replica's feedback capacitors) took 196.4 CPU-minutes, and that of the release before it (commit ac7a901, without the second range) 166.9. The same benches vary by about 10 % between runs on this machine.
+The whole `.ci/run` on a clean clone of commit c95b9f8 took 10610 s of user and 127 s of system CPU time, 179.0 CPU-minutes in all, and 33.9 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-24. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The clean-clone run of commit 4cc0839 (the second range without the replica's feedback capacitors) took 196.4 CPU-minutes, and that of the release before it (commit ac7a901, without the second range) 166.9. The same benches vary by about 10 % between runs on this machine: the clean-clone run of commit a031cec, whose benches, circuits and logic are those of c95b9f8, took 11528 s of user and 130 s of system CPU time, 194.3 CPU-minutes, and 38.4 minutes of wall time.
 
 Each bench's share in the run of commit c95b9f8, read as the wall time of each of its simulations (from its deck's start to its last file's write), with eight running at a time on the 8 cores, so each figure includes some slowing from the others:
 
