@@ -32,14 +32,9 @@ xprobe_unit probe_nbias probe_unit probe_vdd vss unit_source
 xprobe_dac probe_code probe_code probe_code probe_code probe_code probe_code probe_ref probe_unit probe_vdd vss dac
 vprobe_ref probe_ref vss 0.5
 
-* KLU left every figure of prbs at tt unchanged in about 60 % of the sparse solver's time; not yet compared on this deck
+* KLU and reltol 1e-3, as in the track deck, whose comparisons at tt this deck has not
+* repeated; one run at tt took 1009 s of user CPU time (make record-track-range2, commit c95b9f8)
 .option klu
-
-* CPU budget: 15 minutes a corner. At the configuration's reltol of 1e-4 this deck
-* took 22 CPU-minutes at tt. Over the first 3.3 us (calibration and the first 2 us of
-* tracking) reltol 1e-3 gave the same codes, levels and data bits at every read in
-* 194 against 287 CPU-seconds, so this deck runs at 1e-3, set in the control block
-* ahead of the transient
 
 .control
 option reltol=1e-3
