@@ -169,11 +169,11 @@ Receiver model
      - v_out = -A_0 (1 + s/w_z) / (1 + s/(w_0 Q) + s^2/w_0^2) v_in, the zero being the active inductor's
      - Open-loop AC of tia_pair, loaded by la_input, at the balanced operating point
    * - TIA input node
-     - (C_gs + C_gd) dv_in/dt = (v_pd - v_in)/R_s + (v_out - v_in)/R_F + C_gd dv_out/dt
-     - Input admittance of the same run, Y = s C_gs + s C_gd (1 - A), and R_F from its current
+     - (C_gs + C_gd + C_F) dv_in/dt = (v_pd - v_in)/R_s + (v_out - v_in)/R_F + (C_gd + C_F) dv_out/dt
+     - Input admittance of the same run, Y = s C_gs + s C_gd (1 - A); R_F and C_F from the feedback's admittance 1/R_F + s C_F, fitted from 10 MHz to 1 GHz
    * - Replica
      - One pole to Z_R times the current drawn: DAC (I_mid + (code - 32) I_lsb), and when not calibrating the threshold (k ith + I_half)
-     - Open-loop AC of the replica, closed by hand; DC currents of dac and threshold at ref_in
+     - Open-loop AC of the replica, closed by hand with its measured feedback (R_FR with CF1 or CF2 across it); DC currents of dac and threshold at ref_in
    * - Replica pick-up
      - v_pick = (b_0 + b_1 s + b_2 s^2) / (1 + a_1 s + a_2 s^2) v_out
      - ref_out against out, front end loaded by la_input, both loops closed (see below)

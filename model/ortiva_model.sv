@@ -25,9 +25,9 @@ module ortiva_analog_model (
     // Photodiode of the bench
     real pd_capacitance, pd_resistance;
 
-    // TIA open loop and feedback
+    // TIA open loop and feedback: R_F with C_F across it
     real tia_a0, tia_zero_hz, tia_natural_hz, tia_q;
-    real tia_c_gs, tia_c_gd, tia_r_f;
+    real tia_c_gs, tia_c_gd, tia_r_f, tia_c_f;
 
     // Replica, DAC and threshold, and the replica's pick-up of the main output
     real replica_zt, replica_pole_hz;
@@ -80,6 +80,7 @@ module ortiva_analog_model (
         tia_c_gs        = parameter_value({prefix, "tia_c_gs"});
         tia_c_gd        = parameter_value({prefix, "tia_c_gd"});
         tia_r_f         = parameter_value({prefix, "tia_r_f"});
+        tia_c_f         = parameter_value({prefix, "tia_c_f"});
         replica_zt      = parameter_value({prefix, "replica_zt"});
         replica_pole_hz = parameter_value({prefix, "replica_pole_hz"});
         coupling_b0     = parameter_value({prefix, "coupling_b0"});
@@ -215,9 +216,9 @@ module ortiva_analog_model (
         out_volts  = -tia_a0 * (pole_state + pole_slope / wz);
         out_rate   = -tia_a0 * (pole_slope + slope_rate / wz);
 
-        // Input node: gate and Miller capacitance, R_F to the output
-        in_rate = (series_current + (out_volts - in_volts) / tia_r_f + tia_c_gd * out_rate)
-                  / (tia_c_gs + tia_c_gd);
+        // Input node: gate and Miller capacitance, R_F and C_F to the output
+        in_rate = (series_current + (out_volts - in_volts) / tia_r_f + (tia_c_gd + tia_c_f) * out_rate)
+                  / (tia_c_gs + tia_c_gd + tia_c_f);
 
         pd_volts   += step * (-(photo_current + offset_current) - series_current) / pd_capacitance;
         in_volts   += step * in_rate;

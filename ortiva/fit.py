@@ -106,6 +106,31 @@ def input_capacitance(frequency, admittance, gain, low=1e6, high=5e9):
     return {"c_gs": float(c_gs), "c_gd": float(c_gd), "fit_error": float(error)}
 
 
+def feedback_capacitance(frequency, feedback, low=10e6, high=1e9):
+    """R_F and the capacitance across it from the feedback's transimpedance.
+
+    `feedback` is v(out) / i(fb) with fb held at AC ground, so its admittance
+    is -1/feedback = 1/R_F + s C_F. R_F is read at the sweep's lowest point and
+    C_F fitted by least squares between `low` and `high`, the band that sets
+    the closed loop's bandwidth. C_F may come out a little below zero where
+    R_F's own distributed capacitance is all that lies across it. Return
+    r_f, c_f and the largest error of the fitted admittance in the band,
+    relative to its magnitude."""
+    frequency, feedback = _check_sweep(frequency, feedback)
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 4:
+        raise WaveError(f"fewer than 4 points between {low:g} and {high:g} Hz")
+    if not feedback[0].real < 0:
+        raise WaveError("the feedback does not return the output to the input inverted")
+    resistance = -feedback[0].real
+    admittance = -1 / feedback[band]
+    omega = 2 * np.pi * frequency[band]
+    capacitance = float(np.dot(omega, admittance.imag) / np.dot(omega, omega))
+    fitted = 1 / resistance + 1j * omega * capacitance
+    error = np.abs(fitted / admittance - 1).max()
+    return {"r_f": float(resistance), "c_f": capacitance, "fit_error": float(error)}
+
+
 def first_order(frequency, response, reference=1e6):
     """Gain and pole of a stage: the level at the reference and the -3 dB point.
 

@@ -481,7 +481,7 @@ def fit_tia(path):
     frequency, gain, admittance, feedback = open_loop(path)
     parameters = fit.amplifier(frequency, gain)
     capacitance = fit.input_capacitance(frequency, admittance, gain)
-    resistance = abs(feedback[0].real)
+    network = fit.feedback_capacitance(frequency, feedback)
     return {
         "tia_a0": parameters["a0"],
         "tia_zero_hz": parameters["zero_hz"],
@@ -489,15 +489,16 @@ def fit_tia(path):
         "tia_q": parameters["q"],
         "tia_c_gs": capacitance["c_gs"],
         "tia_c_gd": capacitance["c_gd"],
-        "tia_r_f": resistance,
-    }, (parameters["fit_error"], capacitance["fit_error"])
+        "tia_r_f": network["r_f"],
+        "tia_c_f": network["c_f"],
+    }, (parameters["fit_error"], capacitance["fit_error"], network["fit_error"])
 
 
 def fit_replica(path):
-    """Replica: its closed-loop transimpedance from the measured open loop, as one pole."""
+    """Replica: its closed-loop transimpedance from the measured open loop and
+    feedback (R_FR with the capacitor across it), as one pole."""
     frequency, gain, admittance, feedback = open_loop(path)
-    resistance = abs(feedback[0].real)
-    closed = -gain / (admittance + (1 - gain) / resistance)
+    closed = -gain / (admittance - (1 - gain) / feedback)
     stage = fit.first_order(frequency, closed)
     return {"replica_zt": stage["gain"], "replica_pole_hz": stage["pole_hz"]}
 
@@ -698,7 +699,7 @@ def simulate_front_end(run_dir, supply, includes, setting):
 
 def fit_front_end(run_dir, setting, currents_log):
     """Photodiode, TIA, replica, pick-up and currents of one range, named with
-    its prefix; also the fit errors of the open loop, input and pick-up."""
+    its prefix; also the fit errors of the open loop, input, feedback and pick-up."""
     parameters = {"pd_capacitance": setting.capacitance, "pd_resistance": PD_RESISTANCE}
     tia, errors = fit_tia(run_dir / f"{setting.prefix}tia_open.txt")
     parameters.update(tia)
@@ -760,9 +761,10 @@ def main(argv=None):
             "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
         for name, value in parameters.items():
             print(f"  {name:24s} {value:.6g}")
-        for label, (open_error, input_error, coupling_error) in (("", errors), ("second range ", second_errors)):
+        for label, (open_error, input_error, feedback_error, coupling_error) in (("", errors),
+                                                                               ("second range ", second_errors)):
             print(f"  {label}fit errors: open loop {100 * open_error:.1f} %, input capacitance {100 * input_error:.1f} %,"
-                  f" coupling {coupling_error:.4f} of the main output")
+                  f" feedback {100 * feedback_error:.1f} %, coupling {coupling_error:.4f} of the main output")
         print(f"  second range R_F: {share:.3f} of the first range's")
         levels = level_figures["levels"]
         print(f"  tracking level: {1e3 * levels[0]:.2f} to {1e3 * levels[-1]:.2f} mV at codes 0 to"

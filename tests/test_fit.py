@@ -56,6 +56,35 @@ def test_gain_and_capacitance_not_swapped():
         assert (found["c_gs"], found["c_gd"]) == pytest.approx((c_gs, c_gd), rel=0.01)
 
 
+@pytest.mark.parametrize("c_f", [8.4e-15, 0.0, -0.6e-15])
+def test_feedback_capacitance_recovered(c_f):
+    # v(out) / i(fb) of R_F with C_F across it, inverted as the bench reads it
+    s = 2j * np.pi * FREQUENCY
+    feedback = -1 / (1 / 3203.0 + s * c_f)
+    found = fit.feedback_capacitance(FREQUENCY, feedback)
+    assert found["r_f"] == pytest.approx(3203.0, rel=1e-3)
+    assert found["c_f"] == pytest.approx(c_f, abs=1e-18)
+    assert found["fit_error"] < 1e-6
+
+
+def test_feedback_capacitance_of_a_series_branch_is_read_in_the_band():
+    # A branch of R in series with C across R_F: its capacitance counts fully in
+    # the band only well below the branch's corner, and the error says so
+    s = 2j * np.pi * FREQUENCY
+    feedback = -1 / (1 / 3203.0 + s * 8.4e-15 / (1 + s * 3203.0 * 8.4e-15))
+    found = fit.feedback_capacitance(FREQUENCY, feedback)
+    assert 7e-15 < found["c_f"] < 8.4e-15
+    assert found["fit_error"] > 1e-3
+
+
+def test_feedback_capacitance_refuses_a_feedback_that_does_not_invert():
+    s = 2j * np.pi * FREQUENCY
+    with pytest.raises(WaveError):
+        fit.feedback_capacitance(FREQUENCY, 1 / (1 / 3203.0 + s * 8.4e-15))
+    with pytest.raises(WaveError):
+        fit.feedback_capacitance(FREQUENCY[:3], -1 / (1 / 3203.0 + 2j * np.pi * FREQUENCY[:3] * 8.4e-15))
+
+
 def test_truncated_sweep_fails():
     gain = amplifier_response(14.0, 42e6, 178e6, 0.29)
     keep = FREQUENCY < 4e6

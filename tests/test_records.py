@@ -222,7 +222,7 @@ def test_stage_offsets_signs():
 # Parameters that each range has its own set of
 RANGE_PARAMETERS = (
     "pd_capacitance", "pd_resistance", "tia_a0", "tia_zero_hz", "tia_natural_hz", "tia_q", "tia_c_gs",
-    "tia_c_gd", "tia_r_f", "replica_zt", "replica_pole_hz", "coupling_b0", "coupling_b1", "coupling_b2",
+    "tia_c_gd", "tia_r_f", "tia_c_f", "replica_zt", "replica_pole_hz", "coupling_b0", "coupling_b1", "coupling_b2",
     "coupling_a1", "coupling_a2", "dac_lsb", "dac_mid", "threshold_ratio", "threshold_fixed",
 )
 
