@@ -133,7 +133,7 @@ The eye of the limiter's differential output and of the data output at ss_hot, t
 Long records on the model
 -------------------------
 
-Records too long for transistor-level simulation run on the model, as make targets outside CI. They were run on 2026-12-23 with the parameters that the run above fitted (``make model-params``). Their summaries are committed in ``doc/records/`` and shown here as written, failures included.
+Records too long for transistor-level simulation run on the model, as make targets outside CI. The calibration and PRBS records were run on 2026-12-23 with the parameters fitted in the whole sign-off run of commit 9371cde (``make model-params``), before tracking, the second range and C_F entered the model, and have not been run again since. Their summaries are committed in ``doc/records/`` and shown here as written, failures included.
 
 Calibration over 1000 offsets (``make record-cal``), with the model fitted at ff_cold, where the DAC step is largest. The offsets are drawn with a fixed seed from a normal distribution with the mean and spread of the 32 untrimmed offsets that ``cal`` measured over the four corners, and each residual is the model's DC trip point less the threshold current, as ``cal`` measures it:
 
@@ -235,7 +235,7 @@ The figures below come from the ``model`` bench in the run named in the table's 
      - 202.03
      - 2.10
 
-The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in this datasheet's previous release to 5.68 to 5.90 %: the transistor chain lost 8 to 10 % of its bandwidth (233.8 against 256.5 MHz at tt), to the redrawn cell's wiring and to CF1 and CF2, and the model's chain lost about 4 %. The switches' own devices are not the cause: on the schematic tia_pair at tt the error reads 1.86 % with the switches and RF2 branches taken out and 2.09 % with them (scratch runs of the model bench), so the loss lies in the new drawing's wiring, and where the fits miss it has not been traced (Design failures, section Second photodiode range).
+The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in the release before the second range to 5.68 to 5.90 % (clean-clone run of commit c95b9f8). The cause is one coupling in the drawn cell: 8.42 fF between main_switch, the node between RF2 and its switch, and fb, where the switch's drain and source fingers lie side by side. With the switch off, main_switch follows out through RF2, so the coupling lies across R_F, and the feedback's transimpedance in the open-loop run falls from 3203 Ohm at 10 MHz to 2951 Ohm at 1 GHz at tt; with the switch on it is shorted. The model now carries a capacitance C_F across R_F, fitted from the feedback's admittance between 10 MHz and 1 GHz (about 7 fF in the first range and -0.6 fF, R_F's own distributed capacitance, in the second), and the error reads 2.90 to 3.01 % in the first range and 1.89 to 2.24 % in the second in the run of the table's generator line (Design failures, section Second photodiode range). The replica is closed with its measured feedback, CF1 or CF2 included; its fitted pole lies at 40 MHz at tt in the first range.
 
 The blocks' measured responses, composed by the model's equations without any fit, read the chain within 0.5 % at every corner, so the fits account for the rest. The open-loop fit is within 22 % of the TIA's measured gain between 10 MHz and 5 GHz and within 12 % below 1 GHz, and the largest errors lie near 5 GHz, where the measured phase keeps falling past the form's last pole. Because the band starts above the active inductor's zero, the fitted A_0 lies 10 to 17 % above the TIA's open-loop gain at 100 kHz, and the model's DC transimpedance, A_0 R_F / (1 + A_0), reads 0.8 to 1.3 % high. These figures were computed from the run files of the model runs on commit df61fe0 by a short script that is not part of the project.
 
