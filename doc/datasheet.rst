@@ -133,7 +133,7 @@ The eye of the limiter's differential output and of the data output at ss_hot, t
 Long records on the model
 -------------------------
 
-Records too long for transistor-level simulation run on the model, as make targets outside CI. The calibration and PRBS records were run on 2026-12-23 with the parameters fitted in the whole sign-off run of commit 9371cde (``make model-params``), before tracking, the second range and C_F entered the model, and have not been run again since. Their summaries are committed in ``doc/records/`` and shown here as written, failures included.
+Records too long for transistor-level simulation run on the model, as make targets outside CI. The calibration and PRBS records were run on 2026-12-24 with the parameters of ``make model-params-sim`` on commit 3b94c88 (C_F included) and, for the offsets' spread and the noise, the values of the clean-clone CI run of commit ad72c6e, whose circuits are those of this release. Their summaries are committed in ``doc/records/`` and shown here as written, failures included.
 
 Calibration over 1000 offsets (``make record-cal``), with the model fitted at ff_cold, where the DAC step is largest. The offsets are drawn with a fixed seed from a normal distribution with the mean and spread of the 32 untrimmed offsets that ``cal`` measured over the four corners, and each residual is the model's DC trip point less the threshold current, as ``cal`` measures it:
 
