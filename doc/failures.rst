@@ -317,7 +317,7 @@ Model error rose with the redrawn tia_pair
    Cause: in the clean-clone run of commit 4cc0839 the model's chain read 4.85 to 5.18 % wider than the transistors' in the first range, against 0.09 to 0.66 % in the previous release, because the transistor chain lost 4 to 5 % of its bandwidth (245.2 against 256.5 MHz at tt) and the model's did not. Scratch runs of the model bench at tt on the schematic tia_pair read 1.86 % with both switches and both RF2 branches taken out of its netlist and 2.09 % with them, so the switches' devices are not the cause, and 80 fF more on the model's input node moves its bandwidth by only 1 %. The loss lies in the redrawn cell's wiring, which the open-loop and input fits do not see, and the path has not been traced.
    Fix: none at first. The row model_bandwidth (at most 10 %) was still met, and the second range read 0.88 to 1.73 %. With CF1 and CF2 added (clean-clone run of commit c95b9f8) the first range read 5.68 to 5.90 % and the second 1.76 to 2.16 %.
    Traced later: the feedback's own transimpedance in the model bench's open-loop run (v(out) over the current into fb) falls from 3203 Ohm at 10 MHz to 2951 Ohm at 1 GHz at tt in the first range and stays flat in the second, so the drawn cell puts about 8 fF across R_F that the model's pure R_F left out. The extraction holds it as one coupling of 8.42 fF between main_switch, the node between RF2 and its switch, and fb: the switch's drain and source fingers side by side. With the switch off, main_switch follows out through RF2, so the coupling lies across R_F; with the switch on it is shorted, which is why the second range never showed the error. The schematic has no such coupling, which is why the schematic runs above read about 2 %.
-   Fix, then: the model bench fits C_F across R_F from the feedback's admittance between 10 MHz and 1 GHz (6.93 fF at tt in the first range, -0.62 fF in the second), and the model's input node carries it. The replica is now closed with its measured feedback, CF1 or CF2 included, where its fit had used R_FR alone; its pole moves from 165 to 40 MHz at tt and the chain's bandwidth not at all, since the photocurrent reaches the replica only through the pick-up. In a ``model`` bench run at tt on the working tree the first range's error fell from 5.77 to 2.91 % and the second's read 2.24 %. The coupling stays in the layout: by the model's own sensitivity at tt (its chain moves by about 0.95 MHz a femtofarad of C_F, in model runs on that run's fits with C_F at 0, 6.93, 8.4 and 10 fF) it costs the chain about 8 MHz, 3.4 %, and the first range's bandwidth row keeps 86 MHz of margin.
+   Fix, then: the model bench fits C_F across R_F from the feedback's admittance between 10 MHz and 1 GHz (6.93 fF at tt in the first range, -0.62 fF in the second), and the model's input node carries it. The replica is now closed with its measured feedback, CF1 or CF2 included, where its fit had used R_FR alone; its pole moves from 165 to 40 MHz at tt and the chain's bandwidth not at all, since the photocurrent reaches the replica only through the pick-up. In a ``model`` bench run at tt on the working tree the first range's error fell from 5.77 to 2.91 % and the second's read 2.24 %. The coupling stays in the layout: by the model's own sensitivity at tt (its chain moves by about 0.95 MHz a femtofarad of C_F, in model runs on that run's fits with C_F at 0, 6.93, 8.4 and 10 fF) it costs the model's chain about 8 MHz, 3.4 % (not measured on the transistors), and the first range's bandwidth row keeps 86 MHz of margin.
 
 Second-range noise over its row at a crossing
    Cause: ``make crossings`` on commit ccfb828 read the second range's input-referred noise at 207.97 nA at ff_hot_low, against 200 nA (183.3 nA at ss_hot, the worst of the four corners). Half R_F doubles the feedback resistors' noise power in both TIAs, the replica's as much as the main's, and the 15.8 uA threshold current doubles the threshold mirror's share.
