@@ -208,32 +208,32 @@ The figures below come from the ``model`` bench in the run named in the table's 
      - range2_bw_error_pct (%)
    * - tt
      - 233.75
-     - 247.23
-     - 5.77
+     - 240.55
+     - 2.91
      - 182.06
-     - 186.00
-     - 2.16
+     - 186.14
+     - 2.24
    * - ss_cold
      - 230.78
-     - 244.32
-     - 5.86
+     - 237.46
+     - 2.90
      - 182.95
-     - 186.17
-     - 1.76
+     - 186.41
+     - 1.89
    * - ss_hot
      - 214.12
-     - 226.75
-     - 5.90
+     - 220.56
+     - 3.01
      - 169.16
-     - 172.72
-     - 2.10
+     - 172.96
+     - 2.24
    * - ff_cold
      - 258.50
-     - 273.17
-     - 5.68
+     - 266.14
+     - 2.96
      - 197.88
-     - 202.03
-     - 2.10
+     - 202.11
+     - 2.14
 
 The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in the release before the second range to 5.68 to 5.90 % (clean-clone run of commit c95b9f8). The cause is one coupling in the drawn cell: 8.42 fF between main_switch, the node between RF2 and its switch, and fb, where the switch's drain and source fingers lie side by side. With the switch off, main_switch follows out through RF2, so the coupling lies across R_F, and the feedback's transimpedance in the open-loop run falls from 3203 Ohm at 10 MHz to 2951 Ohm at 1 GHz at tt; with the switch on it is shorted. The model now carries a capacitance C_F across R_F, fitted from the feedback's admittance between 10 MHz and 1 GHz (about 7 fF in the first range and -0.6 fF, R_F's own distributed capacitance, in the second), and the error reads 2.90 to 3.01 % in the first range and 1.89 to 2.24 % in the second in the run of the table's generator line (Design failures, section Second photodiode range). The replica is closed with its measured feedback, CF1 or CF2 included; its fitted pole lies at 40 MHz at tt in the first range.
 

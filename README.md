@@ -18,7 +18,7 @@ Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ dat
 
 ## Results
 
-The figures below come from `make test` of 2026-12-24, run by `.ci/run` on a clean clone of commit c95b9f8, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF OPEN`: every row of the specification is met, every row of the second range is met, and the one row missed is the tracking mode's own track_code_move, which stands in `signoff/pending` after three recorded attempts. With `track` and `range` low every row met before stays met. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, track_stage, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
+The figures below come from `make test` of 2026-12-24, run by `.ci/run` on a clean clone of commit f5603b7, which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF OPEN`: every row of the specification is met, every row of the second range is met, and the one row missed is the tracking mode's own track_code_move, which stands in `signoff/pending` after three recorded attempts. With `track` and `range` low every row met before stays met. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, track_stage, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures below come from `make test` of 2026-12-24, run by `.ci/run` on a cle
 | Calibration after a reset in operation and in calibration | at most 16 | 9 | every corner | extracted core | `prbs` |
 | Bit errors, 127-bit PRBS7 at 15.8 uA | 0 | 0 of 127 | every corner | extracted core | `prbs` |
 | Supply current while decoding | at most 10 mA | 3.39 mA | tt | extracted core | `prbs` |
-| Model chain bandwidth against the transistors' | within 10 % | 5.90 % | ss_hot | model and extracted core | `model` |
+| Model chain bandwidth against the transistors' | within 10 % | 3.01 % | ss_hot | model and extracted core | `model` |
 | FSM bench around the model: failed checks | 0 | 0 | | model and RTL | `fsm` |
 | FSM outputs unknown after reset | 0 | 0 | | model and RTL | `fsm` |
 | Worst setup slack, slow and fast, 5 % derate | at least 0 | 30.10 ns | | routed FSM | `flow` |
@@ -43,7 +43,7 @@ The figures below come from `make test` of 2026-12-24, run by `.ci/run` on a cle
 | Bit errors at 8 uA peak, 4 uA threshold (stretch) | 0 | 0 of 127 | tt | extracted core | `prbs_low` |
 | Residual offset with the code held, read at the far end of the temperature range, 8 seeds a corner (own row) | at most 1 uA | 0.71 uA | ff_cold, seed 2 | extracted core | `cal` |
 | StrongARM input offset with the limiter as its driver, 8 seeds a corner (own row) | at most 10 mV | 4.59 mV | ss_hot, seed 6 | schematic | `strongarm_offset` |
-| Model's own chain bandwidth (own row) | at least 180 MHz | 226.8 MHz | ss_hot | model | `model` |
+| Model's own chain bandwidth (own row) | at least 180 MHz | 220.6 MHz | ss_hot | model | `model` |
 | Least saturation margin of every analog cell, dark and at the limiter's balance, code 63 (own row) | at least 100 mV | 137.2 mV | ss_cold | extracted core | `headroom` |
 | V_SD of vb's PMOS source (own row) | at least 200 mV | 261 mV | ss_cold | extracted core | `headroom` |
 | Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.26 uA | ss_hot | extracted core | `prbs` |
@@ -66,7 +66,7 @@ The figures below come from `make test` of 2026-12-24, run by `.ci/run` on a cle
 | Range change: code steps until rst_n (own row) | 0 | 0 | every corner | extracted core | `range_switch` |
 | Second range: calibration cycles after the dark reset (own row) | at most 16 | 9 | every corner | extracted core | `range_switch` |
 | Second range: bit errors, 127-bit PRBS7 at 31.6 uA (own rows) | 0 | 0 of 127 | every corner | extracted core | `range_switch` |
-| Second range: model chain bandwidth against the transistors' (own row) | within 10 % | 2.16 % | tt | model and extracted core | `model` |
+| Second range: model chain bandwidth against the transistors' (own row) | within 10 % | 2.24 % | tt and ss_hot | model and extracted core | `model` |
 
 The eight planted faults are caught: R_F drawn at R_g's width fails the bandwidth row, the la_stage pair typed ten times too wide fails the model's own chain bandwidth, the kept bit's polarity reversed, a search that never decides the LSB, a one-flop synchroniser, the tracker's code step reversed and a range change that leaves cal_done high each fail the FSM bench, and the deep n-well left out under ML fails tia_pair's LVS.
 
@@ -102,7 +102,7 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit c95b9f8 took 10610 s of user and 127 s of system CPU time, 179.0 CPU-minutes in all, and 33.9 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-24. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The clean-clone run of commit 4cc0839 (the second range without the replica's feedback capacitors) took 196.4 CPU-minutes, and that of the release before it (commit ac7a901, without the second range) 166.9. The same benches vary by about 10 % between runs on this machine: the clean-clone run of commit a031cec, whose benches, circuits and logic are those of c95b9f8, took 11528 s of user and 130 s of system CPU time, 194.3 CPU-minutes, and 38.4 minutes of wall time.
+The whole `.ci/run` on a clean clone of commit f5603b7 took 14687 s of user and 153 s of system CPU time, 247.3 CPU-minutes in all, and 49.9 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-24 with nothing else running on the machine. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The same benches vary widely between runs on this machine. Two hours earlier a clean clone of commit ad72c6e, whose benches, circuits and logic differ from f5603b7's only in the model's fit of C_F, took 11978 s of user and 140 s of system CPU time, 202.0 CPU-minutes, and 41.0 minutes of wall time. Read from the run folders' file times, every bench of the later run took about 20 % longer (cal 1.20, track 1.21, prbs 1.24, powerup 1.21 times), so the change did not cost it; what slowed the machine was not found. Earlier clean-clone runs of the same benches took 179.0 CPU-minutes (commit c95b9f8, 33.9 minutes of wall time) and 194.3 (commit a031cec, 38.4 minutes); the run of commit 4cc0839 (the second range without the replica's feedback capacitors) took 196.4, and that of the release before it (commit ac7a901, without the second range) 166.9.
 
 Each bench's share in the run of commit c95b9f8, read as the wall time of each of its simulations (from its deck's start to its last file's write), with eight running at a time on the 8 cores, so each figure includes some slowing from the others:
 
