@@ -288,6 +288,10 @@ Tracking bench over its CPU budget
    Cause: ``track`` took 22 CPU-minutes at tt at the configuration's reltol of 1e-4, against its budget of 15 minutes a corner. Tracking itself costs little: the first 3.3 us took 303 CPU-seconds with track high and 285 with it low.
    Fix, in part: the deck sets reltol to 1e-3, which gave the same codes, levels and data bits over the first 3.3 us in 194 against 287 CPU-seconds, and ``prbs`` and ``powerup`` followed after a comparison at tt (their decks give the figures). The bench still took 18.8 minutes a corner in the clean-clone run of commit ac7a901, and the whole run 166.9 CPU-minutes against 150, which stands in ``signoff/pending``. The whole 12.3 us of ``track`` was not run at both tolerances.
 
+Tracking bench past its time-out
+   Cause: the clean-clone CI run of commit 72d9619 (2026-12-24) failed: every corner of ``track`` was stopped by the bench's time-out of 30 minutes, which the configuration had set at twice the bench's CPU budget of 15 minutes a corner. The same deck had taken 20.5 minutes of wall time a corner in the clean-clone run of commit ad72c6e and 25.5 in that of f5603b7 the same morning, with no change to its circuits or deck: read from the run folders' file times, every bench of the failed run took about 1.3 times as long as in the first of the three, so the machine had slowed.
+   Fix: the time-out of ``track`` is 60 minutes, as a guard against a run that hangs. Its CPU budget stays at 15 minutes a corner and is missed, as ``signoff/pending`` (ci_cpu_budget) says; the levers of the plan's section CPU budget belong to the next issue.
+
 Tracking record lost to its own window
    Cause: ``make record-track``'s summary asked for the last 300 cycles of each data phase, but the testbench logs 299 cycles of the first 300-cycle phase, and the record stopped with "299 cycles for a window of 300" after 26 minutes of runs on 8 cores, whose results were in a temporary folder and were lost.
    Fix: the window is 250 cycles, which leaves the loop the first 50 cycles of a 300-cycle phase to settle. The record was run again on the first two mismatch seeds only, for the time left in the session.
