@@ -290,7 +290,7 @@ Tracking bench over its CPU budget
 
 Tracking bench past its time-out
    Cause: the clean-clone CI run of commit 72d9619 (2026-12-24) failed: every corner of ``track`` was stopped by the bench's time-out of 30 minutes, which the configuration had set at twice the bench's CPU budget of 15 minutes a corner. The same deck had taken 20.5 minutes of wall time a corner in the clean-clone run of commit ad72c6e and 25.5 in that of f5603b7 the same morning, with no change to its circuits or deck: read from the run folders' file times, every bench of the failed run took about 1.3 times as long as in the first of the three, so the machine had slowed.
-   Fix: the time-out of ``track`` is 60 minutes, as a guard against a run that hangs. Its CPU budget stays at 15 minutes a corner and is missed, as ``signoff/pending`` (ci_cpu_budget) says; the levers of the plan's section CPU budget belong to the next issue.
+   Fix: the time-out of ``track`` is 60 minutes, as a guard against a run that hangs. Its CPU budget stays at 15 minutes a corner and is missed, as ``signoff/pending`` (ci_cpu_budget) says; the levers of the plan's section CPU budget belong to the next issue. In the clean-clone run of commit ec43dc6 the four corners took 30.1 to 32.5 minutes of wall time and passed.
 
 Tracking record lost to its own window
    Cause: ``make record-track``'s summary asked for the last 300 cycles of each data phase, but the testbench logs 299 cycles of the first 300-cycle phase, and the record stopped with "299 cycles for a window of 300" after 26 minutes of runs on 8 cores, whose results were in a temporary folder and were lost.
