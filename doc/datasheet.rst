@@ -235,7 +235,7 @@ The figures below come from the ``model`` bench in the run named in the table's 
      - 202.11
      - 2.14
 
-The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in the release before the second range to 5.68 to 5.90 % (clean-clone run of commit c95b9f8). The cause is one coupling in the drawn cell: 8.42 fF between main_switch, the node between RF2 and its switch, and fb, where the switch's drain and source fingers lie side by side. With the switch off, main_switch follows out through RF2, so the coupling lies across R_F, and the feedback's transimpedance in the open-loop run falls from 3203 Ohm at 10 MHz to 2951 Ohm at 1 GHz at tt; with the switch on it is shorted. The model now carries a capacitance C_F across R_F, fitted from the feedback's admittance between 10 MHz and 1 GHz (about 7 fF in the first range and -0.6 fF, R_F's own distributed capacitance, in the second), and the error reads 2.90 to 3.01 % in the first range and 1.89 to 2.24 % in the second in the run of the table's generator line (Design failures, section Second photodiode range). The replica is closed with its measured feedback, CF1 or CF2 included; its fitted pole lies at 40 MHz at tt in the first range.
+The model carries one parameter set for each range. The photodiode, the TIA's open loop and R_F, the replica, its pick-up, and the DAC and threshold currents at ref_in are fitted a second time with ``range`` high, the 4 pF photodiode and the 15.8 uA threshold, and the model switches sets when its ``range`` input changes. The limiter, the buffer and the tracking stage are shared. A parameter file without the second set stops the model at its first step. With the second range's switches and resistors drawn into tia_pair, the first range's error rose from 0.09 to 0.66 % in the release before the second range to 5.68 to 5.90 % (clean-clone run of commit c95b9f8). The cause is one coupling in the drawn cell: 8.42 fF between main_switch, the node between RF2 and its switch, and fb, where the switch's drain and source fingers lie side by side. With the switch off, main_switch follows out through RF2, so the coupling lies across R_F, and the feedback's transimpedance in the ``model`` bench's open-loop run at tt falls from 3203 Ohm at 10 MHz to 2951 Ohm at 1 GHz; with the switch on it is shorted. The model now carries a capacitance C_F across R_F, fitted from the feedback's admittance between 10 MHz and 1 GHz: 6.4 to 7.4 fF over the corners in the first range, and -1.0 to -0.4 fF, R_F's own distributed capacitance, in the second (clean-clone run of commit ec43dc6, extracted core), and the error reads 2.90 to 3.01 % in the first range and 1.89 to 2.24 % in the second in the run of the table's generator line (Design failures, section Second photodiode range). The replica is closed with its measured feedback, CF1 or CF2 included (its pole is given in the section Second photodiode range).
 
 The blocks' measured responses, composed by the model's equations without any fit, read the chain within 0.5 % at every corner, so the fits account for the rest. The open-loop fit is within 22 % of the TIA's measured gain between 10 MHz and 5 GHz and within 12 % below 1 GHz, and the largest errors lie near 5 GHz, where the measured phase keeps falling past the form's last pole. Because the band starts above the active inductor's zero, the fitted A_0 lies 10 to 17 % above the TIA's open-loop gain at 100 kHz, and the model's DC transimpedance, A_0 R_F / (1 + A_0), reads 0.8 to 1.3 % high. These figures were computed from the run files of the model runs on commit df61fe0 by a short script that is not part of the project.
 
@@ -261,7 +261,7 @@ Second photodiode range
 
 With ``range`` high the receiver takes a photodiode of up to 4 pF with 100 Ohm in series at the same 250 Mb/s. Such a photodiode has twice the area and so twice the current of the 2 pF one, so a one is 31.6 uA and you set ``ith`` to 15.8 uA. Both TIAs then put a resistor equal to R_F across their own R_F through an NMOS switch, so R_F halves. R_F C_T stays as in the first range and the transimpedance falls by 6 dB, so the voltage eye at the TIA output stays as it is. With ``range`` low the switches are off and the receiver is the one characterised above, with their off capacitance on the TIA inputs included in every row. The redrawn cell costs the first range some bandwidth: 265.9 to 305.8 MHz over the corners in the release run against 296.4 to 336.0 MHz in the previous release (commit ac7a901), partly through the off switches' capacitance and partly through CF1 and CF2 below. Its noise fell from 86.6 to 113.9 nA to 63.0 to 83.3 nA.
 
-How it works. Each switch (``nfet_01v8_lvt``, 40/0.15 um) sits at the gate end of its R_F, where the node rests near 0.68 V at tt. Its on-resistance is 48 Ohm at ss_cold and 68 Ohm at ss_hot, about 2 % of R_F, and the same in the main TIA and the replica. The replica's 3/g_m1 (RSR, 127 Ohm) lies in series outside its switched pair, so both ranges give the replica the main's R_F - 1/g_m1 and the trip point stays at the threshold current (design review, section Review of the modes plan, B2). The replica keeps its 2 pF dummy. Two MIM units (CF1 and CF2, 1 pF) across its feedback band-limit its noise, because the replica only gives the DC reference and its feedback resistors would otherwise add as much noise as the main's. Its time constant is then about 3 ns in the first range, well inside the 50 ns that a search bit allows the DAC and replica to settle.
+How it works. Each switch (``nfet_01v8_lvt``, 40/0.15 um) sits at the gate end of its R_F, where the node rests near 0.68 V at tt. Its on-resistance is 48 Ohm at ss_cold and 68 Ohm at ss_hot, about 2 % of R_F, and the same in the main TIA and the replica. The replica's 3/g_m1 (RSR, 127 Ohm) lies in series outside its switched pair, so both ranges give the replica the main's R_F - 1/g_m1 and the trip point stays at the threshold current (design review, section Review of the modes plan, B2). The replica keeps its 2 pF dummy. Two MIM units (CF1 and CF2, 1 pF) across its feedback band-limit its noise, because the replica only gives the DC reference and its feedback resistors would otherwise add as much noise as the main's. Its closed-loop pole, fitted by the ``model`` bench in the clean-clone run of commit ec43dc6 (extracted core), then lies at 31 to 53 MHz in the first range and 57 to 98 MHz in the second, a time constant of 3 to 5 ns, well inside the 50 ns that a search bit allows the DAC and replica to settle.
 
 Range change. A change on ``range`` passes two synchronising flip-flops, and cal_done falls at the third rising clock edge. The code then holds until rst_n is pulsed. Darken the photodiode and pulse rst_n, and the calibration runs as at power-up, in the new range. The FSM never starts a search by itself, because a search with light on keeps every trial bit and ends on a random code (B1). A change back does not raise cal_done again. A change during a calibration lets the search finish with its normal timing, and cal_done stays low. With ``track`` high, tracking goes on while cal_done is low, so the tracker can move the held code, but cal_done rises only after rst_n.
 

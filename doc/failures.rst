@@ -289,7 +289,7 @@ Tracking bench over its CPU budget
    Fix, in part: the deck sets reltol to 1e-3, which gave the same codes, levels and data bits over the first 3.3 us in 194 against 287 CPU-seconds, and ``prbs`` and ``powerup`` followed after a comparison at tt (their decks give the figures). The bench still took 18.8 minutes a corner in the clean-clone run of commit ac7a901, and the whole run 166.9 CPU-minutes against 150, which stands in ``signoff/pending``. The whole 12.3 us of ``track`` was not run at both tolerances.
 
 Tracking bench past its time-out
-   Cause: the clean-clone CI run of commit 72d9619 (2026-12-24) failed: every corner of ``track`` was stopped by the bench's time-out of 30 minutes, which the configuration had set at twice the bench's CPU budget of 15 minutes a corner. The same deck had taken 20.5 minutes of wall time a corner in the clean-clone run of commit ad72c6e and 25.5 in that of f5603b7 the same morning, with no change to its circuits or deck: read from the run folders' file times, every bench of the failed run took about 1.3 times as long as in the first of the three, so the machine had slowed.
+   Cause: the clean-clone CI run of commit 72d9619 (2026-12-24) failed: every corner of ``track`` was stopped by the bench's time-out of 30 minutes, which the configuration had set at twice the bench's CPU budget of 15 minutes a corner. The same deck had taken 20.5 minutes of wall time a corner in the clean-clone run of commit ad72c6e and 25.5 in that of f5603b7 the same morning, with no change to its circuits or deck: read from the run folders' file times by a short script that is not part of the project, every bench of the failed run took about 1.3 times as long as in the first of the three, so the machine had slowed.
    Fix: the time-out of ``track`` is 60 minutes, as a guard against a run that hangs. Its CPU budget stays at 15 minutes a corner and is missed, as ``signoff/pending`` (ci_cpu_budget) says; the levers of the plan's section CPU budget belong to the next issue. In the clean-clone run of commit ec43dc6 the four corners took 30.1 to 32.5 minutes of wall time and passed.
 
 Tracking record lost to its own window
