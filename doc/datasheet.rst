@@ -29,7 +29,7 @@ Pins
      - Calibration clock.
    * - rst_n
      - in
-     - Active-low reset. Its release starts a calibration, and asserting it at any time returns the FSM to code 32.
+     - Active-low reset. Its release starts a calibration, and asserting it at any time returns the FSM to code 32. At power-up, hold rst_n low for at least 1 us after vdd is within its range with ibias flowing. A sooner release, or rst_n tied to vdd, starts the search before the bias has settled, so the calibration can end on a wrong code while cal_done rises as usual, and the data then fail until rst_n is pulsed again.
    * - track
      - in
      - Background tracking. High: after the calibration the FSM keeps moving the offset code while it decodes (section Background tracking). Low: the code holds as the calibration left it, as without the mode. It passes two synchronising flip-flops.
@@ -103,6 +103,11 @@ Operating conditions
      - 50
      -
      - fF
+   * - rst_n held low after vdd is within its range with ibias flowing
+     - 1
+     -
+     -
+     - us
 
 The benches drive the photodiode as a current source across 2 pF with 100 Ohm in series and 200 ps edges, and ibias and ith from current sources with 100 MOhm across them. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high), ss_hot (1.71 V, 85 C, high) and ff_cold (1.89 V, -40 C, low).
 

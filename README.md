@@ -47,8 +47,8 @@ The figures below come from `make test` of 2026-12-24, run by `.ci/run` on a cle
 | Least saturation margin of every analog cell, dark and at the limiter's balance, code 63 (own row) | at least 100 mV | 137.2 mV | ss_cold | extracted core | `headroom` |
 | V_SD of vb's PMOS source (own row) | at least 200 mV | 261 mV | ss_cold | extracted core | `headroom` |
 | Spread of the own offset read by the three calibrations (own row) | at most 1 uA | 0.26 uA | ss_hot | extracted core | `prbs` |
-| Power-up: calibration cycles after the release (own row) | at most 16 | 9 | every corner | extracted core | `powerup` |
-| Power-up: bit errors of the 32-bit segment (own row) | 0 | 0 of 32 | every corner | extracted core | `powerup` |
+| Power-up, rst_n released 1 us after a 1 us supply ramp: calibration cycles after the release (own row) | at most 16 | 9 | every corner | extracted core | `powerup` |
+| Power-up, rst_n released 1 us after a 1 us supply ramp: bit errors of the 32-bit segment (own row) | 0 | 0 of 32 | every corner | extracted core | `powerup` |
 | Tracking: bit errors while the code follows a +1.0 uA dark step, 2500 bits (own row) | 0 | 0 of 2500 | every corner | extracted core | `track` |
 | Tracking: final code against the power-up code plus the step (own row) | at most 1 LSB | 2.04 LSB, unmet (listed in `signoff/pending`) | ss_cold | extracted core | `track` |
 | Tracking: code steps in the dark gap, and after its fifth rising edge (own rows) | at most 1, and 0 | 0 and 0 | every corner | extracted core | `track` |
@@ -171,7 +171,7 @@ You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with 
 | ith | in | Slicing threshold current, half the peak photocurrent (7.9 uA, or 15.8 uA in the second range) |
 | ibias | in | Bias current, 20 uA |
 | clk | in | 10 MHz calibration clock |
-| rst_n | in | Active-low reset; its release starts a calibration |
+| rst_n | in | Active-low reset; its release starts a calibration. Hold it low for at least 1 us after vdd and ibias are up. A sooner release, or rst_n tied to vdd, calibrates on an unsettled bias and can end on a wrong code with cal_done high, and the data then fail until rst_n is pulsed again |
 | track | in | Background tracking: high, the offset code keeps following the offset while the receiver decodes; low, the code holds after calibration |
 | range | in | Photodiode range: low, up to 2 pF; high, up to 4 pF with R_F halved. A change drops cal_done and holds the code until rst_n is pulsed with the input dark |
 | data | out | Recovered data |
