@@ -103,7 +103,7 @@ Operating conditions
      - 50
      -
      - fF
-   * - rst_n held low after vdd is within its range with ibias flowing
+   * - rst_n held low after vdd is within its range with ibias flowing (shown with a 1 us supply ramp)
      - 1
      -
      -

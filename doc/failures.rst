@@ -117,7 +117,7 @@ Interrupted calibration accepted on any error
    Fix: ``ortiva.prbs_figures`` now requires done to stay low from that release until rst_n falls again, with a pytest case for each outcome.
 
 Reset hold at power-up left unstated
-   Cause: ``powerup`` releases rst_n only 1 us after a 1 us supply ramp, and the datasheet and README gave no hold time. Whole-receiver runs outside the project's benches, with rst_n tied to vdd or released soon after the supply, let the search decide its upper bits while the bias was still settling, and the calibration ended on a wrong code with cal_done high.
+   Cause: ``powerup`` releases rst_n only 1 us after a 1 us supply ramp, and the datasheet and README gave no hold time. Whole-receiver runs made outside the project's benches and not kept in it, with rst_n tied to vdd or released soon after the supply, let the search decide its upper bits while the bias was still settling, and the calibration ended on a wrong code with cal_done high.
    Fix: the datasheet's pin table and operating conditions and the README's port table ask for rst_n low for at least 1 us after vdd and ibias are up, and the power-up rows name the bench's release.
 
 Drawn core

@@ -102,7 +102,7 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit 69e7a3a, the last run, took 15123 s of user and 167 s of system CPU time, 254.8 CPU-minutes in all, and 49.1 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-24 with an empty HOME and nothing else running on the machine; its values are those of the run of commit f5603b7 to the last digit. The run of commit ec43dc6 before it, with the same values, took 19118 s of user and 182 s of system CPU time, 321.7 CPU-minutes, and 60.5 minutes of wall time, and that of f5603b7 took 14687 s of user and 153 s of system CPU time, 247.3 CPU-minutes, and 49.9 minutes of wall time. That is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The same benches vary widely between runs on this machine. Two hours earlier a clean clone of commit ad72c6e, whose benches, circuits and logic differ from f5603b7's only in the model's fit of C_F, took 11978 s of user and 140 s of system CPU time, 202.0 CPU-minutes, and 41.0 minutes of wall time, while six runs of the `model` bench and one of `fsm` ran beside it (their CPU time is not in that figure). Read from the run folders' file times by a short script that is not part of the project, every bench of the later run took about 20 % longer (cal 1.20, track 1.21, prbs 1.24, powerup 1.21 times), so the change did not cost it; what slowed the machine was not found. It went on slowing through the morning: a `prbs` corner took 4.1, 5.2, 5.6 and 7.3 minutes of wall time in the runs of ad72c6e, f5603b7, 72d9619 and ec43dc6, and in the run of 72d9619 every corner of `track` passed its time-out of 30 minutes and the run failed (Design failures, section Background tracking). Earlier clean-clone runs of the same benches took 179.0 CPU-minutes (commit c95b9f8, 33.9 minutes of wall time) and 194.3 (commit a031cec, 38.4 minutes); the run of commit 4cc0839 (the second range without the replica's feedback capacitors) took 196.4, and that of the release before it (commit ac7a901, without the second range) 166.9.
+The whole `.ci/run` on a clean clone of commit 69e7a3a, the last run, took 15123 s of user and 167 s of system CPU time, 254.8 CPU-minutes in all, and 49.1 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-24 with an empty HOME and nothing else running on the machine. Its values agree with those of the run of commit f5603b7 in every figure that the datasheet's rows tables print (four significant digits), and its fitted model parameters are the same to the last digit. The run of commit ec43dc6 before it, whose values matched f5603b7's to the last digit, took 19118 s of user and 182 s of system CPU time, 321.7 CPU-minutes, and 60.5 minutes of wall time, and that of f5603b7 took 14687 s of user and 153 s of system CPU time, 247.3 CPU-minutes, and 49.9 minutes of wall time. Each of these is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The same benches vary widely between runs on this machine. Two hours before the run of f5603b7 a clean clone of commit ad72c6e, whose benches, circuits and logic differ from f5603b7's only in the model's fit of C_F, took 11978 s of user and 140 s of system CPU time, 202.0 CPU-minutes, and 41.0 minutes of wall time, while six runs of the `model` bench and one of `fsm` ran beside it (their CPU time is not in that figure). Read from the run folders' file times by a short script that is not part of the project, every bench of the later run took about 20 % longer (cal 1.20, track 1.21, prbs 1.24, powerup 1.21 times), so the change did not cost it; what slowed the machine was not found. It went on slowing through the morning: a `prbs` corner took 4.1, 5.2, 5.6 and 7.3 minutes of wall time in the runs of ad72c6e, f5603b7, 72d9619 and ec43dc6, and in the run of 72d9619 every corner of `track` passed its time-out of 30 minutes and the run failed (Design failures, section Background tracking). Earlier clean-clone runs of the same benches took 179.0 CPU-minutes (commit c95b9f8, 33.9 minutes of wall time) and 194.3 (commit a031cec, 38.4 minutes); the run of commit 4cc0839 (the second range without the replica's feedback capacitors) took 196.4, and that of the release before it (commit ac7a901, without the second range) 166.9.
 
 Each bench's share in the run of commit c95b9f8, read as the wall time of each of its simulations (from its deck's start to its last file's write), with eight running at a time on the 8 cores, so each figure includes some slowing from the others:
 
