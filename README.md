@@ -18,7 +18,7 @@ Ortiva is an optical receiver front end for SKY130. It recovers 250 Mb/s NRZ dat
 
 ## Results
 
-The figures below come from `make test` of 2026-12-24, run by `.ci/run` on a clean clone of commit f5603b7 (the runs of commits ec43dc6 and 69e7a3a gave the same values), which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF OPEN`: every row of the specification is met, every row of the second range is met, and the one row missed is the tracking mode's own track_code_move, which stands in `signoff/pending` after three recorded attempts. With `track` and `range` low every row met before stays met. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, track_stage, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
+The figures below come from `make test` of 2026-12-24, run by `.ci/run` on a clean clone of commit f5603b7 (the runs of commits ec43dc6, 69e7a3a and 8dc70be gave the same values), which ran `signoff run` on `signoff/ortiva.toml` at the four locked corners (tt; ss at 1.71 V, -40 and 85 C with high passives; ff at 1.89 V, -40 C with low passives) and ended `SIGNOFF OPEN`: every row of the specification is met, every row of the second range is met, and the one row missed is the tracking mode's own track_code_move, which stands in `signoff/pending` after three recorded attempts. With `track` and `range` low every row met before stays met. tia_pair, la_input and dac were simulated from their extracted layouts (capacitance only), and bias, unit_source, threshold, the two la_stage cells, track_stage, out_buffer, strongarm and done_buffer from their schematics, with estimated loads on the wires between cells. The sign-off tool labels every transistor-level row "met on the schematic", and its notes list the cells that it simulated from their schematics, those named above. The comparator's own row is simulated on schematic cells alone (strongarm, la_stage, out_buffer and bias). The model's rows come from the real-number model with its parameters fitted in the same run, the FSM rows from the model and the RTL in Icarus, and the slack and routing rows from the FSM routed by the OpenROAD flow. Every row with its least, typical and greatest value is in the datasheet, `doc/datasheet.rst`.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The views are drawn from the built layouts by `make layout-png` (`layout/plot_la
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit 69e7a3a, the last run, took 15123 s of user and 167 s of system CPU time, 254.8 CPU-minutes in all, and 49.1 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-24 with an empty HOME and nothing else running on the machine. Its values agree with those of the run of commit f5603b7 in every figure that the datasheet's rows tables print (four significant digits), and its fitted model parameters are the same to the last digit. The run of commit ec43dc6 before it, whose values matched f5603b7's to the last digit, took 19118 s of user and 182 s of system CPU time, 321.7 CPU-minutes, and 60.5 minutes of wall time, and that of f5603b7 took 14687 s of user and 153 s of system CPU time, 247.3 CPU-minutes, and 49.9 minutes of wall time. Each of these is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The same benches vary widely between runs on this machine. Two hours before the run of f5603b7 a clean clone of commit ad72c6e, whose benches, circuits and logic differ from f5603b7's only in the model's fit of C_F, took 11978 s of user and 140 s of system CPU time, 202.0 CPU-minutes, and 41.0 minutes of wall time, while six runs of the `model` bench and one of `fsm` ran beside it (their CPU time is not in that figure). Read from the run folders' file times by a short script that is not part of the project, every bench of the later run took about 20 % longer (cal 1.20, track 1.21, prbs 1.24, powerup 1.21 times), so the change did not cost it; what slowed the machine was not found. It went on slowing through the morning: a `prbs` corner took 4.1, 5.2, 5.6 and 7.3 minutes of wall time in the runs of ad72c6e, f5603b7, 72d9619 and ec43dc6, and in the run of 72d9619 every corner of `track` passed its time-out of 30 minutes and the run failed (Design failures, section Background tracking). Earlier clean-clone runs of the same benches took 179.0 CPU-minutes (commit c95b9f8, 33.9 minutes of wall time) and 194.3 (commit a031cec, 38.4 minutes); the run of commit 4cc0839 (the second range without the replica's feedback capacitors) took 196.4, and that of the release before it (commit ac7a901, without the second range) 166.9.
+The whole `.ci/run` on a clean clone of commit 8dc70be, the last run, took 15767 s of user and 159 s of system CPU time, 265.4 CPU-minutes in all, and 49.1 minutes of wall time on 8 cores, measured with `/usr/bin/time` around it on 2026-12-24 with an empty HOME and nothing else running on the machine. The run of commit 69e7a3a before it took 15123 s of user and 167 s of system CPU time, 254.8 CPU-minutes, and 49.1 minutes. The values of both agree with those of the run of commit f5603b7 in every figure that the datasheet's rows tables print (four significant digits), their fitted model parameters are the same to the last digit, and the plots that `make plots` drew from the run of 8dc70be are the committed ones byte for byte. The run of commit ec43dc6 before it, whose values matched f5603b7's to the last digit, took 19118 s of user and 182 s of system CPU time, 321.7 CPU-minutes, and 60.5 minutes of wall time, and that of f5603b7 took 14687 s of user and 153 s of system CPU time, 247.3 CPU-minutes, and 49.9 minutes of wall time. Each of these is over the budget of 150 CPU-minutes that lets CI end within 120 minutes on a machine of 2 cores, and the miss stands in `signoff/pending`. The same benches vary widely between runs on this machine. Two hours before the run of f5603b7 a clean clone of commit ad72c6e, whose benches, circuits and logic differ from f5603b7's only in the model's fit of C_F, took 11978 s of user and 140 s of system CPU time, 202.0 CPU-minutes, and 41.0 minutes of wall time, while six runs of the `model` bench and one of `fsm` ran beside it (their CPU time is not in that figure). Read from the run folders' file times by a short script that is not part of the project, every bench of the later run took about 20 % longer (cal 1.20, track 1.21, prbs 1.24, powerup 1.21 times), so the change did not cost it; what slowed the machine was not found. It went on slowing through the morning: a `prbs` corner took 4.1, 5.2, 5.6 and 7.3 minutes of wall time in the runs of ad72c6e, f5603b7, 72d9619 and ec43dc6, and in the run of 72d9619 every corner of `track` passed its time-out of 30 minutes and the run failed (Design failures, section Background tracking). Earlier clean-clone runs of the same benches took 179.0 CPU-minutes (commit c95b9f8, 33.9 minutes of wall time) and 194.3 (commit a031cec, 38.4 minutes); the run of commit 4cc0839 (the second range without the replica's feedback capacitors) took 196.4, and that of the release before it (commit ac7a901, without the second range) 166.9.
 
 Each bench's share in the run of commit c95b9f8, read as the wall time of each of its simulations (from its deck's start to its last file's write), with eight running at a time on the 8 cores, so each figure includes some slowing from the others:
 
